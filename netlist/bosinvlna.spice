@@ -1,0 +1,16 @@
+.subckt bosinvlna rf_in rf_out pd vdd vss
+xhead pd vdd vdd_sw vss lna_header
+
+* input coupling, sets the SBI1 bias free of the source
+xcin rf_in in cap_cmim w=20u l=20u
+xcore in n_out sum in sum vdd_sw vss lna_core
+xcc n_out sf_in cap_cmim w=20u l=20u
+xsf sf_in sf_out vdd_sw vss lna_follower
+xcout sf_out rf_out cap_cmim w=20u l=20u
+
+* wire loads
+xwrf rf_in vss cparasitic c=10f
+xwcc sf_in vss cparasitic c=5f
+xwsf sf_out vss cparasitic c=5f
+xwout rf_out vss cparasitic c=10f
+.ends bosinvlna

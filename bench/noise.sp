@@ -1,0 +1,33 @@
+bosinvlna noise figure across the band
+.include netlist/lna_core.spice
+.include netlist/bosinvlna.spice
+.include bench/fixture.inc
+.options sparse
+
+* noiseless ports, so F = 1 + inoise^2 / (4 k T0 Rs) at T0 = 290 K
+vsupply supply 0 {vdd}
+vpd pd_drive 0 0
+vsig source 0 dc 0 ac 1
+rsource source port_in 50 noisy=0
+rload port_out 0 50 noisy=0
+xfix port_in port_out pd_drive supply 0 lna_fixture
+
+.control
+set num_threads=1
+op
+echo "mixer_gate_v = $&v(xfix.rf_out)"
+
+noise v(port_out) vsig lin 9 2.40g 2.48g 1
+setplot noise1
+let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+let nf_max = vecmax(nf_db)
+let nf_center = nf_db[4]
+echo "nf_max_db = $&nf_max"
+echo "nf_center_db = $&nf_center"
+
+* device contributions over the band, read by the post script
+setplot noise2
+set filetype=ascii
+write noise_summary.raw
+.endc
+.end

@@ -1,0 +1,28 @@
+bosinvlna s-parameters across the band
+.include netlist/lna_core.spice
+.include netlist/bosinvlna.spice
+.include bench/fixture.inc
+
+vsupply supply 0 {vdd}
+vpd pd_drive 0 0
+vp1 port_in 0 dc 0 ac 1 portnum 1 z0 50
+vp2 port_out 0 dc 0 ac 0 portnum 2 z0 50
+xfix port_in port_out pd_drive supply 0 lna_fixture
+
+.control
+set num_threads=1
+op
+let offset_mv = (v(xfix.xdut.n_out) - v(xfix.xdut.in)) * 1000
+echo "mixer_gate_v = $&v(xfix.rf_out)"
+echo "sbi2_offset_mv = $&offset_mv"
+
+sp lin 9 2.40g 2.48g
+let s21db = db(s_2_1)
+let s11db = db(s_1_1)
+let s22db = db(s_2_2)
+meas sp s21_min_db min s21db
+meas sp s11_max_db max s11db
+meas sp s22_max_db max s22db
+meas sp s21_center_db find s21db at=2.44g
+.endc
+.end

@@ -1,0 +1,47 @@
+CONFIG := signoff/bosinvlna.toml
+CROSSINGS := crossing/crossings.toml
+BENCHES := sparam noise stability loop wake compression twotone follower
+CORNERS := tt ss_cold ff_hot
+CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_pbcs ff_hot_pwcs tt_rwcs_cbcs tt_rbcs_cwcs
+PYTHON ?= python3
+
+.PHONY: typical check test signoff sbichar crossings clean
+
+# the LNA at typical, one bench after another, and its table
+typical:
+	rm -f build/records/typical.json
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	  $(PYTHON) scripts/figures.py collect $(CONFIG) $$bench tt build/records/typical.json || exit 1; \
+	done
+	$(PYTHON) scripts/figures.py table build/records/typical.json
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# inverter length choice, recorded at the corners and the crossings
+sbichar:
+	rm -f build/records/sbichar.json
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) sbichar --corner $$corner || exit 1; \
+	  $(PYTHON) scripts/figures.py collect $(CONFIG) sbichar $$corner build/records/sbichar.json || exit 1; \
+	done
+	@for corner in $(CROSSING_CORNERS); do \
+	  signoff sim $(CROSSINGS) sbichar --corner $$corner || exit 1; \
+	  $(PYTHON) scripts/figures.py collect $(CROSSINGS) sbichar $$corner build/records/sbichar.json || exit 1; \
+	done
+	echo "inverter characterisation, Wp/Wn = 2.5, written by make sbichar (schematic)" > records/sbichar.txt
+	$(PYTHON) scripts/figures.py table build/records/sbichar.json >> records/sbichar.txt
+	cat records/sbichar.txt
+
+clean:
+	rm -rf build

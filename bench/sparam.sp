@@ -24,5 +24,10 @@ meas sp s21_min_db min s21db
 meas sp s11_max_db max s11db
 meas sp s22_max_db max s22db
 meas sp s21_center_db find s21db at=2.44g
+
+* gain from the sbi1 gate to the sbi2 output
+ac lin 1 2.44g 2.44g
+let core_gain = db(v(xfix.xdut.n_out) / v(xfix.xdut.in))
+echo "core_gain_db = $&core_gain"
 .endc
 .end

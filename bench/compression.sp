@@ -1,0 +1,43 @@
+* compression of the whole lna, a 2.44 GHz tone stepped from -60 to -20 dBm available in 1 dB steps
+.include netlist/lna_core.spice
+.include netlist/bosinvlna.spice
+.include bench/fixture.inc
+
+vsup supply 0 {vdd}
+vpd pd_drive 0 0
+xfix port_in port_out pd_drive supply 0 lna_fixture
+
+* emf peak for -60 dBm into 50 ohm is 0.632 mV. The first step lasts 50 periods to settle, every later
+* step 20 periods, and each change falls on a zero crossing of the tone.
+benv env 0 v = 0.632456 * pow(10, (min(floor(max(time * 2.44e9 - 30, 0) / 20), 40) - 60) / 20)
+bsrc src 0 v = v(env) * sin(2 * pi * 2.44e9 * time)
+rsrc src port_in 50
+rload port_out 0 50
+
+* follower channel current from a replica held at its terminal voltages, because device names are
+* not kept in a sign-off run. The post checks that it is sized as the follower nmos.
+erd replica_vdd 0 xfix.xdut.vdd_sw 0 1
+erg replica_g 0 xfix.xdut.sf_in 0 1
+ers replica_s 0 xfix.xdut.sf_out 0 1
+xreplica replica_vdd replica_g replica_s 0 sg13_lv_nmos w=20u l=0.13u ng=4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xfix.rf_out) v(env) v(src) v(port_out) v(xfix.xdut.n_out) @n.xreplica.nsg13_lv_nmos[ids]
+
+op
+let mixer_gate_v = v(xfix.rf_out)
+print mixer_gate_v
+
+* 850 periods
+tran 5p 348.36n 0 5p
+let envelope = v(env)
+let source = v(src)
+let load = v(port_out)
+let sbi2_out = v(xfix.xdut.n_out)
+let follower_id = @n.xreplica.nsg13_lv_nmos[ids]
+wrdata compression.dat envelope source load sbi2_out follower_id
+.endc
+.end

@@ -1,0 +1,79 @@
+* loop gain of the SBI1 and SBI2 feedback ties by voltage and current injection
+.include netlist/lna_core.spice
+.include bench/fixture.inc
+
+* bosinvlna with both ties brought out, kept line for line as its source (checked by the post)
+.subckt lna_open rf_in rf_out pd vdd vss in fb1 sum fb2
+xhead pd vdd vdd_sw vss lna_header
+xcin rf_in in cap_cmim w=20u l=20u
+xcore in n_out sum fb1 fb2 vdd_sw vss lna_core
+xcc n_out sf_in cap_cmim w=20u l=20u
+xsf sf_in sf_out vdd_sw vss lna_follower
+xcout sf_out rf_out cap_cmim w=20u l=20u
+xwrf rf_in vss cparasitic c=10f
+xwcc sf_in vss cparasitic c=5f
+xwsf sf_out vss cparasitic c=5f
+xwout rf_out vss cparasitic c=10f
+.ends lna_open
+
+* lna_fixture around lna_open, also checked by the post
+.subckt loop_fixture port_in port_out pd_drive supply vss in fb1 sum fb2
+xin port_in rf_in vss lna_input_network
+xdut rf_in rf_out pd vdd vss in fb1 sum fb2 lna_open
+rgrid supply vdd 2
+rpd pd_drive pd 500
+xmix mix_d rf_out vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+xrmix rf_out mix_bias vss rppd w=0.5u l=38u b=0
+vmixb mix_bias vss 0.5
+vmixd mix_d vss 0.6
+xout rf_out port_out vss lna_output_network
+.ends loop_fixture
+
+vsup supply 0 {vdd}
+vpd pd_drive 0 0
+xfix port_in port_out pd_drive supply 0 in1 ret1 in2 ret2 loop_fixture
+rsrc port_in 0 50
+rload port_out 0 50
+
+* the series probe sets v(in) - v(ret) and the shunt probe pushes current into in
+vinj1 in1 ret1 dc 0 ac 0
+iinj1 0 in1 dc 0 ac 0
+vinj2 in2 ret2 dc 0 ac 0
+iinj2 0 in2 dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xfix.rf_out) v(in1) v(ret1) v(in2) v(ret2) i(vinj1) i(vinj2)
+
+op
+let mixer_gate_v = v(xfix.rf_out)
+print mixer_gate_v
+
+alter vinj1 ac = 1
+ac dec 40 1k 100g
+let forward = v(in1)
+let returned = v(ret1)
+wrdata loop_fb1_voltage.dat forward returned
+alter vinj1 ac = 0
+
+alter iinj1 ac = 1
+ac dec 40 1k 100g
+let probe_current = i(vinj1)
+wrdata loop_fb1_current.dat probe_current
+alter iinj1 ac = 0
+
+alter vinj2 ac = 1
+ac dec 40 1k 100g
+let forward = v(in2)
+let returned = v(ret2)
+wrdata loop_fb2_voltage.dat forward returned
+alter vinj2 ac = 0
+
+alter iinj2 ac = 1
+ac dec 40 1k 100g
+let probe_current = i(vinj2)
+wrdata loop_fb2_current.dat probe_current
+.endc
+.end

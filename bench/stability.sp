@@ -1,0 +1,26 @@
+* stability of the whole lna from its s-parameters, 0.1 to 20 GHz
+.include netlist/lna_core.spice
+.include netlist/bosinvlna.spice
+.include bench/fixture.inc
+
+vsup supply 0 {vdd}
+vpd pd_drive 0 0
+xfix port_in port_out pd_drive supply 0 lna_fixture
+
+vp1 port_in 0 dc 0 ac 1 portnum 1 z0 50
+vp2 port_out 0 dc 0 ac 1 portnum 2 z0 50
+
+* wrs2p takes its reference impedance from Rbase
+.csparam Rbase=50
+
+.control
+set num_threads=1
+op
+let mixer_gate_v = v(xfix.rf_out)
+print mixer_gate_v
+
+* 10 MHz steps, so the sweep ends exactly on 20 GHz
+sp lin 1991 0.1g 20g
+wrs2p stability.s2p
+.endc
+.end

@@ -1,0 +1,148 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+POINTS_PER_PERIOD = 64
+LEAST_SAMPLES_PER_PERIOD = 8
+LOAD_OHM = 50.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def tone_phasor(time, value, frequency, start, stop):
+    """Complex amplitude A of one tone, value = Re(A exp(j 2 pi f t)), over the
+    last whole periods that fit in [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise ValueError("time and value must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("time or value holds NaN or infinity")
+    if not (frequency > 0 and math.isfinite(frequency)):
+        raise ValueError(f"frequency {frequency} is not positive")
+    if not stop > start:
+        raise ValueError(f"window [{start}, {stop}] is empty")
+
+    # a rounding slack keeps an exact multiple of the period whole
+    periods = math.floor((stop - start) * frequency + 1e-6)
+    if periods < 1:
+        raise ValueError(f"window of {stop - start:g} s is shorter than one period at {frequency:g} Hz")
+    period = 1.0 / frequency
+    begin = stop - periods * period
+    slack = 1e-6 * period
+    if time.size < 2 or time[0] > begin + slack or time[-1] < stop - slack:
+        raise ValueError(f"data does not cover [{begin:g}, {stop:g}] s")
+
+    time, value = _monotonic(time, value)
+    inside = np.count_nonzero((time >= begin - slack) & (time <= stop + slack))
+    if inside < LEAST_SAMPLES_PER_PERIOD * periods:
+        raise ValueError(
+            f"{inside} samples over {periods} periods, fewer than {LEAST_SAMPLES_PER_PERIOD} a period"
+        )
+
+    count = periods * POINTS_PER_PERIOD
+    grid = begin + np.arange(count) * (periods * period / count)
+    grid = np.clip(grid, time[0], time[-1])
+    resampled = _spline(time, value, begin, stop)(grid)
+    return 2.0 / count * np.sum(resampled * np.exp(-2j * np.pi * frequency * grid))
+
+
+def window_mean(time, value, start, stop):
+    time, value = _monotonic(np.asarray(time, dtype=float), np.asarray(value, dtype=float))
+    if time[0] > start or time[-1] < stop or not stop > start:
+        raise ValueError(f"data does not cover [{start:g}, {stop:g}] s")
+    grid = np.linspace(start, stop, 4097)
+    return float(np.mean(_spline(time, value, start, stop)(grid)))
+
+
+def _monotonic(time, value):
+    # keep the last sample of any repeated time point (breakpoints)
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time is not monotonic")
+    keep = np.append(np.diff(time) > 0, True)
+    return time[keep], value[keep]
+
+
+def _spline(time, value, start, stop):
+    first = max(np.searchsorted(time, start, side="right") - 2, 0)
+    last = min(np.searchsorted(time, stop, side="left") + 2, time.size)
+    return CubicSpline(time[first:last], value[first:last])
+
+
+def available_dbm(emf_amplitude, resistance=LOAD_OHM):
+    return 10.0 * math.log10(abs(emf_amplitude) ** 2 / (8.0 * resistance) / 1e-3)
+
+
+def load_dbm(amplitude, resistance=LOAD_OHM):
+    return 10.0 * math.log10(abs(amplitude) ** 2 / (2.0 * resistance) / 1e-3)
+
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale.
+    A vector written as two columns of the same name is complex (real, imaginary)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+
+    header = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not numeric") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: NaN or infinite value")
+
+    table = {}
+    for name in columns:
+        places = [index for index, field in enumerate(header) if field == name]
+        if len(places) == 1:
+            table[name] = data[:, places[0]]
+        elif len(places) == 2 and places[1] == places[0] + 1:
+            table[name] = data[:, places[0]] + 1j * data[:, places[1]]
+        else:
+            raise MeasureError(f"{path}: no single column {name}")
+    return table
+
+
+def run_directory(argv):
+    if len(argv) > 1:
+        raise MeasureError("usage: python3 -m measure.NAME [RUN_DIRECTORY]")
+    if argv:
+        return Path(argv[0])
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def figure_lines(figures):
+    lines = []
+    for name, value in figures.items():
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+        lines.append(f"{name} = {value:.6g}")
+    return lines
+
+
+def run_post(name, measure, argv):
+    try:
+        lines = measure(run_directory(argv))
+    except (MeasureError, ValueError, OSError) as error:
+        print(f"measure.{name}: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    return 0

@@ -7,14 +7,20 @@ PYTHON ?= python3
 
 .PHONY: typical check test signoff sbichar crossings clean
 
-# the LNA at typical, one bench after another, and its table
+# the LNA at typical, one bench after another, and its table; a missed row
+# does not stop the others, a bench that gives no figure does
 typical:
-	rm -f build/records/typical.json
+	rm -f build/records/typical.json build/records/typical_rows.md
 	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0; \
 	  $(PYTHON) scripts/figures.py collect $(CONFIG) $$bench tt build/records/typical.json || exit 1; \
+	  tail -n +3 build/signoff/bosinvlna.sim.$$bench/spec/table.md >> build/records/typical_rows.md; \
 	done
 	$(PYTHON) scripts/figures.py table build/records/typical.json
+	@echo
+	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+	@echo "|---|---|---|---|---|---|---|---|"
+	@cat build/records/typical_rows.md
 
 check: test signoff
 

@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ff_hot
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_pbcs ff_hot_pwcs tt_rwcs_cbcs tt_rbcs_cwcs
 PYTHON ?= python3
 
-.PHONY: typical check test signoff sbichar crossings clean
+.PHONY: typical check test signoff sbichar crossings plots clean
 
 # the LNA at typical, one bench after another, and its table; a missed row
 # does not stop the others, a bench that gives no figure does
@@ -48,6 +48,26 @@ sbichar:
 	echo "inverter characterisation, Wp/Wn = 2.5, written by make sbichar (schematic)" > records/sbichar.txt
 	$(PYTHON) scripts/figures.py table build/records/sbichar.json >> records/sbichar.txt
 	cat records/sbichar.txt
+
+# each block's shortest bench once at the crossings of the ranges, outside CI
+crossings:
+	rm -f build/records/crossings_*.json
+	@for bench in follower sparam noise compression wake; do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner; \
+	    $(PYTHON) scripts/figures.py collect $(CROSSINGS) $$bench $$corner build/records/crossings_$$bench.json || exit 1; \
+	  done; \
+	done
+	echo "crossings of the specification's ranges, written by make crossings (schematic)" > records/crossings.txt
+	@for bench in follower sparam noise compression wake; do \
+	  echo >> records/crossings.txt; echo "$$bench" >> records/crossings.txt; \
+	  $(PYTHON) scripts/figures.py table build/records/crossings_$$bench.json >> records/crossings.txt; \
+	done
+	cat records/crossings.txt
+
+# s-parameter plot from the last signoff run
+plots:
+	$(PYTHON) scripts/plot_sparam.py
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-* compression of the whole lna, a 2.44 GHz tone stepped from -60 to -20 dBm available in 1 dB steps
+* compression of the whole lna, a 2.44 GHz tone stepped from -60 to 0 dBm available in 1 dB steps
 .include netlist/lna_core.spice
 .include netlist/bosinvlna.spice
 .include bench/fixture.inc
@@ -9,7 +9,7 @@ xfix port_in port_out pd_drive supply 0 lna_fixture
 
 * emf peak for -60 dBm into 50 ohm is 0.632 mV. The first step lasts 50 periods to settle, every later
 * step 20 periods, and each change falls on a zero crossing of the tone.
-benv env 0 v = 0.632456 * pow(10, (min(floor(max(time * 2.44e9 - 30, 0) / 20), 40) - 60) / 20)
+benv env 0 v = 0.632456 * pow(10, (min(floor(max(time * 2.44e9 - 30, 0) / 20), 60) - 60) / 20)
 bsrc src 0 v = v(env) * sin(2 * pi * 2.44e9 * time)
 rsrc src port_in 50
 rload port_out 0 50
@@ -31,8 +31,8 @@ op
 let mixer_gate_v = v(xfix.rf_out)
 print mixer_gate_v
 
-* 850 periods
-tran 5p 348.36n 0 5p
+* 1250 periods
+tran 5p 512.295n 0 5p
 let envelope = v(env)
 let source = v(src)
 let load = v(port_out)

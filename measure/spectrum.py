@@ -83,15 +83,15 @@ def load_dbm(amplitude, resistance=LOAD_OHM):
     return 10.0 * math.log10(abs(amplitude) ** 2 / (2.0 * resistance) / 1e-3)
 
 
-def read_table(path, columns):
+def read_table(path, columns, least_rows=2):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale.
     A vector written as two columns of the same name is complex (real, imaginary)."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
+    if len(lines) < least_rows + 1:
+        raise MeasureError(f"{path}: fewer than {least_rows} data rows")
 
     header = lines[0]
     rows = []

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.spectrum import tone_phasor
+from measure.spectrum import MeasureError, read_table, tone_phasor
 
 RELEASE = 50e-9
 TONE_START = 600e-9
@@ -27,36 +27,8 @@ NODES = [
 TRAN_COLUMNS = ["time", *NODES, "supply_v", "supply_i", "source_v", "load_v"]
 
 
-class WakeError(Exception):
-    pass
-
-
-def read_table(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise WakeError(f"{path}: missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise WakeError(f"{path}: no data rows")
-
-    header = lines[0]
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise WakeError(f"{path}: no column {', '.join(missing)}")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise WakeError(f"{path}: line {number} has {len(fields)} fields, expected {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise WakeError(f"{path}: line {number} is not numeric") from None
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise WakeError(f"{path}: NaN or infinite value")
-    return {name: data[:, header.index(name)] for name in columns}
+# one error for the reader and the measurement
+WakeError = MeasureError
 
 
 def settle_time(time, value, final, start, stop, band=BAND):
@@ -106,7 +78,7 @@ def transducer_gain_db(load_phasor, source_phasor):
 
 def measure(folder):
     folder = Path(folder)
-    final = read_table(folder / "wake_op.txt", NODES)
+    final = read_table(folder / "wake_op.txt", NODES, least_rows=1)
     tran = read_table(folder / "wake_tran.txt", TRAN_COLUMNS)
     time = tran["time"]
     if np.any(np.diff(time) < 0):

@@ -70,6 +70,9 @@ of the ranges in records/crossings.txt.
 
 ![S21 and S11 at the three corners](doc/sparam.png)
 
+The plot is drawn by `make plots` (scripts/plot_sparam.py) from the stability bench of the
+last `signoff run`, schematic.
+
 ## Use
 
 Two commands on a fresh machine with the kit and signoff installed. The first simulates the LNA

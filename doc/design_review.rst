@@ -22,7 +22,8 @@ First review
      - At L = 0.13 um an inverter biased at VDD/2 has under 10 mV of overdrive at ss, 1.14 V
        and -40 C, so SBI1 current and gain collapse.
      - blocker
-     - The inverter length is taken from a sweep of one SBI over 0.13 to 0.5 um. L = 0.18 um
+     - The inverter length is taken from a sweep of one SBI over 0.13 to 0.5 um (``make
+       sbichar``, schematic). L = 0.18 um
        with Wp/Wn = 2.5 is the shortest length with at least 80 mV on each device at ss_cold
        (85 and 90 mV) and an inverter fT above 10 GHz there (14 GHz).
      - bench sbichar, ``make sbichar``, records/sbichar.txt
@@ -83,8 +84,8 @@ Second review
      - Covered by
    * - S1
      - The Cherry-Hooper gain is gm times Rf2, not a resistor ratio, so gain follows gm across
-       corners. The first cut confirms it: S21 is -5.9 dB at ss_cold and 17.6 dB at ff_hot
-       against 11.9 dB at typical.
+       corners. The first cut confirms it (``signoff run``, schematic): S21 is -5.9 dB at ss_cold
+       and 17.6 dB at ff_hot against 11.9 dB at typical.
      - blocker
      - Open. A fix needs stage gains set by ratios of like inverters, which changes the
        architecture and goes to review first. Listed in signoff/pending.
@@ -92,7 +93,8 @@ Second review
    * - S2
      - With the INV, Rf2 and SBI2 terms counted, typical NF is near 5.6 dB, not 4.6 dB.
      - serious
-     - Confirmed at typical (5.8 dB). The noise bench lists INV, Rf2 and SBI2 separately.
+     - Confirmed at typical (5.8 dB, ``signoff run``, schematic). The noise bench lists INV,
+       Rf2 and SBI2 separately.
        The corner figure is open with S1. Listed in signoff/pending.
      - bench noise, row nf_band
    * - S3
@@ -112,8 +114,8 @@ Second review
      - The follower bias was taken from an rms current used as a peak, so it cuts off each
        cycle at -32 dBm.
      - serious
-     - The follower carries 316 uA at typical, and the compression bench prints its least
-       channel current at -32 dBm at every corner.
+     - The follower carries 316 uA at typical (compression bench, schematic), and the
+       compression bench prints its least channel current at -32 dBm at every corner.
      - row follower_headroom
    * - S6
      - Taking the final bias from the last wake sample lets any slow exponential pass.

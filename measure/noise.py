@@ -1,7 +1,8 @@
-import os
 import re
 import sys
 from pathlib import Path
+
+from measure.spectrum import MeasureError, figure_lines, run_post
 
 SUMMARY = "noise_summary.raw"
 
@@ -15,8 +16,8 @@ GROUPS = {
 }
 
 
-class NoiseError(Exception):
-    pass
+# one error for the reader and the measurement
+NoiseError = MeasureError
 
 
 def read_summary(path):
@@ -71,15 +72,13 @@ def shares(vectors):
     return result
 
 
-def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        for group, share in shares(read_summary(folder / SUMMARY)).items():
-            print(f"{group}_noise_share = {share:.4f}")
-    except (KeyError, NoiseError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    return 0
+def measure(folder):
+    figures = shares(read_summary(folder / SUMMARY))
+    return figure_lines({f"{group}_noise_share": share for group, share in figures.items()})
+
+
+def main(argv=None):
+    return run_post("noise", measure, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.spectrum import MeasureError, read_table, tone_phasor
+from measure.spectrum import MeasureError, figure_lines, read_table, run_post, tone_phasor
 
 RELEASE = 50e-9
 TONE_START = 600e-9
@@ -105,25 +104,11 @@ def measure(folder):
     figures["gain_db"] = transducer_gain_db(load, source)
 
     figures["mixer_gate_v"] = float(final["mixer_gate"][0])
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise WakeError(f"{name} is not finite")
     return figures
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("wake: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(folder)
-    except (WakeError, ValueError) as error:
-        print(f"wake: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def main(argv=None):
+    return run_post("wake", lambda folder: figure_lines(measure(folder)), sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ GROUPS = {
     "rf1": [r"xcore\.xsbi1\.xrf\.nr1"],
     "sbi1": [r"xcore\.xsbi1\.xmn\.nsg13_lv_nmos", r"xcore\.xsbi1\.xmp\.nsg13_lv_pmos"],
     "inv": [r"xcore\.xinv\.xmn\.nsg13_lv_nmos", r"xcore\.xinv\.xmp\.nsg13_lv_pmos"],
-    "rf2": [r"xcore\.xsbi2\.xrf\.nr1"],
+    "rf2": [r"xcore\.xrf2\.nr1"],
     "sbi2": [r"xcore\.xsbi2\.xmn\.nsg13_lv_nmos", r"xcore\.xsbi2\.xmp\.nsg13_lv_pmos"],
 }
 

@@ -1,13 +1,17 @@
 .subckt lna_core in out sum fb1 fb2 vdd vss
-* core rail, the drop across rs sets the inverter current
-xrs vdd vdd_core vss rsil w=2u l=200u b=0
-xcd vdd_core vss cap_cmim w=40u l=40u
+* 315 ohm of rsil sets the core current, and its +3100 ppm/K lowers it in the cold
+xrs vdd vdd_core vss rsil w=2u l=90u b=0
+* 4.5 pF, 14 ohm at 2.44 ghz and 1.4 ns with rs
+xcd vdd_core vss cap_cmim w=55u l=55u
 
-* sbi1, then the cherry-hooper pair
-xsbi1 in n1 fb1 vdd_core vss lna_sbi wn=14u wp=35u ngn=4 ngp=8 rfl=17u
-xinv n1 sum vdd_core vss lna_inv wn=5.6u wp=14u ngn=2 ngp=4
-xsbi2 sum out vdd_core vss lna_inv wn=4.2u wp=10.5u ngn=2 ngp=4
-xrf2 out fb2 vss rhigh w=1u l=3u b=0
+* sbi1, twice the first-cut width so the rail drop and not the thresholds sets its current
+xsbi1 in n1 fb1 vdd_core vss lna_sbi wn=14u wp=35u ngn=4 ngp=10 rfl=17u
+
+* cherry-hooper pair on the same rail, so the trip points track sbi1
+xinv n1 sum vdd_core vss lna_inv wn=5.2u wp=13u ngn=2 ngp=4
+xsbi2 sum out vdd_core vss lna_inv wn=8u wp=20u ngn=2 ngp=4
+* rhigh rises 45% at ss_cold and falls 35% at ff_hot, against gm
+xrf2 out fb2 vss rhigh w=1u l=2u b=0
 
 * wire loads
 xwin in vss cparasitic c=5f

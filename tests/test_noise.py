@@ -21,7 +21,7 @@ def test_shares_of_known_summary():
 
 def test_missing_contribution_fails():
     vectors = read_summary(CASES / "noise_summary.raw")
-    del vectors["inoise_total_n.xfix.xdut.xcore.xsbi2.xrf.nr1"]
+    del vectors["inoise_total_n.xfix.xdut.xcore.xrf2.nr1"]
     with pytest.raises(NoiseError):
         shares(vectors)
 

@@ -34,19 +34,42 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-# inverter length choice, recorded at the corners and the crossings
+# inverter length and rail resistor choice, recorded at the corners and the
+# crossings. signoff sim passes a figure printed as nan, so every log is
+# checked for figures that are not numbers, for a transient operating point
+# and for fewer figures than at the first corner.
+SBICHAR_RUNS := $(CORNERS:%=$(CONFIG):%) $(CROSSING_CORNERS:%=$(CROSSINGS):%)
+
 sbichar:
-	rm -f build/records/sbichar.json
-	@for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) sbichar --corner $$corner || exit 1; \
-	  $(PYTHON) scripts/figures.py collect $(CONFIG) sbichar $$corner build/records/sbichar.json || exit 1; \
+	rm -f build/records/sbichar.json build/records/reschar.json
+	@for bench in sbichar reschar; do \
+	  expected=; \
+	  for run in $(SBICHAR_RUNS); do \
+	    config=$${run%:*}; corner=$${run##*:}; \
+	    signoff sim $$config $$bench --corner $$corner || exit 1; \
+	    log=build/signoff/$$(basename $$config .toml).sim.$$bench/spec/$$bench/$$corner/run.log; \
+	    if grep -Eq 'Transient op|stepping failed|timestep too small' $$log; then \
+	      echo "$$log: no direct operating point"; exit 1; fi; \
+	    if grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' $$log | grep -Evq ' = [-+]?[0-9.]+([eE][-+]?[0-9]+)?$$'; then \
+	      echo "$$log: a figure is not a number"; exit 1; fi; \
+	    count=$$(grep -Ec '^[A-Za-z_][A-Za-z0-9_]* = ' $$log); \
+	    if [ -z "$$expected" ]; then expected=$$count; fi; \
+	    if [ "$$count" -ne "$$expected" ]; then \
+	      echo "$$log: $$count figures, $$expected at the first corner"; exit 1; fi; \
+	    $(PYTHON) scripts/figures.py collect $$config $$bench $$corner build/records/$$bench.json || exit 1; \
+	  done; \
 	done
-	@for corner in $(CROSSING_CORNERS); do \
-	  signoff sim $(CROSSINGS) sbichar --corner $$corner || exit 1; \
-	  $(PYTHON) scripts/figures.py collect $(CROSSINGS) sbichar $$corner build/records/sbichar.json || exit 1; \
-	done
-	echo "inverter characterisation, Wp/Wn = 2.5, written by make sbichar (schematic)" > records/sbichar.txt
+	echo "inverter and rail resistor characterisation, Wp/Wn = 2.5, written by make sbichar (schematic)" > records/sbichar.txt
+	echo >> records/sbichar.txt
+	echo "The l* rows are bare inverters over length. The bare_* stage is an SBI (Wn = 6.95 um, L = 0.18 um) fed from vdd, and the rsil_* and rppd_* stages are the same SBI three times wider, fed through Rs in that kind to a rail with a 60 um x 60 um cap_cmim decap. Every stage has Rf in rppd (1 um x 17 um) and drives an identical inverter whose output is held at AC ground, and its gain is taken from an ac analysis at 2.44 GHz." >> records/sbichar.txt
+	echo "Rs is rsil, 1 um x 154 um (rsil_rs_ohm), because its positive coefficient lowers Rs at ss_cold and raises it at ff_hot, so the rail stage keeps more current in the cold and less in the heat than with rppd, whose wcs section raises Rs at ss_cold." >> records/sbichar.txt
+	echo "The reschar rows are one resistor of each kind at 190 uA, swept in temperature with dc temp and checked against an operating point after each option temp (sweep_vs_op_ppm). rhigh kept its coefficient in both, and its thermal node stayed at 0 V. A reset after option temp restores the deck's .temp, so a sweep written that way shows no coefficient for any kind." >> records/sbichar.txt
+	echo >> records/sbichar.txt
+	echo "sbichar" >> records/sbichar.txt
 	$(PYTHON) scripts/figures.py table build/records/sbichar.json >> records/sbichar.txt
+	echo >> records/sbichar.txt
+	echo "reschar" >> records/sbichar.txt
+	$(PYTHON) scripts/figures.py table build/records/reschar.json >> records/sbichar.txt
 	cat records/sbichar.txt
 
 # each block's shortest bench once at the crossings of the ranges, outside CI

@@ -5,15 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.spectrum import (
-    MeasureError,
-    available_dbm,
-    figure_lines,
-    load_dbm,
-    read_table,
-    run_post,
-    tone_phasor,
-)
+from measure.post import MeasureError, figure_lines, read_table, run_post
+from measure.spectrum import available_dbm, load_dbm, tone_phasor
 
 FREQUENCY = 2.44e9
 DATA = "compression.dat"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.spectrum import MeasureError, figure_lines, read_table, run_post
+from measure.post import MeasureError, figure_lines, read_table, run_post
 
 LOOPS = ("fb1", "fb2")
 DECK = Path("bench/loop.sp")

@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from measure.spectrum import MeasureError, figure_lines, run_post
+from measure.post import MeasureError, figure_lines, run_post
 
 SUMMARY = "noise_summary.raw"
 

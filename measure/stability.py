@@ -4,7 +4,7 @@ import warnings
 import numpy as np
 import skrf
 
-from measure.spectrum import MeasureError, figure_lines, run_post
+from measure.post import MeasureError, figure_lines, run_post
 
 SWEEP_HZ = (0.1e9, 20e9)
 TOUCHSTONE = "stability.s2p"

@@ -2,15 +2,8 @@ import sys
 
 import numpy as np
 
-from measure.spectrum import (
-    MeasureError,
-    available_dbm,
-    figure_lines,
-    load_dbm,
-    read_table,
-    run_post,
-    tone_phasor,
-)
+from measure.post import MeasureError, figure_lines, read_table, run_post
+from measure.spectrum import available_dbm, load_dbm, tone_phasor
 
 TONES = (2.435e9, 2.445e9)
 PRODUCTS = (2.425e9, 2.455e9)

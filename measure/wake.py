@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.spectrum import MeasureError, figure_lines, read_table, run_post, tone_phasor
+from measure.post import MeasureError, figure_lines, read_table, run_post
+from measure.spectrum import tone_phasor
 
 RELEASE = 50e-9
 TONE_START = 600e-9

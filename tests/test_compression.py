@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from measure import compression
-from measure.spectrum import MeasureError, available_dbm
+from measure.post import MeasureError
+from measure.spectrum import available_dbm
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = 2.44e9

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import loop
-from measure.spectrum import MeasureError
+from measure.post import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = np.logspace(3, 11, 801)

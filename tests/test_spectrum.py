@@ -1,20 +1,11 @@
 import cmath
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from measure.spectrum import (
-    MeasureError,
-    available_dbm,
-    load_dbm,
-    read_table,
-    tone_phasor,
-    window_mean,
-)
+from measure.spectrum import available_dbm, load_dbm, tone_phasor, window_mean
 
-CASES = Path(__file__).parent / "cases"
 FREQUENCY = 2.44e9
 
 
@@ -95,21 +86,3 @@ def test_power_of_a_50_ohm_port():
     assert available_dbm(emf) == pytest.approx(0.0, abs=1e-9)
     assert load_dbm(emf / 2) == pytest.approx(0.0, abs=1e-9)
     assert available_dbm(emf / 10) == pytest.approx(-20.0, abs=1e-9)
-
-
-def test_table_reads_real_and_complex_columns():
-    table = read_table(CASES / "spectrum_ac.dat", ["frequency", "v(a)", "v(b)"])
-    assert table["frequency"][1] == pytest.approx(2e6)
-    assert table["v(a)"][0] == pytest.approx(0.8 - 0.1j)
-    assert table["v(b)"][1] == pytest.approx(0.5 + 0.25j)
-
-
-def test_table_faults():
-    with pytest.raises(MeasureError):
-        read_table(CASES / "spectrum_absent.dat", ["frequency"])
-    with pytest.raises(MeasureError):
-        read_table(CASES / "spectrum_ac.dat", ["frequency", "v(c)"])
-    with pytest.raises(MeasureError):
-        read_table(CASES / "spectrum_truncated.dat", ["frequency", "v(a)"])
-    with pytest.raises(MeasureError):
-        read_table(CASES / "spectrum_nan.dat", ["frequency", "v(a)"])

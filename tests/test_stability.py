@@ -5,7 +5,7 @@ import pytest
 import skrf
 
 from measure import stability
-from measure.spectrum import MeasureError
+from measure.post import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 

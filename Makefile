@@ -5,26 +5,30 @@ CORNERS := tt ss_cold ff_hot
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_pbcs ff_hot_pwcs tt_rwcs_cbcs tt_rbcs_cwcs
 PYTHON ?= python3
 
-.PHONY: typical check test signoff sbichar crossings plots clean
+.PHONY: setup typical check test signoff sbichar crossings plots clean
+
+# signoff runs the posts with the python3 on the PATH, so the packages go there
+setup:
+	PIP_ROOT_USER_ACTION=ignore PIP_DISABLE_PIP_VERSION_CHECK=1 python3 -m pip install -q -r requirements.txt
 
 # the LNA at typical, one bench after another, and its table; a missed row
-# does not stop the others, a bench that gives no figure does
-typical:
-	rm -f build/records/typical.json build/records/typical_rows.md
+# does not stop the others, a failed run or a missing figure does
+typical: setup
+	rm -f build/records/typical.json
 	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0; \
-	  $(PYTHON) scripts/figures.py collect $(CONFIG) $$bench tt build/records/typical.json || exit 1; \
-	  tail -n +3 build/signoff/bosinvlna.sim.$$bench/spec/table.md >> build/records/typical_rows.md; \
+	  $(PYTHON) scripts/figures.py sim $(CONFIG) $$bench tt build/records/typical.json || exit 1; \
 	done
 	$(PYTHON) scripts/figures.py table build/records/typical.json
 	@echo
 	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 	@echo "|---|---|---|---|---|---|---|---|"
-	@cat build/records/typical_rows.md
+	@for bench in $(BENCHES); do \
+	  tail -n +3 build/signoff/$(basename $(notdir $(CONFIG))).sim.$$bench/spec/table.md; \
+	done
 
 check: test signoff
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -54,8 +58,7 @@ crossings:
 	rm -f build/records/crossings_*.json
 	@for bench in follower sparam noise compression wake; do \
 	  for corner in $(CROSSING_CORNERS); do \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner; \
-	    $(PYTHON) scripts/figures.py collect $(CROSSINGS) $$bench $$corner build/records/crossings_$$bench.json || exit 1; \
+	    $(PYTHON) scripts/figures.py sim $(CROSSINGS) $$bench $$corner build/records/crossings_$$bench.json || exit 1; \
 	  done; \
 	done
 	echo "crossings of the specification's ranges, written by make crossings (schematic)" > records/crossings.txt

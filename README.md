@@ -75,15 +75,26 @@ last `signoff run`, schematic.
 
 ## Use
 
-Two commands on a fresh machine with the kit and signoff installed. The first simulates the LNA
-at typical, one bench after another, and prints its figures and rows:
+Two commands on a fresh machine with the kit and signoff installed. Both start with `make setup`,
+which installs the Python packages of requirements.txt (`python3 -m pip install -q -r
+requirements.txt`) into the python3 on the PATH, because that is the one that signoff's post
+scripts call.
+
+The first simulates the LNA at typical with `signoff sim`, one bench after another, and prints
+every bench's figures and then the rows:
 
 ```
 make typical
 ```
 
+Figures are named BENCH.NAME, as the rows name them, so sparam.mixer_gate_v and
+wake.mixer_gate_v stay apart. The command stops with a non-zero exit when a bench run fails, a
+measure or a post gives no value, or a figure that a row names is missing. A missed row does not
+stop it, because signoff judges the rows, and it is shown in the table of rows. `make sbichar`
+and `make crossings` stop on the same failures.
+
 The second runs the unit tests and `signoff run` on every configuration in signoff/. This is
-what CI runs (.ci/run installs the Python packages of requirements.txt first):
+what CI runs (.ci/run installs any missing tool first):
 
 ```
 make check

@@ -60,8 +60,8 @@ def folder_failures(config, bench, folder, printed):
     allowed = [name.lower() for name in entry.get("may_fail", [])]
     found = []
 
-    failed = {(match[1] or match[2] or match[3]).lower() for match in FAILED.finditer((folder / "run.log").read_text())}
-    if failed := sorted(failed - set(allowed)):
+    measures = {(match[1] or match[2] or match[3]).lower() for match in FAILED.finditer((folder / "run.log").read_text())}
+    if failed := sorted(measures - set(allowed)):
         found.append(f"the measure of {', '.join(failed)} failed")
 
     post = folder / "post.log"

@@ -25,9 +25,13 @@ meas sp s11_max_db max s11db
 meas sp s22_max_db max s22db
 meas sp s21_center_db find s21db at=2.44g
 
-* gain from the sbi1 gate to the sbi2 output
+* gain from the sbi1 gate to the sbi2 output, and of each stage
 ac lin 1 2.44g 2.44g
 let core_gain = db(v(xfix.xdut.n_out) / v(xfix.xdut.in))
+let sbi1_gain = db(v(xfix.xdut.xcore.n1) / v(xfix.xdut.in))
+let ch_gain = db(v(xfix.xdut.n_out) / v(xfix.xdut.xcore.n1))
 echo "core_gain_db = $&core_gain"
+echo "sbi1_gain_db = $&sbi1_gain"
+echo "cherry_hooper_gain_db = $&ch_gain"
 .endc
 .end

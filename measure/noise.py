@@ -6,14 +6,17 @@ from measure.post import MeasureError, figure_lines, run_post
 
 SUMMARY = "noise_summary.raw"
 
-# contributions named by their place in lna_core
-GROUPS = {
-    "rf1": [r"xcore\.xsbi1\.xrf\.nr1"],
-    "sbi1": [r"xcore\.xsbi1\.xmn\.nsg13_lv_nmos", r"xcore\.xsbi1\.xmp\.nsg13_lv_pmos"],
-    "inv": [r"xcore\.xinv\.xmn\.nsg13_lv_nmos", r"xcore\.xinv\.xmp\.nsg13_lv_pmos"],
-    "rf2": [r"xcore\.xrf2\.nr1"],
-    "sbi2": [r"xcore\.xsbi2\.xmn\.nsg13_lv_nmos", r"xcore\.xsbi2\.xmp\.nsg13_lv_pmos"],
-}
+NETLISTS = ("run.sp", "cells.spice")
+CORE = "lna_core"
+CORE_PATH = "xcore"
+
+# a device's group by the core nets on its terminals, so that the schematic
+# and the extracted core, whose devices are renumbered, are read alike
+GATES = {"in": "sbi1", "n1": "inv", "sum": "sbi2"}
+FEEDBACK = {frozenset(("n1", "fb1")): "rf1", frozenset(("out", "fb2")): "rf2"}
+GROUP_NAMES = ("rf1", "sbi1", "inv", "rf2", "sbi2")
+MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
+RESISTORS = {"rppd": "nr1", "rhigh": "nr1"}
 
 
 # one error for the reader and the measurement
@@ -55,25 +58,93 @@ def read_summary(path):
     return dict(zip(names, values))
 
 
-def shares(vectors):
+def read_subcircuits(paths):
+    """Ports and element lines of every .subckt in the files, by lower-case name."""
+    subcircuits = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise NoiseError(f"{path}: missing")
+        lines = []
+        for raw in path.read_text().splitlines():
+            line = raw.split(";")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        current = None
+        for line in lines:
+            fields = line.lower().split()
+            if fields[0] == ".subckt":
+                ports = [field for field in fields[2:] if "=" not in field]
+                current = subcircuits[fields[1]] = (ports, [])
+            elif fields[0] == ".ends":
+                current = None
+            elif current is not None:
+                current[1].append(fields)
+    return subcircuits
+
+
+def leaf_devices(subcircuits, name, nets, path=()):
+    """Kit devices under one subcircuit: (instance path, model, nets of the top)."""
+    ports, elements = subcircuits[name]
+    mapping = dict(zip(ports, nets))
+    devices = []
+    for fields in elements:
+        if not fields[0].startswith("x"):
+            continue
+        nodes = [field for field in fields[1:] if "=" not in field]
+        model, terminals = nodes[-1], [mapping.get(node, node) for node in nodes[:-1]]
+        if model in subcircuits:
+            devices += leaf_devices(subcircuits, model, terminals, path + (fields[0],))
+        else:
+            devices.append((path + (fields[0],), model, terminals))
+    return devices
+
+
+def core_groups(subcircuits):
+    """Instance paths of each noise group inside the core, with the name of the noisy device."""
+    if CORE not in subcircuits:
+        raise NoiseError(f"no subcircuit {CORE} in the simulated netlist")
+    ports = subcircuits[CORE][0]
+    groups = {name: [] for name in GROUP_NAMES}
+    for path, model, terminals in leaf_devices(subcircuits, CORE, ports):
+        group = None
+        if model in MOS and len(terminals) == 4:
+            group, inner = GATES.get(terminals[1]), MOS[model]
+        elif model in RESISTORS and len(terminals) == 3:
+            group, inner = FEEDBACK.get(frozenset(terminals[:2])), RESISTORS[model]
+        if group:
+            groups[group].append(".".join(path) + "." + inner)
+    for name, members in groups.items():
+        if not members:
+            raise NoiseError(f"no device of group {name} in {CORE}")
+    return groups
+
+
+def shares(vectors, groups):
     """Each group's part of the input-referred noise power."""
     if "inoise_total" not in vectors or not vectors["inoise_total"] > 0:
         raise NoiseError("no positive inoise_total")
     total = vectors["inoise_total"] ** 2
     result = {}
-    for group, patterns in GROUPS.items():
+    for group, members in groups.items():
         power = 0.0
-        for pattern in patterns:
-            found = [name for name in vectors if re.fullmatch(r"inoise_total_.*" + pattern, name)]
+        for member in members:
+            pattern = r"inoise_total_.*\." + CORE_PATH + r"\." + re.escape(member)
+            found = [name for name in vectors if re.fullmatch(pattern, name)]
             if len(found) != 1:
-                raise NoiseError(f"{len(found)} contributions match {pattern}")
+                raise NoiseError(f"{len(found)} contributions match {member}")
             power += vectors[found[0]] ** 2
         result[group] = power / total
     return result
 
 
 def measure(folder):
-    figures = shares(read_summary(folder / SUMMARY))
+    groups = core_groups(read_subcircuits(folder / name for name in NETLISTS))
+    figures = shares(read_summary(folder / SUMMARY), groups)
     return figure_lines({f"{group}_noise_share": share for group, share in figures.items()})
 
 

@@ -4,8 +4,9 @@ BENCHES := sparam noise stability loop wake compression twotone follower
 CORNERS := tt ss_cold ff_hot
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_pbcs ff_hot_pwcs tt_rwcs_cbcs tt_rbcs_cwcs
 PYTHON ?= python3
+MISMATCH_TAG := schematic core
 
-.PHONY: setup typical check test signoff sbichar crossings plots clean
+.PHONY: setup typical check test signoff sbichar crossings mismatch plots clean
 
 # signoff runs the posts with the python3 on the PATH, so the packages go there
 setup:
@@ -90,6 +91,17 @@ crossings:
 	  $(PYTHON) scripts/figures.py table build/records/crossings_$$bench.json >> records/crossings.txt; \
 	done
 	cat records/crossings.txt
+
+# ten mismatch seeds at ss_cold, where the sbi2 headroom is least, outside CI
+mismatch:
+	mkdir -p build/records
+	signoff sim $(CONFIG) sparam --corner ss_cold --samples 10 > build/records/mismatch.log; \
+	  grep -q '^sparam ss_cold mismatch: ' build/records/mismatch.log || { cat build/records/mismatch.log; exit 1; }
+	@if grep '^sparam ss_cold mismatch: ' build/records/mismatch.log | grep -q '=none'; then \
+	  echo "mismatch: a sample gave no figure"; exit 1; fi
+	echo "sparam bench over ten mismatch seeds at ss_cold, written by make mismatch ($(MISMATCH_TAG))" > records/mismatch.txt
+	grep '^sparam ss_cold mismatch: ' build/records/mismatch.log | sed 's/^sparam ss_cold mismatch: //; s/, \([a-z]\)/\n\1/g' >> records/mismatch.txt
+	cat records/mismatch.txt
 
 # s-parameter plot from the last signoff run
 plots:

@@ -4,12 +4,13 @@ BENCHES := sparam noise stability loop wake compression twotone follower
 CORNERS := tt ss_cold ff_hot
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_pbcs ff_hot_pwcs tt_rwcs_cbcs tt_rbcs_cwcs
 PYTHON ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: typical check test signoff sbichar crossings plots clean
+.PHONY: typical check test signoff layout layout_plot sbichar crossings plots clean
 
 # the LNA at typical, one bench after another, and its table; a missed row
 # does not stop the others, a bench that gives no figure does
-typical:
+typical: layout
 	rm -f build/records/typical.json build/records/typical_rows.md
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0; \
@@ -27,15 +28,27 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
+# lna_core from its magic script; magic exits 0 on a tcl error, so the gds is
+# removed first and its absence fails the target
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/lna_core.gds
+	$(MAGIC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/lna_core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+
+# layout plot for the documents
+layout_plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py
+
 # inverter length choice, recorded at the corners and the crossings
-sbichar:
+sbichar: layout
 	rm -f build/records/sbichar.json
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) sbichar --corner $$corner || exit 1; \
@@ -50,7 +63,7 @@ sbichar:
 	cat records/sbichar.txt
 
 # each block's shortest bench once at the crossings of the ranges, outside CI
-crossings:
+crossings: layout
 	rm -f build/records/crossings_*.json
 	@for bench in follower sparam noise compression wake; do \
 	  for corner in $(CROSSING_CORNERS); do \

@@ -1,5 +1,4 @@
 * compression of the whole lna, a 2.44 GHz tone stepped from -60 to 0 dBm available in 1 dB steps
-.include netlist/lna_core.spice
 .include netlist/bosinvlna.spice
 .include bench/fixture.inc
 

@@ -1,5 +1,4 @@
 * loop gain of the SBI1 and SBI2 feedback ties by voltage and current injection
-.include netlist/lna_core.spice
 .include bench/fixture.inc
 
 * bosinvlna with both ties brought out, kept line for line as its source (checked by the post)

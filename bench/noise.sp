@@ -1,5 +1,4 @@
 bosinvlna noise figure across the band
-.include netlist/lna_core.spice
 .include netlist/bosinvlna.spice
 .include bench/fixture.inc
 .options sparse

@@ -1,5 +1,4 @@
 * stability of the whole lna from its s-parameters, 0.1 to 20 GHz
-.include netlist/lna_core.spice
 .include netlist/bosinvlna.spice
 .include bench/fixture.inc
 

@@ -1,5 +1,4 @@
 * two-tone intercept of the whole lna, -45 dBm tones at 2.435 and 2.445 GHz
-.include netlist/lna_core.spice
 .include netlist/bosinvlna.spice
 .include bench/fixture.inc
 

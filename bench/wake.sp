@@ -1,5 +1,4 @@
 * wake: power-down release, stage bias settling and a 2.44 GHz tone
-.include netlist/lna_core.spice
 .include netlist/bosinvlna.spice
 .include bench/fixture.inc
 

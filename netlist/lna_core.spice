@@ -9,9 +9,4 @@ xinv n1 sum vdd_core vss lna_inv wn=5.6u wp=14u ngn=2 ngp=4
 xsbi2 sum out vdd_core vss lna_inv wn=4.2u wp=10.5u ngn=2 ngp=4
 xrf2 out fb2 vss rhigh w=1u l=3u b=0
 
-* wire loads
-xwin in vss cparasitic c=5f
-xwn1 n1 vss cparasitic c=5f
-xwsum sum vss cparasitic c=5f
-xwout out vss cparasitic c=5f
 .ends lna_core

@@ -102,7 +102,7 @@ proc write_marks {path name boxes} {
 }
 
 # device cells
-set mos {conn_gates 1 viagate 0 viasrc 0 viadrn 100 doports 0}
+set mos {conn_gates 1 viagate 0 viasrc 0 viadrn 30 doports 0}
 set nmos [concat $mos topc 1 botc 0 l $length]
 set pmos [concat $mos topc 0 botc 1 l $length]
 set passive {guard 0 bar 0 doports 0}

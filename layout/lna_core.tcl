@@ -199,9 +199,8 @@ foreach {n p input output} $columns {
     foreach cell [list $n $p] {
         place $cell $center $y($cell)
         set first [expr {$center + [lindex $diff($cell) 0] + $edge}]
-        set last_drain [expr {$first + 2 * ($fingers($cell) / 2) * $pitch}]
         set gate_x [expr {max($gate_x, $first + 0.15)}]
-        set out_x [expr {max($out_x, $last_drain)}]
+        set out_x [expr {max($out_x, $first + $fingers($cell) * $pitch + 0.5)}]
         set strip($cell) $first
     }
     set well_bottom [expr {min($well_bottom, $y($p) + [lindex $well($p) 1])}]

@@ -4,6 +4,7 @@ BENCHES := sparam noise stability loop wake compression twotone follower
 CORNERS := tt ss_cold ff_hot
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_pbcs ff_hot_pwcs tt_rwcs_cbcs tt_rbcs_cwcs
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: typical check test signoff layout layout_plot sbichar crossings plots clean

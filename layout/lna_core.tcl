@@ -194,7 +194,7 @@ foreach {n p input output} $columns {
     set center [expr {$x + $width / 2}]
     set y($n) [expr {$gate_n - [lindex $gate($n) 3]}]
     set y($p) [expr {$gate_p - [lindex $gate($p) 1]}]
-    set gate_x 0
+    set gate_x -1e9
     set out_x -1e9
     foreach cell [list $n $p] {
         place $cell $center $y($cell)

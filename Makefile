@@ -4,9 +4,11 @@ BENCHES := sparam noise stability loop wake compression twotone follower
 CORNERS := tt ss_cold ff_hot
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_pbcs ff_hot_pwcs tt_rwcs_cbcs tt_rbcs_cwcs
 PYTHON ?= python3
-MISMATCH_TAG := schematic core
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MISMATCH_TAG := extracted core
 
-.PHONY: setup typical check test signoff sbichar crossings mismatch plots clean
+.PHONY: setup typical check test signoff layout layout_plot sbichar crossings mismatch plots clean
 
 # signoff runs the posts with the python3 on the PATH, so the packages go there
 setup:
@@ -14,7 +16,7 @@ setup:
 
 # the LNA at typical, one bench after another, and its table; a missed row
 # does not stop the others, a failed run or a missing figure does
-typical: setup
+typical: setup layout
 	rm -f build/records/typical.json
 	@for bench in $(BENCHES); do \
 	  $(PYTHON) scripts/figures.py sim $(CONFIG) $$bench tt build/records/typical.json || exit 1; \
@@ -32,12 +34,23 @@ check: test signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# the drawn core, from the magic script; the gds stays in build/
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/lna_core.gds
+	$(MAGIC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/lna_core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+
+# layout plot for the documents
+layout_plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py
 
 # inverter length and rail resistor choice, recorded at the corners and the
 # crossings. signoff sim passes a figure printed as nan, so every log is
@@ -45,7 +58,7 @@ signoff:
 # and for fewer figures than at the first corner.
 SBICHAR_RUNS := $(CORNERS:%=$(CONFIG):%) $(CROSSING_CORNERS:%=$(CROSSINGS):%)
 
-sbichar:
+sbichar: layout
 	rm -f build/records/sbichar.json build/records/reschar.json
 	@for bench in sbichar reschar; do \
 	  expected=; \
@@ -78,7 +91,7 @@ sbichar:
 	cat records/sbichar.txt
 
 # each block's shortest bench once at the crossings of the ranges, outside CI
-crossings:
+crossings: setup layout
 	rm -f build/records/crossings_*.json
 	@for bench in follower sparam noise compression wake; do \
 	  for corner in $(CROSSING_CORNERS); do \
@@ -93,7 +106,7 @@ crossings:
 	cat records/crossings.txt
 
 # ten mismatch seeds at ss_cold, where the sbi2 headroom is least, outside CI
-mismatch:
+mismatch: setup layout
 	mkdir -p build/records
 	signoff sim $(CONFIG) sparam --corner ss_cold --samples 10 > build/records/mismatch.log; \
 	  grep -q '^sparam ss_cold mismatch: ' build/records/mismatch.log || { cat build/records/mismatch.log; exit 1; }

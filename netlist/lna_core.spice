@@ -14,10 +14,4 @@ xsbi2 sum out vdd_core vss lna_inv wn=8u wp=20u ngn=2 ngp=4
 * 2.5 kohm; rhigh rises 45% at ss_cold and falls 35% at ff_hot, against gm,
 * and a longer one swings sbi2 past its compression point at ff_hot
 xrf2 out fb2 vss rhigh w=1u l=1.75u b=0
-
-* wire loads
-xwin in vss cparasitic c=5f
-xwn1 n1 vss cparasitic c=5f
-xwsum sum vss cparasitic c=5f
-xwout out vss cparasitic c=5f
 .ends lna_core

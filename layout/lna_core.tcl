@@ -3,13 +3,13 @@ set length 0.18
 
 # rs and the vdd_core decap
 set rs_w 2
-set rs_l 90
+set rs_l 65
 set decap_w 55
 set decap_l 55
 
 # sbi1, with rf1 from lna_sbi
-set sbi1_wn 10
-set sbi1_wp 25
+set sbi1_wn 12
+set sbi1_wp 30
 set sbi1_ngn 4
 set sbi1_ngp 10
 set rf1_w 1
@@ -27,7 +27,7 @@ set sbi2_wp 20
 set sbi2_ngn 2
 set sbi2_ngp 4
 set rf2_w 1
-set rf2_l 1.75
+set rf2_l 1.6
 
 set gds build/layout/lna_core.gds
 set marks build/layout/lna_core_marks.gds

@@ -6,7 +6,7 @@ CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_pbcs ff_hot_pwcs tt_rwcs_cbcs t
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-MISMATCH_TAG := extracted core
+MISMATCH_TAG := lna_core extracted, the other blocks schematic
 
 .PHONY: setup typical check test signoff layout layout_plot sbichar crossings mismatch plots clean
 
@@ -98,7 +98,7 @@ crossings: setup layout
 	    $(PYTHON) scripts/figures.py sim $(CROSSINGS) $$bench $$corner build/records/crossings_$$bench.json || exit 1; \
 	  done; \
 	done
-	echo "crossings of the specification's ranges, written by make crossings (schematic)" > records/crossings.txt
+	echo "crossings of the specification's ranges, written by make crossings (lna_core extracted, the other blocks schematic)" > records/crossings.txt
 	@for bench in follower sparam noise compression wake; do \
 	  echo >> records/crossings.txt; echo "$$bench" >> records/crossings.txt; \
 	  $(PYTHON) scripts/figures.py table build/records/crossings_$$bench.json >> records/crossings.txt; \

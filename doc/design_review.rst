@@ -1,10 +1,14 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, each time by reviewers who saw only the
+The plan was reviewed before circuit work, each time by reviewers who saw only the
 specification and the plan. The first review (R1 to R8) changed the plan before any netlist
 existed. The second review (S1 to S6) worked cases through the revised plan by hand, and each
-case was then run on the first-cut transistors. Severity is blocker, serious or minor.
+case was then run on the first-cut transistors. The revision for corner-robust gain was
+reviewed before it was built (R9 to R14), against the first cut's corner runs and a study on
+the kit. Severity is blocker, serious or minor. Figures named "signoff run" are from the
+``signoff run`` of signoff/bosinvlna.toml with lna_core drawn and extracted and the other
+blocks schematic.
 
 First review
 ------------
@@ -58,12 +62,15 @@ First review
      - serious
      - lna_core brings out sum, fb1 and fb2, bosinvlna ties them, and the loop bench opens the
        ties around the core.
-     - bench loop, row loop_margin; LVS of the seven core pins once the core is drawn
+     - bench loop, row loop_margin (72 deg or more, signoff run); LVS of the seven core pins
+       in signoff/lna_core.toml
    * - R7
      - Trip mismatch of small INV devices takes most of the SBI2 swing.
      - minor
-     - INV devices have WL of at least 0.5 um2 (2.8 x 0.18 and 7 x 0.18 um).
-     - bench sparam prints sbi2_offset_mv for the ten mismatch samples
+     - INV devices have WL of at least 0.5 um2 (5.2 x 0.18 and 13 x 0.18 um in the revised
+       core).
+     - bench sparam prints sbi2_offset_mv for the ten mismatch samples; sigma 8.8 mV at
+       ss_cold (records/mismatch.txt)
    * - R8
      - An output winding returned to ground at the mixer gate removes its bias.
      - minor
@@ -87,15 +94,16 @@ Second review
        corners. The first cut confirms it (``signoff run``, schematic): S21 is -5.9 dB at ss_cold
        and 17.6 dB at ff_hot against 11.9 dB at typical.
      - blocker
-     - Open. A fix needs stage gains set by ratios of like inverters, which changes the
-       architecture and goes to review first. Listed in signoff/pending.
+     - The architecture was revised and reviewed again (R9 to R14). The revised core gives
+       11.9, 5.1 and 12.3 dB at tt, ss_cold and ff_hot (signoff run). ss_cold is still short
+       and listed in signoff/pending.
      - rows s21_band, gain_awake and core_gain_ceiling at ss_cold and ff_hot
    * - S2
      - With the INV, Rf2 and SBI2 terms counted, typical NF is near 5.6 dB, not 4.6 dB.
      - serious
-     - Confirmed at typical (5.8 dB, ``signoff run``, schematic). The noise bench lists INV,
-       Rf2 and SBI2 separately.
-       The corner figure is open with S1. Listed in signoff/pending.
+     - Confirmed on the first cut (5.8 dB, ``signoff run``, schematic). The noise bench lists
+       INV, Rf2 and SBI2 separately. The revised core gives 4.38, 5.88 and 4.36 dB at tt,
+       ss_cold and ff_hot (signoff run).
      - bench noise, row nf_band
    * - S3
      - No planned run has fast transistors with high resistance or slow ones with low
@@ -114,8 +122,9 @@ Second review
      - The follower bias was taken from an rms current used as a peak, so it cuts off each
        cycle at -32 dBm.
      - serious
-     - The follower carries 316 uA at typical (compression bench, schematic), and the
-       compression bench prints its least channel current at -32 dBm at every corner.
+     - The follower carries 195 uA at typical into the 1 kohm output network of the revised
+       plan, and the compression bench prints its least channel current at -32 dBm at every
+       corner (23, 52 and 59 uA at tt, ss_cold and ff_hot, signoff run).
      - row follower_headroom
    * - S6
      - Taking the final bias from the last wake sample lets any slow exponential pass.
@@ -123,3 +132,67 @@ Second review
      - The wake bench takes each final bias from a separate operating point with pd low, and
        fails when a node never enters its band.
      - row wake_settle, tests/test_wake.py
+
+Revision for corner-robust gain
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R9
+     - With INV and SBI2 each on its own resistor-fed rail, their trip points no longer match
+       the SBI1 output and SBI2's current falls to zero.
+     - blocker
+     - SBI1, INV and SBI2 share one vdd_core behind one Rs. SBI2 alone on vdd_sw was tried
+       and lost more gain at ss_cold (doc/failures.rst).
+     - bench sparam prints sbi2_offset_mv at every corner (-8.7, -7.5 and -7.8 mV, signoff
+       run) and over ten seeds at ss_cold (sigma 8.8 mV, records/mismatch.txt); bench wake
+       checks each stage bias
+   * - R10
+     - SBI1's PMOS signal current returns through vdd_core, whose decap is the only AC path,
+       so the rail couples the stages, most of all near 0.1 GHz.
+     - serious
+     - The decap is 4.5 pF (14 ohm at 2.44 GHz) and its Rs time constant is 1 ns.
+     - bench stability from 0.1 GHz (k at least 243 and mu at least 1.007, signoff run) and
+       bench loop on the extracted core (72 deg or more)
+   * - R11
+     - About 2.5 times the width for the same current lowers the inverter fT to about
+       10 GHz at ss_cold, so a stage with a fan-out of one loses gain in band.
+     - serious
+     - Confirmed. The rail SBI has an fT of 10.7 GHz at ss_cold against 14.7 GHz bare
+       (records/sbichar.txt). SBI1 is 1.7, INV 1.9 and SBI2 4 times the
+       first-cut width. Each stage loses about 4 dB from tt to ss_cold at 2.44 GHz. This is
+       the cause of the s21_band miss (doc/failures.rst), listed in signoff/pending.
+     - bench sparam prints sbi1_gain_db and cherry_hooper_gain_db (10.1 and 10.0 dB at tt,
+       6.0 and 5.8 dB at ss_cold, signoff run)
+   * - R12
+     - rhigh spreads about 25% with its corner and 5% in mismatch, so Rf2 in rhigh can lose
+       the Cherry-Hooper gain with tt transistors and res bcs.
+     - serious
+     - Kept in rhigh. Its coefficient (-2319 ppm/K, records/sbichar.txt) works against gm as
+       planned. At tt_rbcs_cwcs S21 is 9.9 dB, over the 7 dB row, and at res wcs the higher
+       gain costs ip1db at three crossings, which are listed in signoff/pending.
+     - ``make crossings`` (records/crossings.txt); s21_mismatch over ten seeds at tt (11.8 to
+       12.7 dB, signoff run)
+   * - R13
+     - Stepping 50 ohm up to about 2 kohm needs a loaded Q near 6 at the gate, so the cap
+       corners shift the match by more than the band's half-width.
+     - serious
+     - The input resistance was raised to about 1.4 kohm, not 2 kohm, and the network was
+       fitted at tt. S11 is -25.2, -14.5 and -14.6 dB at tt, ss_cold and ff_hot (signoff
+       run), and -17.0 dB or better at every crossing.
+     - row s11_band; ``make crossings`` at cap bcs and wcs
+   * - R14
+     - The passive means may still leave ss_cold short, because the current near two stacked
+       thresholds at ss_cold is capped near 40 to 45% of typical for any resistor.
+     - blocker
+     - Confirmed. Three attempts on the revised core (doc/attempts, attempts 4 to 6) reach at
+       most 6.5 dB at ss_cold, at 0.98 mW. s21_band and gain_awake at ss_cold stay in
+       signoff/pending with their best figure.
+     - doc/attempts; signoff/pending

@@ -1,17 +1,72 @@
 Design failures
 ===============
 
-Each failure met while building the first cut is kept here with its cause and its fix.
-Figures are schematic, from ``signoff sim`` at the corner named.
+Each failure met while building the LNA is kept here with its cause and its fix. Each figure
+names its run and whether the core was schematic or extracted.
 
 Gain collapses at ss_cold
 -------------------------
 
-S21 is 11.9 dB at tt but -5.9 dB at ss_cold and 17.6 dB at ff_hot. At ss_cold the inverter
-current is 27% of typical and gm is 49% (records/sbichar.txt). Every stage gain is gm times a
-resistor, and the SBI2 stage, whose gain is gm2 Rf2 - 1, loses 9.8 dB on its own. The noise
-figure follows, at 12.8 dB. No fix is in place. Three attempts are recorded in doc/attempts,
-and the rows stand in signoff/pending.
+In the first cut S21 was 11.9 dB at tt but -5.9 dB at ss_cold and 17.6 dB at ff_hot. At
+ss_cold the inverter current was 27% of typical and gm 49% (records/sbichar.txt), and every
+stage gain was gm times a resistor. The SBI2 stage, whose gain is gm2 Rf2 - 1, lost 9.8 dB on
+its own.
+
+The fix was the revision of the architecture. The three inverters draw from vdd_core behind
+an rsil Rs, so the rail drop rather than the thresholds sets their current, Rf2 is rhigh,
+whose coefficient works against gm, and the input resistance was raised to about 1.4 kohm.
+The ``signoff run`` with the core extracted gives 11.9, 5.1 and 12.3 dB, so the spread fell
+from 23.5 dB to 7.2 dB and ff_hot is solved. ss_cold is still 1.9 dB short, and the next
+entry gives the cause.
+
+Stage gains limited by gm over capacitance at ss_cold
+-----------------------------------------------------
+
+At 100 MHz the stages of the revised core keep their gain within 1.6 dB across the three
+corners (a scratch ac sweep, schematic core), but at 2.44 GHz SBI1 falls from 10.1 dB at tt to 6.0 dB at ss_cold and the
+Cherry-Hooper pair from 10.0 to 5.8 dB (sparam bench, ``signoff run``, core extracted). The
+stage poles sit near the band, so each gain follows gm over the node capacitance. Every
+inverter is biased at half of vdd_core, so all three share one current density, and at
+1.14 V and -40 C the rail leaves little above the two stacked thresholds. Wider devices
+carry more current but add the same share of capacitance, and more current at tt breaks the
+power row before ss_cold recovers (doc/attempts, attempts 4 to 6). No fix is in place, and
+s21_band and gain_awake at ss_cold stand in signoff/pending.
+
+Compression lost with the higher input resistance
+-------------------------------------------------
+
+Raising the SBI1 input resistance from 0.86 to 1.4 kohm added 1.6 dB of S21 but also 2 dB of
+swing at the SBI1 gate, and ip1db fell to -32.7 dBm at tt and -32.9 dBm at ff_hot (compression
+bench, ``signoff sim``, schematic). The SBI2 output reached 325 mV. Rf2 was cut from 2 um to
+1.6 um of rhigh and the follower raised to 200 uA, which gives -31.2 and -31.1 dBm in the
+``signoff run``.
+
+Noise figure at ss_cold after extraction
+----------------------------------------
+
+With the core first drawn, the noise figure at ss_cold was 6.29 dB against the 6 dB row
+(noise bench, ``signoff sim``, core extracted), 0.26 dB worse than the schematic with its
+5 fF wire loads. The n1 node carries 14.6 fF of wiring between the two halves of SBI1 and
+INV. Rs was cut from 90 to 65 um of rsil and SBI1 widened from 10 to 12 um, so that more of
+the rail current goes to SBI1, and the figure is now 5.88 dB at ss_cold and 4.38 dB at tt.
+
+SBI2 fed from vdd_sw
+--------------------
+
+SBI2 was tried on vdd_sw instead of vdd_core, to give it a higher current density than the
+rail leaves. INV stays on the rail with SBI1, so its trip point still tracks. The current of
+a bare inverter is set by its thresholds, and at ss_cold S21 fell 0.4 to 8.9 dB further than
+with SBI2 on the rail for widths of 4 to 2 um (``signoff sim`` on a scratch copy, schematic),
+so SBI2 stays on the rail.
+
+Noise shares lost on the extracted core
+---------------------------------------
+
+The noise post found the Rf1, SBI1, INV, Rf2 and SBI2 contributions by their schematic names.
+The extracted core is flat and its devices are renumbered, so the post found none and the
+noise bench stopped. measure/noise.py now reads the simulated netlist and groups each device
+by the core nets on its terminals (gate on in, n1 or sum, feedback resistor between n1 and
+fb1 or out and fb2), which reads the schematic and the extracted core alike.
 
 Too much core gain with the first Rf2
 -------------------------------------

@@ -12,14 +12,14 @@ Figure
   Least S21 in band and supply current at tt, from an ac and s-parameter sweep of the whole
   LNA on a scratch copy of the core (``signoff sim``, schematic):
 
-  ===========================  ==========  ==========  ==========  ============
-  Rs                           tt (dB)     ss_cold     ff_hot      tt current
-  ===========================  ==========  ==========  ==========  ============
-  90 um                        11.1        3.8         11.9        587 uA
-  60 um                        12.8        5.5         13.5        652 uA
-  45 um, SBI2 12 um            13.5        5.8         15.5        751 uA
-  30 um, SBI2 12 um            14.4        6.5         16.5        816 uA
-  ===========================  ==========  ==========  ==========  ============
+  =================  =======  ============  ===========  ==========
+  Rs                 tt (dB)  ss_cold (dB)  ff_hot (dB)  tt current
+  =================  =======  ============  ===========  ==========
+  90 um              11.1     3.8           11.9         587 uA
+  60 um              12.8     5.5           13.5         652 uA
+  45 um, SBI2 12 um  13.5     5.8           15.5         751 uA
+  30 um, SBI2 12 um  14.4     6.5           16.5         816 uA
+  =================  =======  ============  ===========  ==========
 
   At 100 MHz the SBI1 stage of the 90 um case gave 17.9, 16.7 and 18.0 dB, within 1.2 dB
   of typical, while at 2.44 GHz the whole core fell 8.4 dB from tt to ss_cold.

@@ -44,7 +44,8 @@ From `signoff run signoff/bosinvlna.toml` (the run that CI makes), at the corner
 locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff,
 1.26 V, 85 C, passives bcs). In that run lna_core is its extracted netlist (capacitance only)
 and the header, follower and networks are schematic, so every row below is on the extracted
-core. No figure is from the model. The typical column is also what `make typical` prints.
+core. signoff words these rows as "on the schematic", because the other blocks have no
+layout. No figure is from the model. The typical column is also what `make typical` prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|

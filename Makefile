@@ -34,7 +34,7 @@ check: test signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: setup layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -58,7 +58,7 @@ layout_plot: layout
 # and for fewer figures than at the first corner.
 SBICHAR_RUNS := $(CORNERS:%=$(CONFIG):%) $(CROSSING_CORNERS:%=$(CROSSINGS):%)
 
-sbichar: layout
+sbichar: setup layout
 	rm -f build/records/sbichar.json build/records/reschar.json
 	@for bench in sbichar reschar; do \
 	  expected=; \

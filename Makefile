@@ -53,9 +53,9 @@ layout_plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py
 
 # inverter length and rail resistor choice, recorded at the corners and the
-# crossings. signoff sim passes a figure printed as nan, so every log is
-# checked for figures that are not numbers, for a transient operating point
-# and for fewer figures than at the first corner.
+# crossings. Every log is checked for a transient operating point and for
+# fewer figures than at the first corner; collect stops on a figure that is
+# not a number, which signoff sim passes.
 SBICHAR_RUNS := $(CORNERS:%=$(CONFIG):%) $(CROSSING_CORNERS:%=$(CROSSINGS):%)
 
 sbichar: setup layout
@@ -68,8 +68,6 @@ sbichar: setup layout
 	    log=build/signoff/$$(basename $$config .toml).sim.$$bench/spec/$$bench/$$corner/run.log; \
 	    if grep -Eq 'Transient op|stepping failed|timestep too small' $$log; then \
 	      echo "$$log: no direct operating point"; exit 1; fi; \
-	    if grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' $$log | grep -Evq ' = [-+]?[0-9.]+([eE][-+]?[0-9]+)?$$'; then \
-	      echo "$$log: a figure is not a number"; exit 1; fi; \
 	    count=$$(grep -Ec '^[A-Za-z_][A-Za-z0-9_]* = ' $$log); \
 	    if [ -z "$$expected" ]; then expected=$$count; fi; \
 	    if [ "$$count" -ne "$$expected" ]; then \

@@ -13,6 +13,7 @@ from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*({NUMBER})(\s|$)")
+ASSIGNED = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)")
 PRINTED = re.compile(rf"(\w+)=(none|{NUMBER})")
 ROW = re.compile(r"^row (\S+), (not measured|missed|met|measured)\b")
 FAILED = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!|(\w+) *= +failed *$)")
@@ -33,6 +34,9 @@ def figures(folder):
                 match = LINE.match(line.strip())
                 if match:
                     found[match.group(1).lower()] = float(match.group(2))
+                # a failed measure is judged with its may_fail list, any other word (nan) stops here
+                elif (other := ASSIGNED.match(line.strip())) and other.group(2).lower() != "failed":
+                    raise SystemExit(f"figures: {log}: {other.group(1)} is {other.group(2)}, not a number")
     if not found:
         raise SystemExit(f"figures: no figure in {folder}")
     return found

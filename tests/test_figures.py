@@ -110,6 +110,8 @@ def test_table_prints_every_figure(project, capsys):
         ("sparam", SPARAM_LOG.replace("s21_min_db", "s21_max_db"), None, "s21_min_db"),
         ("sparam", SPARAM_LOG + FAILED_MEASURE, None, "s22_max_db failed"),
         ("follower", FOLLOWER_LOG + "gain_max = failed\n", None, "gain_max failed"),
+        ("follower", FOLLOWER_LOG + "follower_rout_ohm = nan\n", None, "follower_rout_ohm is nan"),
+        ("wake", "mixer_gate_v = 0.5\n", "settle_ns = nan\npower_mw = 0.7\n", "settle_ns is nan"),
         ("wake", "mixer_gate_v = 0.5\n", None, "post did not run"),
         ("wake", "mixer_gate_v = 0.5\n", "ModuleNotFoundError: No module named 'scipy'\n", "post printed no figure"),
         ("wake", "mixer_gate_v = 0.5\n", "settle_ns = 51.6\ngain_db = 11.8\n", "power_mw"),

@@ -37,7 +37,8 @@ First review
      - blocker
      - The follower is budgeted at -9 dB and the gain is recovered by a low Rout through the
        output step-down.
-     - bench follower (open-circuit gain 0.75, Rout 266 ohm at tt), bench sparam
+     - bench follower (open-circuit gain 0.76 and Rout 378 ohm at tt in the revised design,
+       ``make typical``, schematic follower), bench sparam
    * - R3
      - An 80 uA follower cannot carry the load current at the compression point.
      - blocker

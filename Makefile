@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MISMATCH_TAG := lna_core extracted, the other blocks schematic
 
-.PHONY: setup typical check test signoff layout layout_plot sbichar crossings mismatch plots clean
+.PHONY: setup typical check test signoff layout layout_plot sbichar crossings mismatch model_records plots clean
 
 # signoff runs the posts with the python3 on the PATH, so the packages go there
 setup:
@@ -113,6 +113,25 @@ mismatch: setup layout
 	echo "sparam bench over ten mismatch seeds at ss_cold, written by make mismatch ($(MISMATCH_TAG))" > records/mismatch.txt
 	grep '^sparam ss_cold mismatch: ' build/records/mismatch.log | sed 's/^sparam ss_cold mismatch: //; s/, \([a-z]\)/\n\1/g' >> records/mismatch.txt
 	cat records/mismatch.txt
+
+# the cascade model across the band and in compression at the three corners,
+# outside CI; a corner that writes no table stops the target
+MODEL_RECORDS := model/records.toml
+MODEL_RUN := build/signoff/model_records.sim.sweep/spec/sweep
+
+model_records: setup layout
+	mkdir -p build/records
+	echo "cascade model at the three corners, written by make model_records (signoff sim $(MODEL_RECORDS) sweep, block benches on the core schematic with the wiring capacitance of its extraction)" > build/records/model.txt
+	@for corner in $(CORNERS); do \
+	  rm -f $(MODEL_RUN)/$$corner/records.txt; \
+	  signoff sim $(MODEL_RECORDS) sweep --corner $$corner > build/records/model_$$corner.log 2>&1; \
+	  if [ ! -s $(MODEL_RUN)/$$corner/records.txt ] || grep -q '=none' build/records/model_$$corner.log; then \
+	    cat build/records/model_$$corner.log; cat $(MODEL_RUN)/$$corner/command.log 2>/dev/null | tail -n 5; \
+	    echo "model_records: no table at $$corner"; exit 1; fi; \
+	  { echo; echo "$$corner"; cat $(MODEL_RUN)/$$corner/records.txt; } >> build/records/model.txt; \
+	done
+	cp build/records/model.txt records/model.txt
+	cat records/model.txt
 
 # s-parameter plot from the last signoff run
 plots:

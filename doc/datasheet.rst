@@ -1,18 +1,14 @@
 bosinvlna datasheet
 ===================
 
-bosinvlna is a 2.4 GHz inductorless LNA for IHP SG13G2 at 1.2 V. A self-biased inverter
-(SBI1) with an rppd feedback resistor drives a Cherry-Hooper pair of an inverter (INV) and a
-second self-biased inverter (SBI2) with an rhigh feedback resistor. The three inverters draw
-from a core rail (vdd_core) fed through an rsil resistor, so the rail drop sets their
-current. A PMOS header gates the supply, cap_cmim capacitors couple the signal, and an NMOS
-source follower drives the mixer gate. The core (lna_core) is drawn and extracted.
-
-Every figure below is tagged extracted: it comes from the ``signoff run`` of
-signoff/bosinvlna.toml, in which lna_core is the netlist extracted from its drawn layout
-(capacitance only) and the header, follower and networks are schematic. Both 50 ohm ports
-are fed through the lumped transformer models (Q = 10) and the mixer input is the load. No
-figure is from the model, which is not built yet.
+bosinvlna is a 2.4 GHz inductorless low-noise amplifier for IHP SG13G2 at 1.2 V. A
+self-biased inverter (SBI1) with an rppd feedback resistor drives a Cherry-Hooper pair of an
+inverter (INV) and a second self-biased inverter (SBI2) with an rhigh feedback resistor. The
+three inverters draw from a core rail (vdd_core) fed through an rsil resistor, so the rail
+drop sets their current. A PMOS header gates the supply, cap_cmim capacitors couple the
+signal, and an NMOS source follower drives the mixer gate. The core (lna_core) is drawn and
+extracted. The IP holds no logic, so it has no logic testbench and no OpenROAD flow. pd comes
+from the chip's control logic.
 
 Ports
 -----
@@ -37,7 +33,7 @@ Ports
      - 1.14 to 1.26 V
    * - vss
      - ground
-     - 
+     -
 
 Operating conditions
 --------------------
@@ -66,122 +62,519 @@ Operating conditions
      - 85
      - bcs
 
-The supply range is 1.14 to 1.26 V and the temperature range is -40 to 85 C. The crossings of
-these ranges are given below.
+The supply range is 1.14 to 1.26 V and the temperature range is -40 to 85 C. Both 50 ohm
+ports are fed through the lumped transformer models (Q = 10), the mixer input is the load, vdd
+is fed through 2 ohm of grid and pd through 500 ohm.
 
-Performance
------------
+Tags and runs
+-------------
+
+Every figure carries one of these tags.
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
+   * - Tag
+     - Meaning
+   * - extracted
+     - whole LNA in ngspice, lna_core as the netlist extracted from its layout (capacitance
+       only), the header, follower and networks as schematic because they have no layout
+   * - model
+     - the cascade model of doc/model.rst, from block benches at the same corner
+   * - schematic
+     - whole LNA with every block as schematic; no figure of this datasheet
+
+The runs are ``signoff run signoff/bosinvlna.toml``, which CI makes on every landing, and
+``make model_records`` (records/model.txt). signoff prints the extracted rows as "on the
+schematic", because the blocks other than the core have no layout. The margin is the distance
+to the limit, positive where the limit is met. A row without a limit at a corner prints none.
+
+Gain
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 9 13 9 10 15
+
+   * - Figure
+     - Corner
+     - Value
+     - Limit
+     - Margin
+     - Tag
+     - Run
+   * - S21 at 2.44 GHz (gain_typical)
+     - tt
+     - 12.10
+     - at least 10
+     - +2.10
+     - extracted
+     - signoff run
+   * -
+     - ss_cold
+     - 5.42
+     - none
+     -
+     - extracted
+     - signoff run
+   * -
+     - ff_hot
+     - 12.41
+     - none
+     -
+     - extracted
+     - signoff run
+   * - Least S21, 2.40 to 2.48 GHz (s21_band)
+     - tt
+     - 11.90
+     - at least 7
+     - +4.90
+     - extracted
+     - signoff run
+   * -
+     - ss_cold
+     - 5.09
+     - at least 7
+     - -1.91
+     - extracted
+     - signoff run
+   * -
+     - ff_hot
+     - 12.26
+     - at least 7
+     - +5.26
+     - extracted
+     - signoff run
+   * - S21 of a -50 dBm tone after wake-up (gain_awake)
+     - tt
+     - 11.95
+     - at least 7
+     - +4.95
+     - extracted
+     - signoff run
+   * -
+     - ss_cold
+     - 5.22
+     - at least 7
+     - -1.78
+     - extracted
+     - signoff run
+   * -
+     - ff_hot
+     - 12.29
+     - at least 7
+     - +5.29
+     - extracted
+     - signoff run
+   * - S21 at 2.44 GHz
+     - tt
+     - 11.50
+     - none
+     -
+     - model
+     - signoff run
+   * -
+     - ss_cold
+     - 4.75
+     - none
+     -
+     - model
+     - signoff run
+   * -
+     - ff_hot
+     - 12.01
+     - none
+     -
+     - model
+     - signoff run
+
+S21 misses s21_band and gain_awake at ss_cold, and signoff/pending lists both. The cause is in
+doc/failures.rst. The model reads 0.4 to 0.7 dB below the transistors.
+
+.. image:: sparam.png
+
+Noise figure
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 9 13 9 10 15
+
+   * - Figure
+     - Corner
+     - Value
+     - Limit
+     - Margin
+     - Tag
+     - Run
+   * - Most NF, 2.40 to 2.48 GHz (nf_band)
+     - tt
+     - 4.38
+     - at most 6
+     - +1.62
+     - extracted
+     - signoff run
+   * -
+     - ss_cold
+     - 5.88
+     - at most 6
+     - +0.12
+     - extracted
+     - signoff run
+   * -
+     - ff_hot
+     - 4.36
+     - at most 6
+     - +1.64
+     - extracted
+     - signoff run
+   * - Most NF, stretch (nf_typical)
+     - tt
+     - 4.38
+     - at most 4.5
+     - +0.12
+     - extracted
+     - signoff run
+   * - NF at 2.44 GHz
+     - tt
+     - 4.35
+     - none
+     -
+     - extracted
+     - signoff run
+   * -
+     - ss_cold
+     - 5.78
+     - none
+     -
+     - extracted
+     - signoff run
+   * -
+     - ff_hot
+     - 4.35
+     - none
+     -
+     - extracted
+     - signoff run
+   * - NF at 2.44 GHz, cascade
+     - tt
+     - 4.47
+     - none
+     -
+     - model
+     - signoff run
+   * -
+     - ss_cold
+     - 6.00
+     - none
+     -
+     - model
+     - signoff run
+   * -
+     - ff_hot
+     - 4.44
+     - none
+     -
+     - model
+     - signoff run
+   * - Cascade against transistors (model_nf)
+     - tt
+     - 0.12
+     - at most 0.5
+     - +0.38
+     - model
+     - signoff run
+   * -
+     - ss_cold
+     - 0.22
+     - at most 0.5
+     - +0.28
+     - model
+     - signoff run
+   * -
+     - ff_hot
+     - 0.09
+     - at most 0.5
+     - +0.41
+     - model
+     - signoff run
+
+Noise figure follows the IEEE definition with the source at T0 = 290 K, from noiseless port
+resistors. In the noise bench SBI1 and Rf1 give 47% of the noise power at tt (0.28 and 0.19),
+INV 18% and Rf2 and SBI2 6% each.
+
+@nfplot@
+
+Input match
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 9 13 9 10 15
+
+   * - Figure
+     - Corner
+     - Value
+     - Limit
+     - Margin
+     - Tag
+     - Run
+   * - Most S11, 2.40 to 2.48 GHz (s11_band)
+     - tt
+     - -25.2
+     - at most -7
+     - +18.2
+     - extracted
+     - signoff run
+   * -
+     - ss_cold
+     - -14.5
+     - at most -7
+     - +7.5
+     - extracted
+     - signoff run
+   * -
+     - ff_hot
+     - -14.6
+     - at most -7
+     - +7.6
+     - extracted
+     - signoff run
+
+Compression
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 9 13 9 10 15
+
+   * - Figure
+     - Corner
+     - Value
+     - Limit
+     - Margin
+     - Tag
+     - Run
+   * - Input 1 dB compression at 2.44 GHz (ip1db)
+     - tt
+     - -31.2
+     - at least -32
+     - +0.8
+     - extracted
+     - signoff run
+   * -
+     - ss_cold
+     - -25.7
+     - at least -32
+     - +6.3
+     - extracted
+     - signoff run
+   * -
+     - ff_hot
+     - -31.1
+     - at least -32
+     - +0.9
+     - extracted
+     - signoff run
+   * - Input 1 dB compression at 2.44 GHz
+     - tt
+     - -30.6
+     - none
+     -
+     - model
+     - make model_records
+   * -
+     - ss_cold
+     - -24.0
+     - none
+     -
+     - model
+     - make model_records
+   * -
+     - ff_hot
+     - -30.9
+     - none
+     -
+     - model
+     - make model_records
+
+The model drives each compressing block with a stepped tone at the output impedance of the
+block before it, loaded by the blocks after it, and adds each block's compression at the power
+that reaches it. At -32 dBm the SBI2 output swings 287, 144 and 280 mV, over the 250 mV budget
+row at tt and ff_hot (listed in signoff/pending), while the follower keeps at least 23 uA over
+the cycle.
+
+@poutplot@
+
+Intercept
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 9 13 9 10 15
+
+   * - Figure
+     - Corner
+     - Value
+     - Limit
+     - Margin
+     - Tag
+     - Run
+   * - Input intercept, tones at 2.435 and 2.445 GHz (iip3, stretch)
+     - tt
+     - -21.2
+     - at least -22
+     - +0.8
+     - extracted
+     - signoff run
+   * - Input intercept at 2.44 GHz, from compression
+     - tt
+     - -20.8
+     - none
+     -
+     - model
+     - make model_records
+   * -
+     - ss_cold
+     - -14.7
+     - none
+     -
+     - model
+     - make model_records
+   * -
+     - ff_hot
+     - -21.2
+     - none
+     -
+     - model
+     - make model_records
+
+The two-tone bench runs at tt only, as its stretch row asks. The model's intercept is fitted to
+the compression of each block (an amplitude gain of 1 - P / IIP3) and added over the blocks.
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 9 13 9 10 15
+
+   * - Figure
+     - Corner
+     - Value
+     - Limit
+     - Margin
+     - Tag
+     - Run
+   * - Supply power, settled (power)
+     - tt
+     - 0.74
+     - at most 0.8
+     - +0.06
+     - extracted
+     - signoff run
+   * -
+     - ss_cold
+     - 0.34
+     - none
+     -
+     - extracted
+     - signoff run
+   * -
+     - ff_hot
+     - 1.27
+     - none
+     -
+     - extracted
+     - signoff run
+
+The power is the mean supply power of the wake bench between the settling of the last stage and
+the start of its tone. With pd high the IP draws only
+the header leakage, which no bench measures.
+
+Wake-up time
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 9 13 9 10 15
+
+   * - Figure
+     - Corner
+     - Value
+     - Limit
+     - Margin
+     - Tag
+     - Run
+   * - Last stage bias within 10% of its final value (wake_settle)
+     - tt
+     - 56
+     - at most 500
+     - +444
+     - extracted
+     - signoff run
+   * -
+     - ss_cold
+     - 60
+     - at most 500
+     - +440
+     - extracted
+     - signoff run
+   * -
+     - ff_hot
+     - 47
+     - at most 500
+     - +453
+     - extracted
+     - signoff run
+
+pd is released at 50 ns through 500 ohm with a 200 ps edge. Every stage bias (SBI1 input and
+output, INV output, SBI2 output, follower gate and source, vdd_sw and the mixer gate) is
+followed to within 10% of its final value, and the mixer gate is the last at every corner.
+
+@wakeplot@
+
+Stability
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
      - Limit
      - tt
      - ss_cold
      - ff_hot
-     - Unit
-     - Status
-   * - Gain, S21 at 2.44 GHz
-     - at least 10, tt
-     - 12.1
-     - 5.4
-     - 12.4
-     - dB
-     - met
-   * - Gain, least S21 in 2.40 to 2.48 GHz
-     - at least 7
-     - 11.9
-     - 5.1
-     - 12.3
-     - dB
-     - missed at ss_cold
-   * - Noise figure, most in band
-     - at most 6
-     - 4.38
-     - 5.88
-     - 4.36
-     - dB
-     - met
-   * - Noise figure, stretch
-     - at most 4.5, tt
-     - 4.38
-     - 
-     - 
-     - dB
-     - met
-   * - Input match, most S11 in band
-     - at most -7
-     - -25.2
-     - -14.5
-     - -14.6
-     - dB
-     - met
-   * - Input 1 dB compression at 2.44 GHz
-     - at least -32
-     - -31.2
-     - -25.7
-     - -31.1
-     - dBm
-     - met
-   * - Input third-order intercept, tones at 2.435 and 2.445 GHz (stretch)
-     - at least -22, tt
-     - -21.2
-     - not run
-     - not run
-     - dBm
-     - met
-   * - Supply power, settled
-     - at most 0.8, tt
-     - 0.74
-     - 0.34
-     - 1.27
-     - mW
-     - met
-   * - Wake-up, every stage within 10% of its bias
-     - at most 500
-     - 55
-     - 60
-     - 47
-     - ns
-     - met
-   * - Gain in the wake transient, -50 dBm tone
-     - at least 7
-     - 12.0
-     - 5.2
-     - 12.3
-     - dB
-     - missed at ss_cold
-   * - Stability, least k from 0.1 to 20 GHz
+     - Tag
+     - Run
+   * - Least k, 0.1 to 20 GHz (stability_k)
      - above 1
      - 243
      - 261
      - 323
-     - 
-     - met
-   * - Stability, least mu from 0.1 to 20 GHz
+     - extracted
+     - signoff run
+   * - Least mu, 0.1 to 20 GHz (stability_mu)
      - above 1
      - 1.009
      - 1.007
      - 1.010
-     - 
-     - met
-   * - Loop phase margin, both SBI loops
+     - extracted
+     - signoff run
+   * - Least loop phase margin, both SBIs (loop_margin, degrees)
      - at least 45
      - 72.5
      - 72.3
      - 72.2
-     - deg
-     - met
+     - extracted
+     - signoff run
 
-Power, intercept and the main gain figure are specified at typical only, and the intercept
-was not run at the other corners. Power at ss_cold and ff_hot is from the same wake bench.
-S21 and the gain in the wake transient miss at ss_cold, and signoff/pending lists them with
-the analysis in doc/failures.rst.
+Budget rows
+-----------
 
-The project holds its own budget rows beside the specification's. The first two were set
-in the first plan as stand-ins for compression, and the ip1db row that they stand for is met
-at every corner.
+The project holds its own budget rows beside the specification's. The first two were set in
+the first plan as stand-ins for compression, and the ip1db row that they stand for is met at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -193,34 +586,37 @@ at every corner.
      - ff_hot
      - Unit
      - Status
-   * - Gain from the SBI1 gate to the SBI2 output
+   * - Gain from the SBI1 gate to the SBI2 output (core_gain_ceiling)
      - at most 19
      - 20.1
      - 11.8
      - 21.6
      - dB
      - missed at tt and ff_hot
-   * - SBI2 output swing at -32 dBm
+   * - SBI2 output swing at -32 dBm (sbi2_swing)
      - at most 250
      - 287
      - 144
      - 280
      - mV
      - missed at tt and ff_hot
-   * - Least follower current at -32 dBm
+   * - Least follower current at -32 dBm (follower_headroom)
      - above 0
      - 23
      - 52
      - 59
      - uA
      - met
-   * - Core supply current (lna_core configuration)
+   * - Core supply current (core_current, lna_core configuration)
      - 280 to 420, tt
      - 415
-     - 
-     - 
+     -
+     -
      - uA
      - met
+
+All are tagged extracted, from ``signoff run signoff/bosinvlna.toml`` and, for the core
+current, ``signoff run signoff/lna_core.toml``.
 
 Operation
 ---------
@@ -229,8 +625,7 @@ With pd low the PMOS header connects vdd to vdd_sw (10 ohm at tt). The three inv
 themselves at their trip points, 0.53 V at tt, 0.54 V at ss_cold and 0.51 V at ff_hot, each
 near half of vdd_core. The follower gate sits at 1.09 V from its rhigh divider and its source
 at 0.53 V, so the follower carries 195 uA at tt. The output network presents about 1 kohm to
-the follower, so that the swing at the compression point needs little peak current. With pd
-high the IP draws only the header leakage, which no bench measures yet.
+the follower, so that the swing at the compression point needs little peak current.
 
 Mismatch
 --------
@@ -248,10 +643,10 @@ Mismatch
      - -24.7 to 7.8, sigma 10.9
      - -19.9 to 6.5, sigma 8.8
 
-The tt figures are from the ten fixed seeds of the ``signoff run``, with the offset sigma
-taken as the sample standard deviation of the ten seeds. The ss_cold figures are from ``make
-mismatch`` (records/mismatch.txt), with the sigma that ``signoff sim`` prints, and lna_core
-extracted in both.
+Both are tagged extracted. The tt figures are from the ten fixed seeds of ``signoff run
+signoff/bosinvlna.toml`` (row s21_mismatch, at least 7 dB, met), with the offset sigma taken as
+the sample standard deviation of the ten seeds. The ss_cold figures are from ``make mismatch``
+(records/mismatch.txt), with the sigma that ``signoff sim`` prints.
 
 Crossings
 ---------
@@ -302,7 +697,7 @@ Crossings
      - 0.78
      - 53
 
-From ``make crossings`` (records/crossings.txt), with lna_core extracted. The misses (S21,
+All are tagged extracted, from ``make crossings`` (records/crossings.txt). The misses (S21,
 the wake gain and NF at ss_cold_pbcs, and ip1db at ss_cold_hv, ff_hot_pwcs and tt_rwcs_cbcs)
 are listed in signoff/pending.
 
@@ -316,4 +711,8 @@ capacitance. DRC is clean in the kit's KLayout deck and LVS matches the schemati
 
 .. image:: lna_core_layout.png
 
-The plot is drawn by ``make layout_plot`` (scripts/plot_layout.py).
+Plots
+-----
+
+Every plot is drawn from the run folders of the last ``signoff run`` by ``make plots``, and the
+layout by ``make layout_plot`` (scripts/plot_layout.py).

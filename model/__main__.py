@@ -1,0 +1,72 @@
+import os
+import sys
+from pathlib import Path
+
+from measure.post import MeasureError, figure_lines
+from model import benches, cascade
+
+FREQUENCY = 2.44e9
+
+
+def environment():
+    values = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
+        if not os.environ.get(name):
+            raise MeasureError(f"{name} is not set")
+        values[name] = os.environ[name]
+    return values
+
+
+def stages(circuit, frequency, header, folder, temperature):
+    """Each block at the output impedance of the one before it, in signal order."""
+    found = []
+    source = complex(benches.PORT_OHM)
+    for number, block in enumerate(benches.BLOCKS):
+        measured = benches.measure_block(circuit, number, source, frequency, header, folder / block.name)
+        gain = measured.gain
+        noise = cascade.attenuator_noise(1 / gain, temperature) if block.passive else measured.noise
+        found.append((cascade.Stage(block.name, gain, noise), measured))
+        source = measured.output
+    return found
+
+
+def mismatch_db(output, load=benches.PORT_OHM):
+    """Power into the port load against the available power, 4 R Rout / |Zout + R|^2."""
+    return cascade.db(4 * load * output.real / abs(output + load) ** 2)
+
+
+def run(folder, header, cells, temperature, frequency=FREQUENCY):
+    circuit = benches.Circuit(Path.cwd(), cells)
+    chain = stages(circuit, frequency, header, folder, temperature)
+    model = cascade.db(cascade.friis([stage for stage, _ in chain]))
+    lna = cascade.db(benches.measure_lna(circuit, frequency, header, folder / "lna"))
+
+    figures = {}
+    for stage, measured in chain:
+        figures[f"{stage.name}_gain_db"] = cascade.db(stage.gain)
+        figures[f"{stage.name}_nf_db"] = cascade.db(stage.noise)
+        figures[f"{stage.name}_rout_ohm"] = measured.output.real
+    figures["gain_db"] = cascade.db(cascade.gain([stage for stage, _ in chain]))
+    figures["s21_db"] = figures["gain_db"] + mismatch_db(chain[-1][1].output)
+    figures["nf_cascade_db"] = model
+    figures["nf_lna_db"] = lna
+    figures["nf_error_db"] = cascade.nf_error_db(model, lna)
+    return figures
+
+
+def main():
+    try:
+        env = environment()
+        temperature = float(env["SIGNOFF_TEMP"]) + 273.15
+        figures = run(Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], temperature)
+        lines = figure_lines(figures)
+    except (MeasureError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

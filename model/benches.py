@@ -1,0 +1,296 @@
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from measure.post import MeasureError, read_table
+from measure.spectrum import tone_phasor
+from model import netlist
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+PORT_OHM = 50.0
+TIE_OHM = 10e6
+BLOCK_FARAD = 10e-9
+SETTLE_PERIODS = 50
+STEP_PERIODS = 20
+TIME_STEP = 5e-12
+
+TOP = "lna_fixture"
+CORE = "lna_core"
+FLATTENED = {TOP, "bosinvlna", CORE}
+SCHEMATIC = ["netlist/lna_core.spice", "netlist/lna_sbi.spice", "netlist/lna_inv.spice"]
+WRAPPERS = ["netlist/bosinvlna.spice", "bench/fixture.inc"]
+FAILED_RUN = re.compile(r"(?im)^\s*error|transient op|timestep too small|singular matrix|simulation interrupted")
+
+
+@dataclass
+class Block:
+    name: str
+    passive: bool
+    output: str
+    far: tuple = ()
+
+
+# the LNA in signal order, each block ending at a cut whose far
+# elements start the next block
+BLOCKS = [
+    Block("input", True, "in", ("xsbi1",)),
+    Block("sbi1", False, "n1", ("xinv",)),
+    Block("cherry_hooper", False, "n_out", ("xcc",)),
+    Block("follower", False, "sf_out", ("xcout",)),
+    Block("output", True, "port_out"),
+]
+
+
+@dataclass
+class Measured:
+    """A block's Thevenin output and input-referred noise at its source impedance."""
+
+    source: complex
+    voc: complex
+    output: complex
+    inoise: float
+
+    @property
+    def gain(self):
+        """Available power gain, |Voc / Vs|^2 Re(Zs) / Re(Zout)."""
+        if not self.output.real > 0:
+            raise MeasureError(f"output resistance {self.output.real:.4g} ohm is not positive")
+        return abs(self.voc) ** 2 * self.source.real / self.output.real
+
+    @property
+    def noise(self):
+        """Noise factor at the source impedance, F = 1 + vn^2 / (4 k T0 Re(Zs))."""
+        return 1 + self.inoise ** 2 / (4 * BOLTZMANN * T0 * self.source.real)
+
+
+class Circuit:
+    """The whole LNA, flattened down to the leaf blocks: the schematic core, with the
+    wiring capacitance of its extraction, between the wrappers of the benches."""
+
+    def __init__(self, root, cells):
+        root = Path(root)
+        self.root = root
+        self.cells = Path(cells)
+        schematic = netlist.read_subcircuits(root / path for path in SCHEMATIC)
+        extracted = netlist.read_subcircuits([self.cells])
+        wrappers = netlist.read_subcircuits(root / path for path in WRAPPERS)
+        if CORE not in extracted or CORE not in schematic:
+            raise MeasureError(f"{CORE} is missing from {self.cells} or the schematic")
+        if not any(fields[0][0] == "c" for fields in extracted[CORE].elements):
+            raise MeasureError(f"{self.cells}: {CORE} holds no extracted capacitance")
+
+        core = schematic[CORE]
+        nets = set(core.ports)
+        for fields in core.elements:
+            nets.update(netlist.nodes(fields))
+        core = netlist.Subcircuit(CORE, core.ports, core.elements + netlist.wiring(extracted[CORE], CORE, nets))
+        subcircuits = {**wrappers, CORE: core}
+        if TOP not in subcircuits:
+            raise MeasureError(f"no {TOP} in {' '.join(WRAPPERS)}")
+        self.elements = netlist.flatten([["xfix", "port_in", "port_out", "pd_drive", "supply", "0", TOP]], subcircuits, FLATTENED)
+
+    def includes(self, header):
+        lines = [f".include {header}", f".include {self.cells.resolve()}"]
+        lines += [f".include {(self.root / path).resolve()}" for path in SCHEMATIC[1:]]
+        return lines
+
+
+def source_lines(node, impedance, frequency):
+    """Noiseless source of the given impedance at one frequency. A capacitive source
+    blocks dc by itself, an inductive one gets a large series capacitor."""
+    omega = 2 * math.pi * frequency
+    lines = ["vsig sig 0 dc 0 ac 1", f"rsig sig sig_r {impedance.real:.6g} noisy=0"]
+    if impedance.imag < 0:
+        return lines + [f"csig sig_r {node} {-1 / (omega * impedance.imag):.6g}"]
+    reactance = impedance.imag + 1 / (omega * BLOCK_FARAD)
+    return lines + [f"lsig sig_r sig_x {reactance / omega:.6g}", f"csig sig_x {node} {BLOCK_FARAD:.6g}"]
+
+
+def block_deck(circuit, number, source, frequency, header):
+    block = BLOCKS[number]
+    elements = circuit.elements
+    ties = []
+    lines = [f"bosinvlna model, {block.name} block", *circuit.includes(header), ".options sparse"]
+    lines += ["vsupply supply 0 {vdd}", "vpd pd_drive 0 0"]
+
+    if number == 0:
+        lines += ["vsig sig 0 dc 0 ac 1", f"rsig sig port_in {PORT_OHM} noisy=0"]
+    else:
+        before = BLOCKS[number - 1]
+        elements, far_net = netlist.cut(elements, before.output, before.far)
+        ties.append((before.output, far_net))
+        lines.append(f"rport port_in 0 {PORT_OHM} noisy=0")
+        lines += source_lines(far_net, source, frequency)
+    if block.far:
+        elements, far_net = netlist.cut(elements, block.output, block.far)
+        ties.append((block.output, far_net))
+    if block.output != "port_out":
+        lines.append(f"rload port_out 0 {PORT_OHM} noisy=0")
+
+    # the far side of each cut keeps its dc level through a noiseless resistor
+    lines += [f"rtie_{near} {near} {far} {TIE_OHM:.6g} noisy=0" for near, far in ties]
+    lines += [" ".join(fields) for fields in elements]
+    lines.append(f"iout 0 {block.output} dc 0 ac 0")
+
+    sweep = f"lin 1 {frequency:.6g} {frequency:.6g}"
+    out = f"v({block.output})"
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        f"ac {sweep}",
+        f"wrdata signal.dat {out}",
+        "alter @vsig[acmag] = 0",
+        "alter @iout[acmag] = 1",
+        f"ac {sweep}",
+        f"wrdata output.dat {out}",
+        "alter @vsig[acmag] = 1",
+        "alter @iout[acmag] = 0",
+        f"noise {out} vsig {sweep}",
+        "wrdata noise.dat inoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def compression_deck(circuit, number, source, frequency, levels, header):
+    """The LNA cut before one block and driven there from a noiseless source of the
+    given impedance, the tone stepped through the available powers (first dBm, step dB,
+    count), every later block in place as its load."""
+    block, before = BLOCKS[number], BLOCKS[number - 1]
+    first, step, count = levels
+    elements, far_net = netlist.cut(circuit.elements, before.output, before.far)
+    emf = math.sqrt(8 * source.real * 1e-3 * 10 ** (first / 10))
+    periods = SETTLE_PERIODS + STEP_PERIODS * (count - 1) + 1
+
+    lines = [f"bosinvlna model, {block.name} compression", *circuit.includes(header)]
+    lines += ["vsupply supply 0 {vdd}", "vpd pd_drive 0 0"]
+    lines += [f"rport port_in 0 {PORT_OHM} noisy=0", f"rload port_out 0 {PORT_OHM} noisy=0"]
+    lines += [f"rtie_{before.output} {before.output} {far_net} {TIE_OHM:.6g} noisy=0"]
+    lines += [" ".join(fields) for fields in elements]
+
+    # the first level settles, and every change falls on a zero crossing of the tone
+    lines += [
+        f"benv env 0 v = {emf:.6g} * pow(10, min(floor(max(time * {frequency:.6g} - {SETTLE_PERIODS - STEP_PERIODS}, 0)"
+        f" / {STEP_PERIODS}), {count - 1}) * {step:.6g} / 20)",
+        f"bsig sig 0 v = v(env) * sin(2 * pi * {frequency:.6g} * time)",
+    ]
+    lines += source_lines(far_net, source, frequency)[1:]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save env sig {block.output}",
+        f"tran {TIME_STEP:.6g} {periods / frequency:.6g} 0 {TIME_STEP:.6g}",
+        "let envelope = v(env)",
+        "let source = v(sig)",
+        f"let output = v({block.output})",
+        "wrdata compression.dat envelope source output",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def lna_deck(circuit, frequency, header):
+    """The whole LNA on the simulated netlist, extracted core included, as the noise bench has it."""
+    lines = ["bosinvlna model, whole lna", f".include {header}", f".include {circuit.cells.resolve()}"]
+    lines += [f".include {(circuit.root / path).resolve()}" for path in WRAPPERS]
+    lines += [
+        ".options sparse",
+        "vsupply supply 0 {vdd}",
+        "vpd pd_drive 0 0",
+        "vsig sig 0 dc 0 ac 1",
+        f"rsig sig port_in {PORT_OHM} noisy=0",
+        f"rload port_out 0 {PORT_OHM} noisy=0",
+        "xfix port_in port_out pd_drive supply 0 lna_fixture",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        f"noise v(port_out) vsig lin 1 {frequency:.6g} {frequency:.6g}",
+        "wrdata noise.dat inoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, deck):
+    """Runs one deck in its own folder and returns that folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.dat"):
+        stale.unlink()
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise MeasureError(f"{folder}: ngspice exit {result.returncode}")
+    failure = FAILED_RUN.search(log)
+    if failure:
+        raise MeasureError(f"{folder}: {failure.group(0).strip()}")
+    return folder
+
+
+def read_point(path, column):
+    value = read_table(path, [column], least_rows=1)[column]
+    if value.size != 1:
+        raise MeasureError(f"{path}: {value.size} points, expected one")
+    return value[0]
+
+
+def read_noise(path):
+    """Input-referred noise density in V/sqrt(Hz) from a one-point noise file."""
+    value = read_point(path, "inoise_spectrum")
+    if isinstance(value, complex) or not value > 0:
+        raise MeasureError(f"{path}: inoise_spectrum is {value}, not a positive density")
+    return float(value)
+
+
+def measure_block(circuit, number, source, frequency, header, folder):
+    folder = simulate(folder, block_deck(circuit, number, source, frequency, header))
+    out = f"v({BLOCKS[number].output})"
+    return Measured(
+        source=source,
+        voc=complex(read_point(folder / "signal.dat", out)),
+        output=complex(read_point(folder / "output.dat", out)),
+        inoise=read_noise(folder / "noise.dat"),
+    )
+
+
+def measure_compression(circuit, number, source, frequency, levels, header, folder):
+    """Available input power in dBm at each level, and the gain there against the first, in dB."""
+    folder = simulate(folder, compression_deck(circuit, number, source, frequency, levels, header))
+    table = read_table(folder / "compression.dat", ["time", "envelope", "source", "output"])
+    first, step, count = levels
+    power, gain = [], []
+    for index in range(count):
+        stop = (SETTLE_PERIODS + STEP_PERIODS * index) / frequency
+        start = stop - STEP_PERIODS / 2 / frequency
+        inside = (table["time"] >= start) & (table["time"] <= stop)
+        expected = math.sqrt(8 * source.real * 1e-3 * 10 ** ((first + step * index) / 10))
+        if not np.allclose(table["envelope"][inside], expected, rtol=1e-4):
+            raise MeasureError(f"{folder}: envelope of level {index} is not {expected:.4g} V")
+        emf = tone_phasor(table["time"], table["source"], frequency, start, stop)
+        output = tone_phasor(table["time"], table["output"], frequency, start, stop)
+        power.append(10 * math.log10(abs(emf) ** 2 / (8 * source.real) / 1e-3))
+        gain.append(20 * math.log10(abs(output) / abs(emf)))
+    return np.array(power), np.array(gain) - gain[0]
+
+
+def measure_lna(circuit, frequency, header, folder):
+    """Noise factor of the whole LNA from a 50 ohm port."""
+    folder = simulate(folder, lna_deck(circuit, frequency, header))
+    return 1 + read_noise(folder / "noise.dat") ** 2 / (4 * BOLTZMANN * T0 * PORT_OHM)

@@ -1,0 +1,131 @@
+from pathlib import Path
+
+from measure.post import MeasureError
+
+# nets that carry no signal, so a wiring capacitance to one of them stays
+# on the near side of a cut
+QUIET = {"0", "vss", "vdd", "vdd_sw", "vdd_core", "supply"}
+
+
+class Subcircuit:
+    def __init__(self, name, ports, elements):
+        self.name = name
+        self.ports = ports
+        self.elements = elements
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subcircuits(paths):
+    """Every .subckt of the files by lower-case name, each element as its list of fields."""
+    found = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise MeasureError(f"{path}: missing")
+        current = None
+        for line in logical_lines(path.read_text()):
+            fields = line.lower().split()
+            if fields[0] == ".subckt":
+                ports = [field for field in fields[2:] if "=" not in field]
+                current = found[fields[1]] = Subcircuit(fields[1], ports, [])
+            elif fields[0] == ".ends":
+                current = None
+            elif current is not None:
+                current.elements.append(fields)
+    return found
+
+
+def nodes(fields):
+    """Nets of an element. A subcircuit call ends in its cell name, a kit device in its model."""
+    plain = [field for field in fields[1:] if "=" not in field]
+    if fields[0][0] in "xq":
+        return plain[:-1]
+    if fields[0][0] in "rlcvieg":
+        return plain[:2]
+    raise MeasureError(f"element {fields[0]} is not read by the model")
+
+
+def with_nodes(fields, new):
+    count = len(nodes(fields))
+    return [fields[0], *new, *fields[1 + count:]]
+
+
+def flatten(elements, subcircuits, names):
+    """Elements with every call of the named subcircuits replaced by its body.
+    Inner nets and elements keep their names, so that a cut can name them."""
+    result = []
+    for fields in elements:
+        terminals = nodes(fields)
+        cell = fields[1 + len(terminals)] if fields[0][0] == "x" else None
+        if cell not in names:
+            result.append(fields)
+            continue
+        body = subcircuits[cell]
+        if len(body.ports) != len(terminals):
+            raise MeasureError(f"{fields[0]}: {len(terminals)} nets for the {len(body.ports)} ports of {cell}")
+        mapping = dict(zip(body.ports, terminals))
+        for inner in flatten(body.elements, subcircuits, names):
+            ends = [mapping.get(net, net) for net in nodes(inner)]
+            # a capacitance between two ports tied together is shorted
+            if inner[0][0] == "c" and len(set(ends)) == 1:
+                continue
+            result.append(with_nodes(inner, ends))
+    seen = set()
+    for fields in result:
+        if fields[0] in seen:
+            raise MeasureError(f"element {fields[0]} appears twice once flattened")
+        seen.add(fields[0])
+    return result
+
+
+def wiring(extracted, core, schematic_nets):
+    """Capacitors of the extracted core on the schematic's nets. A net that the schematic
+    lacks (an inner piece of Rs, a floating shape) is taken as vss."""
+    capacitors = []
+    for fields in extracted.elements:
+        if fields[0][0] != "c":
+            continue
+        ends = [net if net in schematic_nets else "vss" for net in nodes(fields)]
+        if ends[0] == ends[1]:
+            continue
+        capacitors.append(["cw_" + fields[0][1:], *ends, fields[3]])
+    if not capacitors:
+        raise MeasureError(f"no wiring capacitance in the extracted {core}")
+    return capacitors
+
+
+def cut(elements, net, far):
+    """Splits net in two. The far elements take net_far, as do the wiring capacitances
+    from net to a signal net of a far element."""
+    far_net = net + "_far"
+    far_nets = set()
+    for fields in elements:
+        if fields[0] in far:
+            far_nets.update(nodes(fields))
+    far_nets -= QUIET | {net}
+    missing = set(far) - {fields[0] for fields in elements}
+    if missing:
+        raise MeasureError(f"cut at {net}: no element {' '.join(sorted(missing))}")
+
+    result = []
+    for fields in elements:
+        terminals = nodes(fields)
+        moved = fields[0] in far
+        if fields[0].startswith("cw_") and net in terminals:
+            moved = any(other in far_nets for other in terminals if other != net)
+        if moved:
+            fields = with_nodes(fields, [far_net if node == net else node for node in terminals])
+        result.append(fields)
+    return result, far_net

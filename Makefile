@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MISMATCH_TAG := lna_core extracted, the other blocks schematic
 
-.PHONY: setup typical check test signoff layout layout_plot sbichar crossings mismatch plots clean
+.PHONY: setup typical check test signoff layout layout_plot sbichar crossings mismatch plots plot_runs clean
 
 # signoff runs the posts with the python3 on the PATH, so the packages go there
 setup:
@@ -114,9 +114,29 @@ mismatch: setup layout
 	grep '^sparam ss_cold mismatch: ' build/records/mismatch.log | sed 's/^sparam ss_cold mismatch: //; s/, \([a-z]\)/\n\1/g' >> records/mismatch.txt
 	cat records/mismatch.txt
 
-# s-parameter plot from the last signoff run
+# datasheet plots, from the last signoff run unless PLOT_RUNS names other
+# folders of BENCH/CORNER runs (make plots PLOT_RUNS=build/plot_runs)
+PLOT_RUNS ?=
+
 plots:
-	$(PYTHON) scripts/plot_sparam.py
+	$(PYTHON) scripts/plot_sparam.py $(PLOT_RUNS)
+	$(PYTHON) scripts/plot_compression.py $(PLOT_RUNS)
+	$(PYTHON) scripts/plot_wake.py $(PLOT_RUNS)
+
+# the plotted benches at the corners with signoff sim, outside CI. signoff sim
+# keeps only the last corner of a bench, so each corner's folder is copied to
+# build/plot_runs as soon as it is made.
+PLOT_BENCHES := stability noise compression wake
+
+plot_runs: setup layout
+	rm -rf build/plot_runs build/records/plot_runs.json
+	@for bench in $(PLOT_BENCHES); do \
+	  for corner in $(CORNERS); do \
+	    $(PYTHON) scripts/figures.py sim $(CONFIG) $$bench $$corner build/records/plot_runs.json || exit 1; \
+	    mkdir -p build/plot_runs/$$bench; \
+	    cp -r build/signoff/$(basename $(notdir $(CONFIG))).sim.$$bench/spec/$$bench/$$corner build/plot_runs/$$bench/; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

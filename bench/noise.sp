@@ -28,5 +28,13 @@ echo "nf_center_db = $&nf_center"
 setplot noise2
 set filetype=ascii
 write noise_summary.raw
+
+* wide spectrum for the datasheet plot, without device contributions
+noise v(port_out) vsig lin 81 1g 5g
+setplot noise3
+let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt nf_db
 .endc
 .end

@@ -80,10 +80,19 @@ three of them on the revised core. `make crossings` records the runs at the cros
 ranges in records/crossings.txt, and `make mismatch` the SBI2 offset over ten seeds at ss_cold
 in records/mismatch.txt.
 
-![S21 and S11 at the three corners](doc/sparam.png)
+![S21, S11 and noise figure at the three corners](doc/sparam.png)
 
-The plot is drawn by `make plots` (scripts/plot_sparam.py) from the stability bench of the
-last `signoff run`, with lna_core extracted.
+![Output power and gain against input power at 2.44 GHz](doc/compression.png)
+
+![Stage biases after the power-down release](doc/wake.png)
+
+`make plots` draws these from the stability, noise, compression and wake benches of the last
+`signoff run`, with lna_core extracted (scripts/plot_sparam.py, plot_compression.py and
+plot_wake.py). The noise bench sweeps 1 to 5 GHz for the plot after the band sweep that its
+figures come from. `make plot_runs` makes the same runs with `signoff sim` and keeps every
+corner in build/plot_runs, from which `make plots PLOT_RUNS=build/plot_runs` draws. The plots
+in doc/ were drawn that way. plot_compression.py takes `--model FILE`, a text file of input and
+output power in dBm, and draws it dashed over the runs.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
@@ -118,8 +127,8 @@ The project needs `signoff`, the sign-off command installed on these machines. O
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 signoff/pending, which .ci/run prints. Other targets: `make layout` (the core's GDS in build/,
 which typical and check make first), `make layout_plot`, `make sbichar` (inverter and rail
-resistor record), `make crossings` (crossing record), `make mismatch` (ten seeds at ss_cold)
-and `make plots`.
+resistor record), `make crossings` (crossing record), `make mismatch` (ten seeds at ss_cold),
+`make plots` and `make plot_runs`.
 
 ## Files
 
@@ -129,7 +138,7 @@ and `make plots`.
 | layout/ | lna_core.tcl, the Magic script that draws the core |
 | bench/ | ngspice testbenches and the shared fixture (ports, mixer input load, supply grid, pd driver), the core bench and the characterisation benches |
 | measure/ | Python measurement code: noise shares, Touchstone reduction (k, mu), tone phasors, compression, intercept, loop gain, wake-up, and the shared run-folder reader (post.py) |
-| scripts/ | figure tables for make, the S-parameter and layout plots |
+| scripts/ | figure tables for make, the datasheet and layout plots |
 | tests/ | unit tests of the measurement code and scripts, and the planted faults |
 | signoff/ | configurations (bosinvlna, kind models, and lna_core, kind analog), the locked limits and the pending list |
 | crossing/ | configuration of the crossing corners, run outside CI |

@@ -1,6 +1,6 @@
 CONFIG := signoff/bosinvlna.toml
 CROSSINGS := crossing/crossings.toml
-BENCHES := sparam noise stability loop wake compression twotone follower
+BENCHES := sparam noise stability loop wake compression twotone follower model
 CORNERS := tt ss_cold ff_hot
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_pbcs ff_hot_pwcs tt_rwcs_cbcs tt_rbcs_cwcs
 PYTHON ?= python3

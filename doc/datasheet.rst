@@ -303,7 +303,7 @@ Noise figure follows the IEEE definition with the source at T0 = 290 K, from noi
 resistors. In the noise bench SBI1 and Rf1 give 47% of the noise power at tt (0.28 and 0.19),
 INV 18% and Rf2 and SBI2 6% each.
 
-@nfplot@
+The noise figure against frequency is the third panel of the plot under Gain.
 
 Input match
 -----------
@@ -404,7 +404,7 @@ that reaches it. At -32 dBm the SBI2 output swings 287, 144 and 280 mV, over the
 row at tt and ff_hot (listed in signoff/pending), while the follower keeps at least 23 uA over
 the cycle.
 
-@poutplot@
+.. image:: compression.png
 
 Intercept
 ---------
@@ -532,7 +532,7 @@ pd is released at 50 ns through 500 ohm with a 200 ps edge. Every stage bias (SB
 output, INV output, SBI2 output, follower gate and source, vdd_sw and the mixer gate) is
 followed to within 10% of its final value, and the mixer gate is the last at every corner.
 
-@wakeplot@
+.. image:: wake.png
 
 Stability
 ---------
@@ -714,5 +714,9 @@ capacitance. DRC is clean in the kit's KLayout deck and LVS matches the schemati
 Plots
 -----
 
-Every plot is drawn from the run folders of the last ``signoff run`` by ``make plots``, and the
-layout by ``make layout_plot`` (scripts/plot_layout.py).
+The plots of S21, S11 and NF (doc/sparam.png), of compression (doc/compression.png) and of
+wake-up (doc/wake.png) are tagged extracted. They were drawn by ``make plots
+PLOT_RUNS=build/plot_runs`` from the runs of ``make plot_runs``, which runs the stability,
+noise, compression and wake benches with ``signoff sim`` at the three corners and gave the same
+figures as the ``signoff run``. ``make plots`` alone draws them from the last ``signoff run``.
+The layout plot is drawn by ``make layout_plot`` (scripts/plot_layout.py).

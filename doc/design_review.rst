@@ -116,9 +116,10 @@ Second review
    * - S4
      - A signed model error passes the model_nf row however low the model reads.
      - serious
-     - The model is not built yet. Its nf_error_db must be the absolute difference, tested
-       with the model 1 dB below and 1 dB above the transistors. Listed in signoff/pending.
-     - the model's unit tests, when built
+     - nf_error_db is the absolute difference of the cascade and the whole LNA (0.12, 0.22
+       and 0.09 dB at tt, ss_cold and ff_hot, signoff run). A model 1 dB below and one 1 dB
+       above the transistors both give 1 dB.
+     - tests/test_model.py (test_model_one_db_below_and_above_the_transistors), row model_nf
    * - S5
      - The follower bias was taken from an rms current used as a peak, so it cuts off each
        cycle at -32 dBm.

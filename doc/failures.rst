@@ -96,3 +96,20 @@ Noise contributions not readable in the deck
 ngspice cannot take a vector whose name holds the dots of a subcircuit path into an expression,
 so the noise deck could not print the share of Rf1 and SBI1 itself. The deck now writes the
 integrated noise summary as an ascii raw file, and measure/noise.py reads it.
+
+Model source left floating at DC
+--------------------------------
+
+The first Cherry-Hooper block bench stopped in its operating point with a singular matrix.
+SBI1's output impedance is capacitive, so the source was realised with a series capacitor,
+and the DC-blocking capacitor in series with it left a node with no DC path. A capacitive
+source now uses its own capacitor as the DC block, and only an inductive one gets the 10 nF
+block. The model bench then ran at every corner (model_nf 0.12, 0.22 and 0.09 dB).
+
+Model compression window past the end of the transient
+------------------------------------------------------
+
+The first run of the records bench (``signoff sim model/records.toml sweep``) stopped at
+2.40 GHz because the last input step ended exactly at the stop time of the transient, and the
+tone phasor needs data up to the end of its window. The transient now runs one period longer
+than its last step.

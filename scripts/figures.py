@@ -23,11 +23,17 @@ def run_folder(config, bench, corner):
     return Path("build/signoff") / f"{Path(config).stem}.sim.{bench}" / "spec" / bench / corner
 
 
+def main_log(folder):
+    """run.log of a deck, or command.log of a command bench such as the model."""
+    for name in ("run.log", "command.log"):
+        if (folder / name).is_file():
+            return folder / name
+    raise SystemExit(f"figures: {folder / 'run.log'} missing")
+
+
 def figures(folder):
     found = {}
-    logs = [folder / "run.log", folder / "post.log"]
-    if not logs[0].is_file():
-        raise SystemExit(f"figures: {logs[0]} missing")
+    logs = [main_log(folder), folder / "post.log"]
     for log in logs:
         if log.is_file():
             for line in log.read_text().splitlines():
@@ -64,7 +70,7 @@ def folder_failures(config, bench, folder, printed):
     allowed = [name.lower() for name in entry.get("may_fail", [])]
     found = []
 
-    measures = {(match[1] or match[2] or match[3]).lower() for match in FAILED.finditer((folder / "run.log").read_text())}
+    measures = {(match[1] or match[2] or match[3]).lower() for match in FAILED.finditer(main_log(folder).read_text())}
     if failed := sorted(measures - set(allowed)):
         found.append(f"the measure of {', '.join(failed)} failed")
 

@@ -28,6 +28,10 @@ deck = "bench/follower.sp"
 name = "wake"
 deck = "bench/wake.sp"
 post = "python3 -m measure.wake"
+
+[[bench]]
+name = "model"
+command = "python3 -m model"
 """
 LIMITS = """[[spec]]
 name = "s21_band"
@@ -38,6 +42,11 @@ min = 7
 name = "power"
 figure = "wake.power_mw"
 max = 0.8
+
+[[spec]]
+name = "model_nf"
+figure = "model.nf_error_db"
+max = 0.5
 """
 SPARAM_LOG = """Circuit: bosinvlna s-parameters across the band
 mixer_gate_v = 0.5
@@ -91,6 +100,22 @@ def test_a_bench_run_again_replaces_only_its_own_figures(project):
     assert store["tt"]["sparam.s21_min_db"] == pytest.approx(9.5)
     assert store["tt"]["follower.follower_gain"] == pytest.approx(0.7707)
     assert store["ss_cold"] == {"follower.mixer_gate_v": 0.4987, "follower.follower_gain": 0.7707}
+
+
+def test_command_bench_is_read_from_its_command_log(project):
+    folder = figures.run_folder("lna.toml", "model", "tt")
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("nf_cascade_db = 4.46632\nnf_error_db = 0.116834\n")
+    figures.collect("lna.toml", "model", "tt", "store.json")
+    assert json.loads(Path("store.json").read_text())["tt"]["model.nf_error_db"] == pytest.approx(0.116834)
+
+
+def test_command_bench_without_its_row_figure_stops_collect(project):
+    folder = figures.run_folder("lna.toml", "model", "tt")
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("nf_cascade_db = 4.46632\n")
+    with pytest.raises(SystemExit, match="nf_error_db"):
+        figures.collect("lna.toml", "model", "tt", "store.json")
 
 
 def test_table_prints_every_figure(project, capsys):

@@ -36,9 +36,7 @@ def test_unequal_stages_in_both_orders():
 
 def test_model_one_db_below_and_above_the_transistors():
     transistors = 4.4
-    below = cascade.db(cascade.friis([stage("a", 10, 2.0), stage("b", 6, 6.0)]))
-    shift = transistors - 1.0 - below
-    assert cascade.nf_error_db(below + shift, transistors) == pytest.approx(1.0)
+    assert cascade.nf_error_db(transistors - 1.0, transistors) == pytest.approx(1.0)
     assert cascade.nf_error_db(transistors + 1.0, transistors) == pytest.approx(1.0)
 
 

@@ -13,30 +13,11 @@ output transformers are lumped models (Q = 10) outside the core.
 
 The core (lna_core) is drawn in Magic from the kit's device generators, DRC clean and LVS
 matched, and every whole-LNA bench simulates its extracted netlist. The LNA meets its rows at
-tt and ff_hot, and at ss_cold it misses the gain rows (S21 5.1 dB against 7 dB). The cascade
-model is not built yet. The datasheet (doc/datasheet.rst) gives every figure with its tag.
-
-## Block diagram
-
-```
-          lna_input_network         lna_core (drawn)                   lna_follower          lna_output_network
-50 ohm --[Lp 1.92n : Ls 50.3n]--Cin--+--SBI1--+--INV--+--SBI2--+--Cc--M_sf (source)--Cout--+--[27.7n : 1.33n]-- 50 ohm
-                                     |__Rf1___|       |__Rf2___|       |        |          |
-                                        rppd            rhigh        rhigh    rppd     mixer gate
-                                                                    divider   load    (bench load)
-vdd --[lna_header: PMOS, gate = pd]-- vdd_sw (4.8 pF) --Rs (rsil)-- vdd_core (4.5 pF) feeds SBI1, INV and SBI2
-                                      vdd_sw feeds the follower and its divider
-```
-
-## Ports
-
-| Port | Direction | Function |
-|---|---|---|
-| rf_in | input | RF input, from the input network (50 ohm port stepped up to about 1.4 kohm) |
-| rf_out | output | mixer gate, AC-coupled; the mixer keeps its own DC bias |
-| pd | input | power-down, active high (pd at vdd turns the header off) |
-| vdd | supply | 1.14 to 1.26 V |
-| vss | ground | |
+tt and ff_hot, and at ss_cold it misses the gain rows (S21 5.1 dB against 7 dB). A Python
+cascade model of the five blocks (doc/model.rst) agrees with the extracted transistors in noise
+figure within 0.22 dB at every corner. The IP holds no logic, so it has no logic testbench and
+no OpenROAD flow. The datasheet (doc/datasheet.rst) gives every figure with its limit, margin,
+tag and run.
 
 ## Results
 
@@ -45,7 +26,8 @@ locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and f
 1.26 V, 85 C, passives bcs). In that run lna_core is its extracted netlist (capacitance only)
 and the header, follower and networks are schematic, so every row below is on the extracted
 core. signoff words these rows as "on the schematic", because the other blocks have no
-layout. No figure is from the model. The typical column is also what `make typical` prints.
+layout. model_nf compares the cascade model (model/) with the whole LNA on the extracted core,
+both run by the model bench. The typical column is also what `make typical` prints.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -63,7 +45,7 @@ layout. No figure is from the model. The typical column is also what `make typic
 | loop_margin, least phase margin (deg) | at least 45 | 72.5 | 72.3 | 72.2 | met |
 | nf_typical, stretch (dB) | at most 4.5, tt | 4.38 | | | met (stretch) |
 | iip3, stretch (dBm) | at least -22, tt | -21.2 | | | met (stretch) |
-| model_nf | at most 0.5 dB | | | | model not built |
+| model_nf, model against transistors (dB) | at most 0.5 | 0.12 | 0.22 | 0.09 | met |
 
 The project's own budget rows: the gain from the SBI1 gate to the SBI2 output
 (core_gain_ceiling, at most 19 dB) is 20.1, 11.8 and 21.6 dB, the SBI2 swing at -32 dBm
@@ -95,6 +77,28 @@ in doc/ were drawn that way. plot_compression.py takes `--model FILE`, a text fi
 output power in dBm, and draws it dashed over the runs.
 
 ![lna_core layout](doc/lna_core_layout.png)
+
+## Block diagram
+
+```
+          lna_input_network         lna_core (drawn)                   lna_follower          lna_output_network
+50 ohm --[Lp 1.92n : Ls 50.3n]--Cin--+--SBI1--+--INV--+--SBI2--+--Cc--M_sf (source)--Cout--+--[27.7n : 1.33n]-- 50 ohm
+                                     |__Rf1___|       |__Rf2___|       |        |          |
+                                        rppd            rhigh        rhigh    rppd     mixer gate
+                                                                    divider   load    (bench load)
+vdd --[lna_header: PMOS, gate = pd]-- vdd_sw (4.8 pF) --Rs (rsil)-- vdd_core (4.5 pF) feeds SBI1, INV and SBI2
+                                      vdd_sw feeds the follower and its divider
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| rf_in | input | RF input, from the input network (50 ohm port stepped up to about 1.4 kohm) |
+| rf_out | output | mixer gate, AC-coupled; the mixer keeps its own DC bias |
+| pd | input | power-down, active high (pd at vdd turns the header off) |
+| vdd | supply | 1.14 to 1.26 V |
+| vss | ground | |
 
 ## Use
 
@@ -128,7 +132,8 @@ of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is lis
 signoff/pending, which .ci/run prints. Other targets: `make layout` (the core's GDS in build/,
 which typical and check make first), `make layout_plot`, `make sbichar` (inverter and rail
 resistor record), `make crossings` (crossing record), `make mismatch` (ten seeds at ss_cold),
-`make plots` and `make plot_runs`.
+`make model_records` (the cascade model across the band and in compression at the three
+corners, records/model.txt), `make plots` and `make plot_runs`.
 
 ## Files
 
@@ -137,13 +142,14 @@ resistor record), `make crossings` (crossing record), `make mismatch` (ten seeds
 | netlist/ | one SPICE subcircuit a block: lna_sbi, lna_inv, lna_core, lna_follower, lna_header, lna_input_network, lna_output_network, bosinvlna |
 | layout/ | lna_core.tcl, the Magic script that draws the core |
 | bench/ | ngspice testbenches and the shared fixture (ports, mixer input load, supply grid, pd driver), the core bench and the characterisation benches |
+| model/ | the cascade model: Friis and intercept equations (cascade.py), block benches cut from the flattened LNA (benches.py, netlist.py), the model bench (`python3 -m model`) and its records (records.py, records.toml) |
 | measure/ | Python measurement code: noise shares, Touchstone reduction (k, mu), tone phasors, compression, intercept, loop gain, wake-up, and the shared run-folder reader (post.py) |
 | scripts/ | figure tables for make, the datasheet and layout plots |
-| tests/ | unit tests of the measurement code and scripts, and the planted faults |
+| tests/ | unit tests of the measurement code, the model and the scripts, and the planted faults |
 | signoff/ | configurations (bosinvlna, kind models, and lna_core, kind analog), the locked limits and the pending list |
 | crossing/ | configuration of the crossing corners, run outside CI |
 | records/ | recorded runs outside CI |
-| doc/ | datasheet, design review, failures and attempts |
+| doc/ | datasheet, model, design review, failures and attempts |
 
 scikit-rf reads the Touchstone files. numpy, scipy, matplotlib and pytest are the other
 Python packages. The layout plot uses KLayout's Python module, which is in $PYTHON_EXE.

@@ -627,6 +627,11 @@ near half of vdd_core. The follower gate sits at 1.09 V from its rhigh divider a
 at 0.53 V, so the follower carries 195 uA at tt. The output network presents about 1 kohm to
 the follower, so that the swing at the compression point needs little peak current.
 
+These bias figures are tagged extracted. The voltages are the operating points of the wake
+bench, the follower current is follower_dc_ua of the compression bench, and the header
+resistance is the drop from the supply to vdd_sw, less that of the 2 ohm grid, over the supply
+current of the wake bench, all from ``signoff run signoff/bosinvlna.toml``.
+
 Mismatch
 --------
 

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from measure.post import MeasureError, figure_lines, run_post
+from model import netlist
 
 SUMMARY = "noise_summary.raw"
 
@@ -60,31 +61,7 @@ def read_summary(path):
 
 def read_subcircuits(paths):
     """Ports and element lines of every .subckt in the files, by lower-case name."""
-    subcircuits = {}
-    for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise NoiseError(f"{path}: missing")
-        lines = []
-        for raw in path.read_text().splitlines():
-            line = raw.split(";")[0].strip()
-            if not line or line.startswith("*"):
-                continue
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        current = None
-        for line in lines:
-            fields = line.lower().split()
-            if fields[0] == ".subckt":
-                ports = [field for field in fields[2:] if "=" not in field]
-                current = subcircuits[fields[1]] = (ports, [])
-            elif fields[0] == ".ends":
-                current = None
-            elif current is not None:
-                current[1].append(fields)
-    return subcircuits
+    return {name: (cell.ports, cell.elements) for name, cell in netlist.read_subcircuits(paths).items()}
 
 
 def leaf_devices(subcircuits, name, nets, path=()):

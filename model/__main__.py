@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-from measure.post import MeasureError, figure_lines
+from measure.post import MeasureError, figure_lines, run_post
 from model import benches, cascade
 
 FREQUENCY = 2.44e9
@@ -54,19 +54,11 @@ def run(folder, header, cells, temperature, frequency=FREQUENCY):
     return figures
 
 
-def main():
-    try:
-        env = environment()
-        temperature = float(env["SIGNOFF_TEMP"]) + 273.15
-        figures = run(Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], temperature)
-        lines = figure_lines(figures)
-    except (MeasureError, ValueError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+def measure(folder):
+    env = environment()
+    temperature = float(env["SIGNOFF_TEMP"]) + 273.15
+    return figure_lines(run(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], temperature))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_post("model", measure, []))

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.post import MeasureError, figure_lines
+from measure.post import MeasureError, figure_lines, run_post
 from model import benches, cascade
 from model.__main__ import environment, mismatch_db, stages
 
@@ -62,22 +62,15 @@ def sweep(folder, header, cells, temperature, frequencies):
     return figures, lines + curve if CENTER in frequencies else lines
 
 
-def main(argv):
-    frequencies = [float(value) * 1e9 for value in argv] or FREQUENCIES
-    try:
-        env = environment()
-        folder = Path(env["SIGNOFF_DIR"])
-        temperature = float(env["SIGNOFF_TEMP"]) + 273.15
-        figures, lines = sweep(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], temperature, frequencies)
-        printed = figure_lines(figures)
-    except (MeasureError, ValueError, OSError) as error:
-        print(f"model.records: {error}", file=sys.stderr)
-        return 1
+def measure(folder, frequencies):
+    env = environment()
+    temperature = float(env["SIGNOFF_TEMP"]) + 273.15
+    figures, lines = sweep(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], temperature, frequencies)
+    printed = figure_lines(figures)
     (folder / "records.txt").write_text("\n".join(lines) + "\n")
-    for line in printed:
-        print(line)
-    return 0
+    return printed
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    chosen = [float(value) * 1e9 for value in sys.argv[1:]] or FREQUENCIES
+    sys.exit(run_post("model.records", lambda folder: measure(folder, chosen), []))

@@ -15,7 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from plotting import ROOT, arguments, corner_folder, model_curve, run, transfer_curve
+from plotting import arguments, corner_folder, finish_axis, model_curve, run, save, transfer_curve
 
 
 def draw(options):
@@ -37,17 +37,13 @@ def draw(options):
     power.set_ylabel("output power (dBm)", fontsize=8)
     gain.set_ylabel("transducer gain (dB)", fontsize=8)
     for axis in (power, gain):
-        axis.set_xlabel("available input power (dBm)", fontsize=8)
-        axis.tick_params(labelsize=8)
-        axis.grid(True, alpha=0.4)
+        finish_axis(axis, "available input power (dBm)")
     power.legend(fontsize=7, loc="lower right")
     figure.suptitle("bosinvlna compression at 2.44 GHz, lna_core extracted (dots: input 1 dB compression points)",
                     fontsize=9)
     figure.tight_layout()
 
-    path = options.output or ROOT / "doc/compression.png"
-    figure.savefig(path)
-    return path
+    return save(figure, options, "compression.png")
 
 
 def main(argv=None):

@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 import skrf
 
-from plotting import ROOT, PlotError, arguments, corner_folder, limit, noise_spectrum, run
+from plotting import PlotError, arguments, corner_folder, finish_axis, limit, noise_spectrum, run, save
 
 BAND = (2.40, 2.48)
 SPAN = (1.0, 5.0)
@@ -54,17 +54,12 @@ def draw(options):
     for axis, title in ((gain, "S21 (dB)"), (match, "S11 (dB)"), (noise, "NF (dB)")):
         axis.axvspan(*BAND, color="0.88")
         axis.set_xlim(*SPAN)
-        axis.set_xlabel("frequency (GHz)", fontsize=8)
-        axis.set_title(title, fontsize=9)
-        axis.tick_params(labelsize=8)
-        axis.grid(True, alpha=0.4)
+        finish_axis(axis, "frequency (GHz)", title)
     gain.legend(fontsize=7)
     figure.suptitle("bosinvlna S21, S11 and noise figure, lna_core extracted (band shaded, limits dashed)", fontsize=9)
     figure.tight_layout()
 
-    path = options.output or ROOT / "doc/sparam.png"
-    figure.savefig(path)
-    return path
+    return save(figure, options, "sparam.png")
 
 
 def main(argv=None):

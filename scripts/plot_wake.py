@@ -14,7 +14,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from plotting import RELEASE, ROOT, WAKE_NODES, arguments, corner_folder, run, wake_traces
+from plotting import RELEASE, WAKE_NODES, arguments, corner_folder, finish_axis, run, save, wake_traces
 
 SHOWN_NS = (40, 140)
 
@@ -28,18 +28,13 @@ def draw(options):
             axis.plot(time[shown] * 1e9, nodes[node][shown], linewidth=1, label=node)
         axis.axvline(RELEASE * 1e9, color="k", linewidth=0.8, linestyle="--")
         axis.set_xlim(*SHOWN_NS)
-        axis.set_title(corner, fontsize=9)
-        axis.set_xlabel("time (ns)", fontsize=8)
-        axis.tick_params(labelsize=8)
-        axis.grid(True, alpha=0.4)
+        finish_axis(axis, "time (ns)", corner)
     axes[0][0].set_ylabel("voltage (V)", fontsize=8)
     figure.legend(*axes[0][0].get_legend_handles_labels(), fontsize=7, loc="center right")
     figure.suptitle("bosinvlna wake-up of the stage biases, pd released at 50 ns, lna_core extracted", fontsize=9)
     figure.tight_layout(rect=(0, 0, 0.86, 1))
 
-    path = options.output or ROOT / "doc/wake.png"
-    figure.savefig(path)
-    return path
+    return save(figure, options, "wake.png")
 
 
 def main(argv=None):

@@ -128,3 +128,17 @@ def run(name, draw):
         return 1
     print(f"{name}: wrote {path}")
     return 0
+
+
+def finish_axis(axis, xlabel, title=None):
+    if title:
+        axis.set_title(title, fontsize=9)
+    axis.set_xlabel(xlabel, fontsize=8)
+    axis.tick_params(labelsize=8)
+    axis.grid(True, alpha=0.4)
+
+
+def save(figure, options, name):
+    path = options.output or ROOT / "doc" / name
+    figure.savefig(path)
+    return path

@@ -9,9 +9,9 @@ import numpy as np
 from measure.post import MeasureError, read_table
 from measure.spectrum import tone_phasor
 from model import netlist
+from model.cascade import T0
 
 BOLTZMANN = 1.380649e-23
-T0 = 290.0
 PORT_OHM = 50.0
 TIE_OHM = 10e6
 BLOCK_FARAD = 10e-9

@@ -5,10 +5,10 @@ import numpy as np
 
 from measure.post import MeasureError, figure_lines, run_post
 from model import benches, cascade
+from model.__main__ import FREQUENCY as CENTER
 from model.__main__ import environment, mismatch_db, stages
 
 FREQUENCIES = [2.40e9, 2.42e9, 2.44e9, 2.46e9, 2.48e9]
-CENTER = 2.44e9
 
 # lna input from -50 to -14 dBm, each block driven at the same levels
 # shifted by the small-signal gain before it

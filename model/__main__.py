@@ -9,12 +9,11 @@ FREQUENCY = 2.44e9
 
 
 def environment():
-    values = {}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
+    """Header, simulated netlist and temperature in kelvin of the corner that signoff gives."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
         if not os.environ.get(name):
             raise MeasureError(f"{name} is not set")
-        values[name] = os.environ[name]
-    return values
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
 
 def stages(circuit, frequency, header, folder, temperature):
@@ -55,9 +54,7 @@ def run(folder, header, cells, temperature, frequency=FREQUENCY):
 
 
 def measure(folder):
-    env = environment()
-    temperature = float(env["SIGNOFF_TEMP"]) + 273.15
-    return figure_lines(run(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], temperature))
+    return figure_lines(run(folder, *environment()))
 
 
 if __name__ == "__main__":

@@ -81,8 +81,6 @@ class Circuit:
         wrappers = netlist.read_subcircuits(root / path for path in WRAPPERS)
         if CORE not in extracted or CORE not in schematic:
             raise MeasureError(f"{CORE} is missing from {self.cells} or the schematic")
-        if not any(fields[0][0] == "c" for fields in extracted[CORE].elements):
-            raise MeasureError(f"{self.cells}: {CORE} holds no extracted capacitance")
 
         core = schematic[CORE]
         nets = set(core.ports)

@@ -49,7 +49,7 @@ def at_frequency(circuit, frequency, header, folder, temperature):
 
 def sweep(folder, header, cells, temperature, frequencies):
     circuit = benches.Circuit(Path.cwd(), cells)
-    figures, lines = {}, []
+    figures, lines, curve = {}, [], []
     lines.append(f"{'frequency_ghz':>14} {'s21_db':>8} {'nf_db':>8} {'ip1db_dbm':>10} {'iip3_dbm':>9}")
     for frequency in frequencies:
         tag = f"f{frequency / 1e6:.0f}"
@@ -59,13 +59,11 @@ def sweep(folder, header, cells, temperature, frequencies):
         if frequency == CENTER:
             curve = ["", f"output power into 50 ohm at {CENTER / 1e9:.2f} GHz", f"{'pin_dbm':>8} {'pout_dbm':>9} {'gain_db':>8}"]
             curve += [f"{level:>8.1f} {level + value:>9.2f} {value:>8.2f}" for level, value in zip(pin, gain)]
-    return figures, lines + curve if CENTER in frequencies else lines
+    return figures, lines + curve
 
 
 def measure(folder, frequencies):
-    env = environment()
-    temperature = float(env["SIGNOFF_TEMP"]) + 273.15
-    figures, lines = sweep(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], temperature, frequencies)
+    figures, lines = sweep(folder, *environment(), frequencies)
     printed = figure_lines(figures)
     (folder / "records.txt").write_text("\n".join(lines) + "\n")
     return printed

@@ -1,14 +1,15 @@
 CONFIG := signoff/bosinvlna.toml
 CROSSINGS := crossing/crossings.toml
 BENCHES := sparam noise stability loop wake compression twotone follower model
-CORNERS := tt ss_cold ff_hot
-CROSSING_CORNERS := ss_cold_hv ff_hot_lv ss_cold_pbcs ff_hot_pwcs tt_rwcs_cbcs tt_rbcs_cwcs
+CORNERS := tt ss_cold ss_hot ff_cold ss_cold_hv
+CROSSING_CORNERS := ss_cold_hv_rbcs_cwcs ss_hot_hv ss_cold_rwcs_cbcs ss_hot_hv_rwcs_cbcs ff_cold_lv ff_hot \
+	tt_cold_rwcs_cbcs tt_cold_rbcs_cwcs tt_hot_rwcs_cbcs tt_hot_rbcs_cwcs
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MISMATCH_TAG := lna_core extracted, the other blocks schematic
 
-.PHONY: setup typical check test signoff layout layout_plot sbichar crossings mismatch model_records plots plot_runs clean
+.PHONY: setup typical check test signoff layout layout_plot calibration sbichar crossings mismatch model_records plots plot_runs clean
 
 # signoff runs the posts with the python3 on the PATH, so the packages go there
 setup:
@@ -47,6 +48,12 @@ layout:
 	rm -f build/layout/lna_core.gds
 	$(MAGIC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/lna_core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+
+# the rail calibration table, from a code sweep of each die on the extracted
+# core; it rewrites bench/calibration.inc and records/calibration.txt
+calibration: setup layout
+	$(PYTHON) scripts/calibration.py run
+	$(PYTHON) scripts/calibration.py table
 
 # layout plot for the documents
 layout_plot: layout
@@ -114,14 +121,14 @@ mismatch: setup layout
 	grep '^sparam ss_cold mismatch: ' build/records/mismatch.log | sed 's/^sparam ss_cold mismatch: //; s/, \([a-z]\)/\n\1/g' >> records/mismatch.txt
 	cat records/mismatch.txt
 
-# the cascade model across the band and in compression at the three corners,
+# the cascade model across the band and in compression at the five corners,
 # outside CI; a corner that writes no table stops the target
 MODEL_RECORDS := model/records.toml
 MODEL_RUN := build/signoff/model_records.sim.sweep/spec/sweep
 
 model_records: setup layout
 	mkdir -p build/records
-	echo "cascade model at the three corners, written by make model_records (signoff sim $(MODEL_RECORDS) sweep, block benches on the core schematic with the wiring capacitance of its extraction)" > build/records/model.txt
+	echo "cascade model at the five corners, written by make model_records (signoff sim $(MODEL_RECORDS) sweep, block benches on the core schematic with the wiring capacitance of its extraction)" > build/records/model.txt
 	@for corner in $(CORNERS); do \
 	  rm -f $(MODEL_RUN)/$$corner/records.txt; \
 	  signoff sim $(MODEL_RECORDS) sweep --corner $$corner > build/records/model_$$corner.log 2>&1; \

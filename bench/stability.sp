@@ -1,10 +1,12 @@
 * stability of the whole lna from its s-parameters, 0.1 to 20 GHz
 .include netlist/bosinvlna.spice
 .include bench/fixture.inc
+.include bench/calibration.inc
+.include bench/trim.inc
 
 vsup supply 0 {vdd}
 vpd pd_drive 0 0
-xfix port_in port_out pd_drive supply 0 lna_fixture
+xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 low_gain_drive 0 lna_fixture
 
 vp1 port_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 port_out 0 dc 0 ac 1 portnum 2 z0 50

@@ -6,7 +6,8 @@ SBI1, the Cherry-Hooper stage (INV and SBI2 with Rf2), the follower and the outp
 Each block is characterised at the output impedance of the block before it, and the blocks
 are combined by the Friis formula. The model bench holds the cascade noise figure at 2.44 GHz
 to the noise figure of the whole LNA on the extracted core, at every corner (row model_nf,
-at most 0.5 dB).
+at most 0.5 dB). Every deck of the model runs at the rail code that the calibration rule
+gives at its corner, as the transistor benches do.
 
 Equations
 ---------
@@ -49,10 +50,13 @@ blocks it simulates in ``cell``. It runs at the corner that signoff gives it, th
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and writes every deck and result in its own run folder.
 No result is shared with another bench and nothing is cached.
 
-Every block bench is the whole LNA with its fixture, flattened down to the leaf blocks and cut
-at the two ends of the block under test. The far side of a cut is renamed and keeps its DC
-level through a 10 Mohm noiseless resistor, so every device carries its own bias current. The
-block is driven at its input by a noiseless source of the impedance measured in the bench
+Every block bench is the whole LNA with its fixture, flattened down to the core and cut at the
+two ends of the block under test. The rail (lna_rail) and the gain switch (lna_gain_switch)
+stay whole and are taken from $SIGNOFF_NETLIST, like the header, the follower and both
+networks. The gain switch lies across Rf2 between n_out and sum, so it belongs to the
+Cherry-Hooper block, and the rail feeds the core through vdd_core. The far side of a cut is
+renamed and keeps its DC level through a 10 Mohm noiseless resistor, so every device carries
+its own bias current. The block is driven at its input by a noiseless source of the impedance measured in the bench
 before it, realised at the one frequency by a resistor and an inductor or capacitor. Its
 output is left open. One AC run gives Voc, a second with an AC current into the output gives
 Zout, and ``.noise`` gives vn. The blocks are measured in order because each source is the
@@ -87,22 +91,58 @@ output impedance of the bench before.
      -
 
 The core's devices in the block benches are those of its schematic (netlist/lna_core.spice,
-lna_sbi and lna_inv), because the extracted core cannot be cut between SBI1 and INV. Every
-wiring capacitance of the extracted core is added to it from $SIGNOFF_NETLIST. A capacitance
-to a net that the schematic lacks (a piece of Rs or a floating shape) is taken to vss, and a
-capacitance from a cut net goes to the far side when its other net is a signal net of a far
-element. The reference is the whole LNA with the extracted core, run by the model bench
-itself as the noise bench runs it.
+lna_sbi and lna_inv), because the extracted core cannot be cut between SBI1 and INV. The core
+holds no rail resistor of its own, and its supply pin is vdd_core. Every wiring capacitance of
+the extracted core is added to it from $SIGNOFF_NETLIST. A capacitance to a net that the
+schematic lacks (a piece of a resistor or a floating shape) is taken to vss, and a capacitance
+from a cut net goes to the far side when its other net is a signal net of a far element. The
+reference is the whole LNA with the extracted core, run by the model bench itself as the
+noise bench runs it.
 
 A schematic that no longer matches the drawn core therefore moves the model and not the
-reference. The planted fault tests/faults/short_feedback.patch writes Rf1 3 um long in the
-schematic, and ``signoff run`` catches it in model_nf (8.6 dB at tt).
+reference. The planted fault tests/faults/short_feedback.patch writes Rf1 5 um long instead of
+50 um in the schematic. On a copy of the tree with the patch applied, ``signoff sim`` of the
+model bench at tt gave 4.58 dB in model_nf, with SBI1 down from 11.7 to 2.9 dB of gain.
+
+Rail code
+---------
+
+The rail resistance between vdd_sw and vdd_core is set by five trim pins, and a sixth pin
+switches the low-gain segment across Rf2. Benches share no results, so every deck that the
+model writes finds its own code. Each deck includes
+bench/calibration.inc and bench/trim.inc ahead of its own ``.control`` block, feeds the fixture
+from ``vsup`` on node supply and ``vpd`` on pd_drive, and wires the trim and low-gain drives of
+the fixture to the sources of the rule. The rule finds the process bin from the supply current
+at 27 C and 1.2 V, as the tester does, then reads the code for the corner's temperature and
+supply from the table and leaves the pins there. ngspice runs the ``.control`` blocks in file
+order, so the deck's own analyses see the chosen code.
+
+The whole-LNA deck runs first, and its choice is printed as figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - cal_bin
+     - process bin from the tester current
+   * - cal_code
+     - rail code on trim0 to trim4, 0 to 31
+   * - cal_low_gain
+     - 1 where the low-gain segment is switched in
+
+Each block deck and compression deck must land on the same bin, code and low-gain pin. A block
+deck differs from the whole LNA in its cut ties and its schematic core, which can move the
+tester current across a bin edge. The bench then stops with an error instead of combining
+blocks measured at different codes.
 
 Figures
 -------
 
-From the ``signoff run`` of signoff/bosinvlna.toml (model bench). Gains are available gains
-and noise figures are at each block's own source impedance.
+From ``signoff sim signoff/bosinvlna.toml model`` at tt and at ss_cold, with the table of
+bench/calibration.inc as it stands, which gives bin 0, code 0 and no low gain at both corners.
+The model bench has not been run at ss_hot, ff_cold or ss_cold_hv with the rail. Gains are
+available gains and noise figures are at each block's own source impedance.
 
 .. list-table::
    :header-rows: 1
@@ -110,86 +150,72 @@ and noise figures are at each block's own source impedance.
    * - Figure
      - tt
      - ss_cold
-     - ff_hot
      - Unit
    * - Input network gain
      - -1.27
      - -1.28
-     - -1.27
      - dB
    * - Input network output resistance
-     - 706
-     - 760
-     - 646
+     - 711
+     - 765
      - ohm
    * - SBI1 gain
-     - 9.91
-     - 7.43
-     - 11.10
+     - 11.73
+     - 8.56
      - dB
    * - SBI1 noise figure
-     - 2.10
-     - 2.32
-     - 2.16
+     - 1.54
+     - 1.95
      - dB
    * - Cherry-Hooper gain
-     - 4.48
-     - -0.67
-     - 5.45
+     - 10.87
+     - 2.71
      - dB
    * - Cherry-Hooper noise figure
-     - 7.08
-     - 8.67
-     - 7.22
+     - 4.90
+     - 6.93
      - dB
    * - Follower gain
-     - 1.19
-     - 1.71
-     - -0.21
+     - 0.29
+     - 0.01
      - dB
    * - Follower noise figure
-     - 2.30
-     - 1.85
-     - 3.21
+     - 2.83
+     - 2.58
      - dB
    * - Output network gain
-     - -1.69
-     - -1.55
-     - -1.81
+     - -1.64
+     - -1.67
      - dB
    * - S21 into 50 ohm at 2.44 GHz
-     - 11.50
-     - 4.75
-     - 12.01
+     - 18.95
+     - 7.28
      - dB
    * - Cascade noise figure
-     - 4.47
-     - 6.00
-     - 4.44
+     - 3.26
+     - 4.61
      - dB
    * - Whole LNA noise figure, extracted
-     - 4.35
-     - 5.78
-     - 4.35
+     - 3.10
+     - 4.27
      - dB
    * - nf_error_db (row model_nf, at most 0.5)
-     - 0.12
-     - 0.22
-     - 0.09
+     - 0.16
+     - 0.34
      - dB
 
-The model reads 0.4 to 0.7 dB below the transistors in S21 (12.10, 5.42 and 12.41 dB at 2.44
-GHz in the sparam bench of the same run). Its noise figure agrees within 0.22 dB at every
-corner, and reads high at every corner. The Cherry-Hooper term of the Friis sum adds 0.97,
-2.13 and 0.76 dB to the cascade at tt, ss_cold and ff_hot, against 0.4 dB in the first plan,
-because SBI1 gives only 7.4 to 11.1 dB of available gain ahead of it.
+The model reads high at both corners. The Cherry-Hooper term of the Friis sum adds 0.40 dB to
+the cascade at tt and 1.28 dB at ss_cold, where the input network and SBI1 together give
+only 7.3 dB of available gain ahead of it.
 
 Records
 -------
 
 ``make model_records`` runs the model across the band (2.40 to 2.48 GHz in 20 MHz steps) at
-the three corners, with each compressing block (SBI1, Cherry-Hooper, follower) driven by a
-stepped tone in a transient and loaded by the blocks after it, and writes records/model.txt.
-It takes about two minutes a corner, which is too long for CI. The record holds S21, noise
-figure, input 1 dB compression and input intercept at each frequency, and the output power
-against input power at 2.44 GHz.
+each corner that the Makefile lists, with each compressing block (SBI1, Cherry-Hooper,
+follower) driven by a stepped tone in a transient and loaded by the blocks after it, and
+writes records/model.txt. The whole LNA is run once at 2.44 GHz to find the bin and code, and
+every block and compression deck must repeat them. It took 2 minutes 22 seconds at tt, which
+is too long for CI. The record holds the bin and code, then S21, noise figure, input 1 dB
+compression and input intercept at each frequency, and the output power against input power
+at 2.44 GHz.

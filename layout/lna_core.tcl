@@ -1,9 +1,7 @@
 # sizes in um and finger counts, in the order of netlist/lna_core.spice
 set length 0.18
 
-# rs and the vdd_core decap
-set rs_w 2
-set rs_l 65
+# vdd_core decap
 set decap_w 55
 set decap_l 55
 
@@ -13,13 +11,13 @@ set sbi1_wp 30
 set sbi1_ngn 4
 set sbi1_ngp 10
 set rf1_w 1
-set rf1_l 30
+set rf1_l 50
 
 # inv
-set inv_wn 5.2
-set inv_wp 13
-set inv_ngn 2
-set inv_ngp 4
+set inv_wn 10.4
+set inv_wp 26
+set inv_ngn 4
+set inv_ngp 8
 
 # sbi2 and rf2
 set sbi2_wn 8
@@ -27,7 +25,7 @@ set sbi2_wp 20
 set sbi2_ngn 2
 set sbi2_ngp 4
 set rf2_w 1
-set rf2_l 1.6
+set rf2_l 3.2
 
 set gds build/layout/lna_core.gds
 set marks build/layout/lna_core_marks.gds
@@ -73,8 +71,9 @@ proc square {layers x y {size 0.3}} {
     rect $layers [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc pin {name layer x y} {
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+proc pin {name layer x y {size 0}} {
+    set half [expr {$size / 2}]
+    box values [snap [expr {$x - $half}]]um [snap [expr {$y - $half}]]um [snap [expr {$x + $half}]]um [snap [expr {$y + $half}]]um
     label $name c $layer
 }
 
@@ -101,8 +100,10 @@ proc write_marks {path name boxes} {
     close $file
 }
 
-# device cells
-set mos {conn_gates 1 viagate 0 viasrc 0 viadrn 30 doports 0}
+# device cells; the even strips, which the generator calls drains and which
+# include both ends, go to the rails and the odd ones to the output, so that a
+# two-finger device has two supply stubs (metal1 electromigration)
+set mos {conn_gates 1 viagate 0 viasrc 30 viadrn 0 doports 0}
 set nmos [concat $mos topc 1 botc 0 l $length]
 set pmos [concat $mos topc 0 botc 1 l $length]
 set passive {guard 0 bar 0 doports 0}
@@ -148,8 +149,9 @@ foreach cell {rf1 rf2} {
 set plate [extent decap m5]
 
 # floorplan: pins on the bottom edge, vss rail, nmos, signal tracks, pmos,
-# vdd_core rail, with rs above the row and the decap at its right
-set rail 1.0
+# vdd_core rail, and the decap at the right; metal1 carries 1 mA/um, so the
+# rails are 2 um wide for the 2 mA budget of the fast corner
+set rail 2.0
 set vss_y 0.6
 set rise 0
 set width 0
@@ -172,17 +174,6 @@ set pin_x(in) [expr {$left - 0.5}]
 set pin_x(sum) [expr {$right - $width - 0.5}]
 set pin_x(out) [expr {$rf2_x + 1.5}]
 set plate_left [expr {$pin_x(out) + 4.5}]
-
-# rs in series segments over the row, an odd count so that vdd enters at the
-# top edge and the last segment ends on the vdd_core rail
-set rs_left [expr {$rf1_x + [lindex $poly(rf1) 2] + 1.0}]
-set rs_pitch [expr {$rs_w + 1.0}]
-set segments [expr {int(($plate_left - $rs_left) / $rs_pitch)}]
-set segments [expr {max(1, $segments - 1 + $segments % 2)}]
-device rs_segment rsil [concat $passive w $rs_w l [expr {double($rs_l) / $segments}]]
-set poly(rs_segment) [extent rs_segment poly,pc,nres]
-set top_pad(rs_segment) [extent rs_segment m2 top]
-set bottom_pad(rs_segment) [extent rs_segment m2 bottom]
 
 cellname create lna_core
 load lna_core
@@ -208,12 +199,12 @@ foreach {n p input output} $columns {
         set middle [expr {$y($cell) + ([lindex $diff($cell) 1] + [lindex $diff($cell) 3]) / 2}]
         rect m2 [expr {$strip($cell) - 0.15}] [expr {$middle - 0.2}] [expr {$out_x + 0.15}] [expr {$middle + 0.2}]
         set strap($cell) $middle
-        for {set k 1} {$k <= $fingers($cell)} {incr k 2} {
+        for {set k 0} {$k <= $fingers($cell)} {incr k 2} {
             set source [expr {$strip($cell) + $k * $pitch}]
             if {$cell eq $n} {
-                rect m1 [expr {$source - 0.13}] [expr {$vss_y + 0.5}] [expr {$source + 0.13}] [expr {$y($n) + [lindex $diff($n) 1] + 0.3}]
+                rect m1 [expr {$source - 0.13}] [expr {$vss_y + $rail / 2}] [expr {$source + 0.13}] [expr {$y($n) + [lindex $diff($n) 1] + 0.3}]
             } else {
-                rect m1 [expr {$source - 0.13}] [expr {$y($p) + [lindex $diff($p) 3] - 0.3}] [expr {$source + 0.13}] [expr {$vdd_y + 0.5}]
+                rect m1 [expr {$source - 0.13}] [expr {$y($p) + [lindex $diff($p) 3] - 0.3}] [expr {$source + 0.13}] [expr {$vdd_y + $rail / 2}]
             }
         }
     }
@@ -271,7 +262,7 @@ foreach net {in sum out} {
 pin n1 m3 [expr {$rf1_x + 0.5}] $track(n1)
 
 # decap, its bottom plate down to the vss rail and its top plate through a
-# topmetal1 tab and a via stack to the vdd_core rail
+# topmetal1 tab and a via stack to the vdd_core rail; the tab is the vdd_core pin
 set plate_x [expr {$plate_left - [lindex $plate 0]}]
 place decap $plate_x [expr {-[lindex $plate 1]}]
 rect {via1 via2 via3 via4} [expr {$plate_left + 1.0}] $vss_y [expr {$plate_left + 3.5}] [expr {$vss_y + $rail}]
@@ -280,31 +271,14 @@ rect {via1 via2 via3 via4 via5} [expr {$plate_left - 3.5}] [expr {$tab - 1.25}] 
 
 # magic leaves 0.2 um of topmetal1 around its via5 cuts and TV1.d asks for 0.42
 rect m6 [expr {$plate_left - 3.75}] [expr {$tab - 1.5}] [expr {$plate_left + 3.0}] [expr {$tab + 1.5}]
-
-# rs segments, joined at alternate ends
-set rs_y [expr {$vdd_y + $rail + 1.5 - [lindex $poly(rs_segment) 1]}]
-for {set i 0} {$i < $segments} {incr i} {
-    set segment_x($i) [expr {$rs_left - [lindex $poly(rs_segment) 0] + $i * $rs_pitch}]
-    place rs_segment $segment_x($i) $rs_y
-}
-for {set i 0} {$i < $segments - 1} {incr i} {
-    set pad [expr {($segments - $i) % 2 ? $bottom_pad(rs_segment) : $top_pad(rs_segment)}]
-    rect m2 $segment_x($i) [expr {$rs_y + [lindex $pad 1]}] $segment_x([expr {$i + 1}]) [expr {$rs_y + [lindex $pad 3]}]
-}
-set last $segment_x([expr {$segments - 1}])
-set low [expr {$rs_y + ([lindex $bottom_pad(rs_segment) 1] + [lindex $bottom_pad(rs_segment) 3]) / 2}]
-square via1 $last $tab
-rect m2 [expr {$last - 0.15}] $tab [expr {$last + 0.15}] $low
-set high [expr {$rs_y + ([lindex $top_pad(rs_segment) 1] + [lindex $top_pad(rs_segment) 3]) / 2}]
-square m2 $segment_x(0) $high
-pin vdd m2 $segment_x(0) $high
+pin vdd_core m6 [expr {$plate_left - 2.25}] $tab 2.5
 
 # rails on metal1 and the tie contacts under them
 rect m1 0 $vss_y [expr {$plate_left + 3.5}] [expr {$vss_y + $rail}]
 rect m1 [expr {$left - 0.5}] $vdd_y [expr {$plate_left - 1.0}] [expr {$vdd_y + $rail}]
-rect psc [expr {$left - 0.2}] [expr {$vss_y + 0.3}] [expr {$right + 0.2}] [expr {$vss_y + 0.7}]
-rect nsc [expr {$left - 0.2}] [expr {$vdd_y + 0.3}] [expr {$right + 0.2}] [expr {$vdd_y + 0.7}]
-pin vss m1 0.3 [expr {$vss_y + $rail / 2}]
+rect psc [expr {$left - 0.2}] [expr {$vss_y + $rail / 2 - 0.2}] [expr {$right + 0.2}] [expr {$vss_y + $rail / 2 + 0.2}]
+rect nsc [expr {$left - 0.2}] [expr {$vdd_y + $rail / 2 - 0.2}] [expr {$right + 0.2}] [expr {$vdd_y + $rail / 2 + 0.2}]
+pin vss m1 [expr {$rail / 2}] [expr {$vss_y + $rail / 2}] $rail
 
 # resistor marks
 write_marks $marks lna_core_marks $mark_boxes

@@ -16,6 +16,11 @@ LEAST_STEP_PERIODS = 8
 DECK = Path("bench/compression.sp")
 FOLLOWER = Path("netlist/lna_follower.spice")
 
+# sigma of the sbi2 output offset over the ten mismatch seeds at tt (sparam bench,
+# signoff run); the swing budget carries three of it, because the compression bench
+# runs one die
+OFFSET_SIGMA_MV = 18.4
+
 
 def plateaus(time, envelope):
     """(start, stop) of every run of constant envelope that lasts LEAST_STEP_PERIODS or more."""
@@ -94,6 +99,7 @@ def swing_figures(table, window):
     swing = np.max(np.abs(table["sbi2_out"][inside] - table["sbi2_out"][0]))
     return {
         "sbi2_swing_mv": 1e3 * swing,
+        "sbi2_excursion_mv": 1e3 * swing + 3 * OFFSET_SIGMA_MV,
         "follower_min_ua": 1e6 * np.min(table["follower_id"][inside]),
         "follower_dc_ua": 1e6 * table["follower_id"][0],
     }

@@ -16,12 +16,13 @@ def environment():
     return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
 
-def stages(circuit, frequency, header, folder, temperature):
-    """Each block at the output impedance of the one before it, in signal order."""
+def stages(circuit, frequency, header, folder, temperature, reference):
+    """Each block at the output impedance of the one before it, in signal order, at the
+    reference's bin and code."""
     found = []
     source = complex(benches.PORT_OHM)
     for number, block in enumerate(benches.BLOCKS):
-        measured = benches.measure_block(circuit, number, source, frequency, header, folder / block.name)
+        measured = benches.measure_block(circuit, number, source, frequency, header, folder / block.name, reference)
         gain = measured.gain
         noise = cascade.attenuator_noise(1 / gain, temperature) if block.passive else measured.noise
         found.append((cascade.Stage(block.name, gain, noise), measured))
@@ -34,13 +35,18 @@ def mismatch_db(output, load=benches.PORT_OHM):
     return cascade.db(4 * load * output.real / abs(output + load) ** 2)
 
 
+def rule_figures(rule):
+    return {"cal_bin": rule.bin, "cal_code": rule.code, "cal_low_gain": rule.low_gain}
+
+
 def run(folder, header, cells, temperature, frequency=FREQUENCY):
     circuit = benches.Circuit(Path.cwd(), cells)
-    chain = stages(circuit, frequency, header, folder, temperature)
+    noise, rule = benches.measure_lna(circuit, frequency, header, folder / "lna")
+    lna = cascade.db(noise)
+    chain = stages(circuit, frequency, header, folder, temperature, rule)
     model = cascade.db(cascade.friis([stage for stage, _ in chain]))
-    lna = cascade.db(benches.measure_lna(circuit, frequency, header, folder / "lna"))
 
-    figures = {}
+    figures = rule_figures(rule)
     for stage, measured in chain:
         figures[f"{stage.name}_gain_db"] = cascade.db(stage.gain)
         figures[f"{stage.name}_nf_db"] = cascade.db(stage.noise)

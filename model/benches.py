@@ -24,7 +24,13 @@ CORE = "lna_core"
 FLATTENED = {TOP, "bosinvlna", CORE}
 SCHEMATIC = ["netlist/lna_core.spice", "netlist/lna_sbi.spice", "netlist/lna_inv.spice"]
 WRAPPERS = ["netlist/bosinvlna.spice", "bench/fixture.inc"]
+RULE = ["bench/calibration.inc", "bench/trim.inc"]
+TRIM_BITS = 5
 FAILED_RUN = re.compile(r"(?im)^\s*error|transient op|timestep too small|singular matrix|simulation interrupted")
+
+# fixture nets, and the supply and pd sources by the names that bench/trim.inc alters
+FIXTURE_NETS = ["port_in", "port_out", "pd_drive", "supply", *(f"trim_drive{bit}" for bit in range(TRIM_BITS)), "low_gain_drive", "0"]
+SUPPLY = ["vsup supply 0 {vdd}", "vpd pd_drive 0 0"]
 
 
 @dataclass
@@ -44,6 +50,15 @@ BLOCKS = [
     Block("follower", False, "sf_out", ("xcout",)),
     Block("output", True, "port_out"),
 ]
+
+
+@dataclass(frozen=True)
+class Rule:
+    """What the calibration rule chose in one deck: the process bin, the rail code and the low-gain pin."""
+
+    bin: int
+    code: int
+    low_gain: int
 
 
 @dataclass
@@ -70,12 +85,16 @@ class Measured:
 
 class Circuit:
     """The whole LNA, flattened down to the leaf blocks: the schematic core, with the
-    wiring capacitance of its extraction, between the wrappers of the benches."""
+    wiring capacitance of its extraction, between the wrappers of the benches. The rail
+    and the gain switch stay whole, as the cells of the simulated netlist."""
 
     def __init__(self, root, cells):
         root = Path(root)
         self.root = root
         self.cells = Path(cells)
+        for path in RULE:
+            if not (root / path).is_file():
+                raise MeasureError(f"{root / path}: missing")
         schematic = netlist.read_subcircuits(root / path for path in SCHEMATIC)
         extracted = netlist.read_subcircuits([self.cells])
         wrappers = netlist.read_subcircuits(root / path for path in WRAPPERS)
@@ -90,12 +109,16 @@ class Circuit:
         subcircuits = {**wrappers, CORE: core}
         if TOP not in subcircuits:
             raise MeasureError(f"no {TOP} in {' '.join(WRAPPERS)}")
-        self.elements = netlist.flatten([["xfix", "port_in", "port_out", "pd_drive", "supply", "0", TOP]], subcircuits, FLATTENED)
+        self.elements = netlist.flatten([["xfix", *FIXTURE_NETS, TOP]], subcircuits, FLATTENED)
+
+    def project(self, paths):
+        return [f".include {(self.root / path).resolve()}" for path in paths]
 
     def includes(self, header):
+        """The netlists of the block decks, then the calibration rule, whose .control
+        blocks run ahead of the deck's own and leave the pins at the chosen code."""
         lines = [f".include {header}", f".include {self.cells.resolve()}"]
-        lines += [f".include {(self.root / path).resolve()}" for path in SCHEMATIC[1:]]
-        return lines
+        return lines + self.project(SCHEMATIC[1:]) + self.project(RULE)
 
 
 def source_lines(node, impedance, frequency):
@@ -113,8 +136,7 @@ def block_deck(circuit, number, source, frequency, header):
     block = BLOCKS[number]
     elements = circuit.elements
     ties = []
-    lines = [f"bosinvlna model, {block.name} block", *circuit.includes(header), ".options sparse"]
-    lines += ["vsupply supply 0 {vdd}", "vpd pd_drive 0 0"]
+    lines = [f"bosinvlna model, {block.name} block", *circuit.includes(header), ".options sparse", *SUPPLY]
 
     if number == 0:
         lines += ["vsig sig 0 dc 0 ac 1", f"rsig sig port_in {PORT_OHM} noisy=0"]
@@ -169,8 +191,7 @@ def compression_deck(circuit, number, source, frequency, levels, header):
     emf = math.sqrt(8 * source.real * 1e-3 * 10 ** (first / 10))
     periods = SETTLE_PERIODS + STEP_PERIODS * (count - 1) + 1
 
-    lines = [f"bosinvlna model, {block.name} compression", *circuit.includes(header)]
-    lines += ["vsupply supply 0 {vdd}", "vpd pd_drive 0 0"]
+    lines = [f"bosinvlna model, {block.name} compression", *circuit.includes(header), *SUPPLY]
     lines += [f"rport port_in 0 {PORT_OHM} noisy=0", f"rload port_out 0 {PORT_OHM} noisy=0"]
     lines += [f"rtie_{before.output} {before.output} {far_net} {TIE_OHM:.6g} noisy=0"]
     lines += [" ".join(fields) for fields in elements]
@@ -202,15 +223,14 @@ def compression_deck(circuit, number, source, frequency, levels, header):
 def lna_deck(circuit, frequency, header):
     """The whole LNA on the simulated netlist, extracted core included, as the noise bench has it."""
     lines = ["bosinvlna model, whole lna", f".include {header}", f".include {circuit.cells.resolve()}"]
-    lines += [f".include {(circuit.root / path).resolve()}" for path in WRAPPERS]
+    lines += circuit.project(WRAPPERS) + circuit.project(RULE)
     lines += [
         ".options sparse",
-        "vsupply supply 0 {vdd}",
-        "vpd pd_drive 0 0",
+        *SUPPLY,
         "vsig sig 0 dc 0 ac 1",
         f"rsig sig port_in {PORT_OHM} noisy=0",
         f"rload port_out 0 {PORT_OHM} noisy=0",
-        "xfix port_in port_out pd_drive supply 0 lna_fixture",
+        " ".join(["xfix", *FIXTURE_NETS, TOP]),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -224,8 +244,9 @@ def lna_deck(circuit, frequency, header):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, deck):
-    """Runs one deck in its own folder and returns that folder."""
+def simulate(folder, deck, reference=None):
+    """Runs one deck in its own folder. Returns the folder and the rule's choice
+    there, which must be the reference's where one is given."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.dat"):
@@ -239,7 +260,37 @@ def simulate(folder, deck):
     failure = FAILED_RUN.search(log)
     if failure:
         raise MeasureError(f"{folder}: {failure.group(0).strip()}")
-    return folder
+
+    rule = read_rule(folder / "run.log")
+    if reference is not None and rule != reference:
+        raise MeasureError(
+            f"{folder}: bin {rule.bin}, code {rule.code}, low gain {rule.low_gain} against bin {reference.bin},"
+            f" code {reference.code}, low gain {reference.low_gain} in the whole lna"
+        )
+    return folder, rule
+
+
+def read_rule(path):
+    """The bin, code and low-gain pin that bench/trim.inc printed, each once and whole."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    text = path.read_text()
+    found = {}
+    for name in ("cal_bin", "cal_code", "cal_low_gain"):
+        printed = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
+        if len(printed) != 1:
+            raise MeasureError(f"{path}: {len(printed)} lines of {name}, expected one")
+        try:
+            value = float(printed[0])
+        except ValueError:
+            raise MeasureError(f"{path}: {name} is {printed[0]}") from None
+        if not (math.isfinite(value) and value >= 0 and abs(value - round(value)) < 1e-6):
+            raise MeasureError(f"{path}: {name} is {printed[0]}, not a whole number")
+        found[name] = round(value)
+    if found["cal_code"] >= 2 ** TRIM_BITS or found["cal_low_gain"] > 1:
+        raise MeasureError(f"{path}: code {found['cal_code']} or low gain {found['cal_low_gain']} is out of range")
+    return Rule(found["cal_bin"], found["cal_code"], found["cal_low_gain"])
 
 
 def read_point(path, column):
@@ -257,8 +308,8 @@ def read_noise(path):
     return float(value)
 
 
-def measure_block(circuit, number, source, frequency, header, folder):
-    folder = simulate(folder, block_deck(circuit, number, source, frequency, header))
+def measure_block(circuit, number, source, frequency, header, folder, reference):
+    folder, _ = simulate(folder, block_deck(circuit, number, source, frequency, header), reference)
     out = f"v({BLOCKS[number].output})"
     return Measured(
         source=source,
@@ -268,9 +319,9 @@ def measure_block(circuit, number, source, frequency, header, folder):
     )
 
 
-def measure_compression(circuit, number, source, frequency, levels, header, folder):
+def measure_compression(circuit, number, source, frequency, levels, header, folder, reference):
     """Available input power in dBm at each level, and the gain there against the first, in dB."""
-    folder = simulate(folder, compression_deck(circuit, number, source, frequency, levels, header))
+    folder, _ = simulate(folder, compression_deck(circuit, number, source, frequency, levels, header), reference)
     table = read_table(folder / "compression.dat", ["time", "envelope", "source", "output"])
     first, step, count = levels
     power, gain = [], []
@@ -289,6 +340,7 @@ def measure_compression(circuit, number, source, frequency, levels, header, fold
 
 
 def measure_lna(circuit, frequency, header, folder):
-    """Noise factor of the whole LNA from a 50 ohm port."""
-    folder = simulate(folder, lna_deck(circuit, frequency, header))
-    return 1 + read_noise(folder / "noise.dat") ** 2 / (4 * BOLTZMANN * T0 * PORT_OHM)
+    """Noise factor of the whole LNA from a 50 ohm port, and the rule's choice that
+    every other deck must repeat."""
+    folder, rule = simulate(folder, lna_deck(circuit, frequency, header))
+    return 1 + read_noise(folder / "noise.dat") ** 2 / (4 * BOLTZMANN * T0 * PORT_OHM), rule

@@ -92,7 +92,7 @@ def flatten(elements, subcircuits, names):
 
 def wiring(extracted, core, schematic_nets):
     """Capacitors of the extracted core on the schematic's nets. A net that the schematic
-    lacks (an inner piece of Rs, a floating shape) is taken as vss."""
+    lacks (an inner piece of a resistor, a floating shape) is taken as vss."""
     capacitors = []
     for fields in extracted.elements:
         if fields[0][0] != "c":

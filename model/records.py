@@ -6,7 +6,7 @@ import numpy as np
 from measure.post import MeasureError, figure_lines, run_post
 from model import benches, cascade
 from model.__main__ import FREQUENCY as CENTER
-from model.__main__ import environment, mismatch_db, stages
+from model.__main__ import environment, mismatch_db, rule_figures, stages
 
 FREQUENCIES = [2.40e9, 2.42e9, 2.44e9, 2.46e9, 2.48e9]
 
@@ -16,14 +16,14 @@ LEVELS = (-50.0, 2.0, 19)
 COMPRESSING = ("sbi1", "cherry_hooper", "follower")
 
 
-def at_frequency(circuit, frequency, header, folder, temperature):
-    chain = stages(circuit, frequency, header, folder, temperature)
+def at_frequency(circuit, frequency, header, folder, temperature, reference):
+    chain = stages(circuit, frequency, header, folder, temperature, reference)
     curves, before = {}, 0.0
     for number, (stage, measured) in enumerate(chain):
         if stage.name in COMPRESSING:
             levels = (LEVELS[0] + before, LEVELS[1], LEVELS[2])
             power, compression = benches.measure_compression(
-                circuit, number, measured.source, frequency, levels, header, folder / f"{stage.name}_compression"
+                circuit, number, measured.source, frequency, levels, header, folder / f"{stage.name}_compression", reference
             )
             curves[stage.name] = (power, compression)
             stage.iip3_w = cascade.intercept_from_compression(power, compression)
@@ -49,11 +49,15 @@ def at_frequency(circuit, frequency, header, folder, temperature):
 
 def sweep(folder, header, cells, temperature, frequencies):
     circuit = benches.Circuit(Path.cwd(), cells)
-    figures, lines, curve = {}, [], []
+
+    # the whole lna sets the bin and code that every block deck must repeat
+    _, rule = benches.measure_lna(circuit, CENTER, header, folder / "lna")
+    figures, curve = rule_figures(rule), []
+    lines = [f"bin {rule.bin}, rail code {rule.code}, low gain {rule.low_gain}", ""]
     lines.append(f"{'frequency_ghz':>14} {'s21_db':>8} {'nf_db':>8} {'ip1db_dbm':>10} {'iip3_dbm':>9}")
     for frequency in frequencies:
         tag = f"f{frequency / 1e6:.0f}"
-        values, pin, gain = at_frequency(circuit, frequency, header, folder / tag, temperature)
+        values, pin, gain = at_frequency(circuit, frequency, header, folder / tag, temperature, rule)
         figures.update({f"{tag}_{name}": value for name, value in values.items()})
         lines.append(f"{frequency / 1e9:>14.2f} {values['s21_db']:>8.2f} {values['nf_db']:>8.2f} {values['ip1db_dbm']:>10.2f} {values['iip3_dbm']:>9.2f}")
         if frequency == CENTER:

@@ -46,6 +46,7 @@ def test_swing_and_follower_at_minus_32_dbm():
     scale = 10 ** ((-32 + 20) / 20)
     # peak excursion from the first sample, which holds the operating point
     assert figures["sbi2_swing_mv"] == pytest.approx(1e3 * (0.1 * scale + 0.01), rel=1e-3)
+    assert figures["sbi2_excursion_mv"] == pytest.approx(figures["sbi2_swing_mv"] + 3 * compression.OFFSET_SIGMA_MV)
     assert figures["follower_min_ua"] == pytest.approx(300 - 200 * math.sqrt(scale), rel=1e-3)
     assert figures["follower_dc_ua"] == pytest.approx(300.0, rel=1e-6)
 

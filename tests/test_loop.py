@@ -88,14 +88,16 @@ def test_positive_feedback_fails():
 SOURCE = """.subckt bosinvlna rf_in rf_out pd vdd vss
 * comment
 xcin rf_in in cap_cmim w=20u l=20u
-xcore in n_out sum in sum vdd_sw vss lna_core
+xcore in n_out sum in sum vdd_core vss lna_core
+xstep n_out sum low_gain vss lna_gain_switch
 xwrf rf_in vss cparasitic c=10f
 .ends bosinvlna
 """
 COPY = """.subckt lna_open rf_in rf_out pd vdd vss in fb1 sum fb2
 xcin rf_in in cap_cmim w=20u l=20u
-xcore in n_out sum fb1 fb2 vdd_sw vss lna_core
+xcore in n_out sum fb1 fb2 vdd_core vss lna_core
 
+xstep n_out fb2 low_gain vss lna_gain_switch
 xwrf rf_in vss cparasitic c=10f
 .ends lna_open
 """
@@ -110,7 +112,8 @@ def test_open_copy_matches():
     [
         (SOURCE.replace("c=10f", "c=12f"), COPY),
         (SOURCE, COPY.replace("w=20u l=20u", "w=25u l=20u")),
-        (SOURCE.replace("in sum vdd_sw", "in sum vdd"), COPY),
+        (SOURCE.replace("in sum vdd_core", "in sum vdd"), COPY),
+        (SOURCE, COPY.replace("xstep n_out fb2", "xstep n_out sum")),
         (SOURCE, COPY.replace(".ends lna_open", "")),
     ],
 )

@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MISMATCH_TAG := lna_core extracted, the other blocks schematic
 
-.PHONY: setup typical check test signoff layout layout_plot calibration sbichar crossings mismatch model_records plots plot_runs clean
+.PHONY: setup typical check test signoff layout layout_plot calibration results sbichar crossings mismatch model_records plots plot_runs clean
 
 # signoff runs the posts with the python3 on the PATH, so the packages go there
 setup:
@@ -54,6 +54,10 @@ layout:
 calibration: setup layout
 	$(PYTHON) scripts/calibration.py run
 	$(PYTHON) scripts/calibration.py table
+
+# the table of rows in README.md and doc/results.rst, from the last signoff run
+results:
+	$(PYTHON) scripts/results.py
 
 # layout plot for the documents
 layout_plot: layout

@@ -25,6 +25,7 @@ meas sp s21_min_db min s21db
 meas sp s11_max_db max s11db
 meas sp s22_max_db max s22db
 meas sp s21_center_db find s21db at=2.44g
+set s21_center = $&s21_center_db
 
 * gain from the sbi1 gate to the sbi2 output, and of each stage
 ac lin 1 2.44g 2.44g
@@ -34,5 +35,13 @@ let ch_gain = db(v(xfix.xdut.n_out) / v(xfix.xdut.xcore.n1))
 echo "core_gain_db = $&core_gain"
 echo "sbi1_gain_db = $&sbi1_gain"
 echo "cherry_hooper_gain_db = $&ch_gain"
+
+* s21 step of the low-gain segment at the rule's code, the segment turned the other way
+let level = $corner_vdd * (1 - cal_low_gain)
+alter vlow dc = $&level
+sp lin 1 2.44g 2.44g
+let turned = db(s_2_1)
+let step = abs($s21_center - turned)
+echo "low_gain_step_db = $&step"
 .endc
 .end

@@ -6,7 +6,10 @@ specification and the plan. The first review (R1 to R8) changed the plan before 
 existed. The second review (S1 to S6) worked cases through the revised plan by hand, and each
 case was then run on the first-cut transistors. The revision for corner-robust gain was
 reviewed before it was built (R9 to R14), against the first cut's corner runs and a study on
-the kit. Severity is blocker, serious or minor. Figures named "signoff run" are from the
+the kit. The revision for the calibrated core rail (R15 to R30) was reviewed against the
+drawn core's runs, studies on the kit and a reading of the layout and the model, and its
+findings were then built or left open as the third table says. Severity is blocker, serious
+or minor. Figures named "signoff run" are from the
 ``signoff run`` of signoff/bosinvlna.toml with lna_core drawn and extracted and the other
 blocks schematic.
 
@@ -151,8 +154,9 @@ Revision for corner-robust gain
      - With INV and SBI2 each on its own resistor-fed rail, their trip points no longer match
        the SBI1 output and SBI2's current falls to zero.
      - blocker
-     - SBI1, INV and SBI2 share one vdd_core behind one Rs. SBI2 alone on vdd_sw was tried
-       and lost more gain at ss_cold (doc/failures.rst).
+     - SBI1, INV and SBI2 share one vdd_core, first behind one Rs and now behind the trimmed
+       lna_rail. SBI2 alone on vdd_sw was tried and lost more gain at ss_cold
+       (doc/failures.rst).
      - bench sparam prints sbi2_offset_mv at every corner (-8.7, -7.5 and -7.8 mV, signoff
        run) and over ten seeds at ss_cold (sigma 8.8 mV, records/mismatch.txt); bench wake
        checks each stage bias
@@ -160,7 +164,8 @@ Revision for corner-robust gain
      - SBI1's PMOS signal current returns through vdd_core, whose decap is the only AC path,
        so the rail couples the stages, most of all near 0.1 GHz.
      - serious
-     - The decap is 4.5 pF (14 ohm at 2.44 GHz) and its Rs time constant is 1 ns.
+     - The decap is 4.5 pF (14 ohm at 2.44 GHz). Behind the first Rs its time constant was
+       1 ns, and behind the rail ladder at its top code (1.10 kohm at tt) it is 5 ns.
      - bench stability from 0.1 GHz (k at least 243 and mu at least 1.007, signoff run) and
        bench loop on the extracted core (72 deg or more)
    * - R11
@@ -198,3 +203,220 @@ Revision for corner-robust gain
        most 6.5 dB at ss_cold, at 0.98 mW. s21_band and gain_awake at ss_cold stay in
        signoff/pending with their best figure.
      - doc/attempts; signoff/pending
+
+Calibrated core rail
+--------------------
+
+The third round reviewed the revision that makes the rail resistance a trim code. Figures
+named "signoff run" are from the ``signoff run`` of signoff/bosinvlna.toml at the five
+locked corners, with lna_core extracted and each bench on the code that the calibration
+rule gives. "Study" figures are from ``signoff sim`` on a scratch configuration with a
+hand-set code, which is not a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R15
+     - The three corners did not bound the rows. At fixed Rs the crossings gave S21 of 2.6 dB
+       with ss transistors, 1.14 V, -40 C and bcs passives, and 19.8 dB with ip1db of
+       -37.9 dBm at ff, 1.26 V, -40 C and wcs passives.
+     - blocker
+     - Five locked corners (tt, ss_cold, ss_hot, ff_cold, ss_cold_hv), each the worst case
+       of some rows, and ten crossings outside CI.
+     - ``signoff run`` at the five corners; ``make crossings`` (records/crossings.txt)
+   * - R16
+     - A fixed rail resistance cannot hold the gain, because only 35 mV fell across the
+       230 ohm Rs at the old ss_cold while 197 mV fell at ff_hot.
+     - blocker
+     - lna_rail, a binary rsil ladder of 10 to 160 um with PMOS bypass switches (39 ohm at
+       code 0 and 1.10 kohm at code 31, tt), set by the calibration rule of
+       bench/trim.inc from the table that ``make calibration`` writes.
+     - every whole-LNA bench prints tester_ua, cal_bin, cal_code and cal_low_gain;
+       records/calibration.txt
+   * - R17
+     - The trim alone leaves the slow corners short, because rhigh Rf2 at its low corner
+       takes the Cherry-Hooper gain.
+     - serious
+     - Resized for the slow corners with the trim holding power and the fast gain: INV
+       10.4/26 um, Rf1 50 um of rppd and Rf2 3.2 um of rhigh. S21 in band is at least
+       8.41 dB at ss_cold and 10.0 dB at ss_hot, and NF at most 4.35 and 5.02 dB there
+       (signoff run).
+     - rows s21_band, gain_awake and nf_band at ss_cold and ss_hot
+   * - R18
+     - The follower and SBI2 clip at the fastest corner, and the SBI2 offset adds about
+       3 sigma to the swing.
+     - serious
+     - The rule puts in the low-gain segment at ff_cold, where ip1db is -31.69 dBm with
+       52 uA left in the follower (signoff run). The SBI2 offset sigma is 18.4 mV over the
+       ten seeds at tt, and the sbi2_swing row now adds three sigma to the swing. It misses
+       at every corner (256 to 310 mV against 250 mV) and stands in signoff/pending with
+       three attempts on the trimmed design (doc/attempts, sbi2_swing 4 to 6).
+     - bench compression (sbi2_swing_mv, sbi2_excursion_mv, follower_min_ua); rows
+       sbi2_swing and follower_headroom
+   * - R19
+     - The drawn Rs of seven pieces measured 257 ohm against the schematic's 230 ohm, and
+       LVS hid the difference.
+     - serious
+     - Rs has left the core. The rail ladder is schematic and each of its segments is one
+       device, so a drawing of lna_rail must keep one piece a segment or write its pieces
+       in the schematic.
+     - LVS of lna_core (9 devices, signoff/lna_core.toml); the core current on the
+       schematic and on the extraction in doc/datasheet.rst
+   * - R20
+     - One Via1 cut carried the whole core current, 104% of its limit at tt.
+     - serious
+     - Cut arrays and 2 um rails on every path of vdd_core and vss, sized for 2 mA against
+       the 1.56 mA that the core draws at code 0 with ff transistors, 1.26 V and 85 C
+       (schematic operating point). The hand check is below.
+     - hand check below; DRC and LVS in signoff/lna_core.toml
+   * - R21
+     - The input gate line has about 25 ohm before it splits and one-sided gate contacts,
+       which cost 0.26 to 0.35 dB of NF in a resistance-and-capacitance extraction.
+     - serious
+     - Open. It belongs to the redrawing of the whole IP, and sign-off stays
+       capacitance-only until then.
+     - listed in signoff/pending
+   * - R22
+     - Matching and isolation of the core are partial: no dummies, unequal unit fingers,
+       SBI2 outside the common centroid, a close n-well edge and no guard rings.
+     - serious
+     - Open, for the same redrawing. The SBI2 offset sigma is 18.4 mV at tt on the present
+       layout (signoff run).
+     - listed in signoff/pending
+   * - R23
+     - model_nf agrees by construction, because the Friis cascade with available gains at
+       the true source impedances is exact for linear blocks.
+     - serious
+     - Open. The model bench runs at the five corners on the rule's code; describing the
+       row as a decomposition check and silencing the other blocks' noise follow.
+     - row model_nf at the five corners
+   * - R24
+     - A code set once goes stale when the temperature or the supply moves.
+     - serious
+     - The rule reads the table by temperature and supply step. The runs at the
+       neighbouring steps and the transient across the 01111 to 10000 carry are not made
+       yet.
+     - listed in signoff/pending
+   * - R25
+     - A search on the exact operating condition is an oracle that no chip has.
+     - blocker
+     - The bin is the supply current at code 16, 27 C and 1.2 V (pd low less pd high), as a
+       tester reads it. The code comes from the table by bin, a temperature step (edges at
+       -30, -10, 13.5, 38.5 and 67.5 C) and a supply step (edges at 1.155, 1.185, 1.215 and
+       1.245 V). No rule reads S21 or NF. The resistor corner is carried by the dies of the
+       table, each in its own bin.
+     - every bench prints its bin and code; records/calibration.txt
+   * - R26
+     - Under calibration the compression case moves to slow transistors at the high supply
+       and cold, where the code holds the core gain but the follower is slow.
+     - serious
+     - Confirmed. At ss_cold_hv the rail code alone gave ip1db of -32.84 dBm at code 24
+       (study), because the starved core compresses. The rule puts the low-gain segment in
+       there at code 0, which gives -27.69 dBm with 8.43 dB of S21 in band (signoff run).
+     - bench compression at ss_cold_hv and ff_cold; row ip1db
+   * - R27
+     - A search that re-parses the deck could draw a new mismatch sample at each step.
+     - serious
+     - The pins are driven by voltage sources and moved with alter and op, and temperature
+       with option temp, with no reset. The same-sample run from code 0 and from code 31 is
+       not made yet.
+     - listed in signoff/pending
+   * - R28
+     - One block alone on lna_rail carries only its own current, so its block bench sits at
+       another vdd_core and may land on another code.
+     - serious
+     - Partly. Every deck of the model bench applies the rule and the bench stops when any
+       deck lands on another bin or code than the whole LNA. The block benches carrying the
+       whole core on the rail follow.
+     - bench model
+   * - R29
+     - A switch at a self-biased node has too little overdrive at ss, 1.14 V and -40 C.
+     - serious
+     - lna_gain_switch: an NMOS (10/0.13 um) between two 1 pF cap_cmim blocks, its channel
+       held at vss through rhigh, across a 0.45 um rhigh segment in parallel with Rf2.
+     - bench sparam prints cal_low_gain and low_gain_step_db, the S21 step of the segment
+       at the rule's code, at every corner
+   * - R30
+     - On the schematic the trimmed design met the rows with a tt window of about 1 dB and
+       no S21 margin at ss_cold_hv once extraction is counted.
+     - serious
+     - The low-gain segment was sized at 0.45 um so that ss_cold_hv keeps 1.4 dB of S21
+       margin and ff_cold 0.3 dB of ip1db margin. At tt the table's code 18 leaves 0.43 dB
+       on gain_typical and 0.45 dB on ip1db (signoff run), a window of three codes.
+     - rows at the five corners; records/calibration.txt
+
+Electromigration of the drawn core
+----------------------------------
+
+The limits are those of the process specification, section 2.15, for 105 C. The fastest
+corner runs at 85 C, so no derating applies. Cut counts and widths were read from the GDS that
+``make layout`` writes, and every path is sized for 2 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Element
+     - Count or width
+     - Limit
+     - Capacity
+   * - vdd_core
+     - pin, TopMetal1 tab to the decap top plate
+     - 3.0 um
+     - 15 mA/um
+     - 45 mA
+   * - vdd_core
+     - TopVia1 array
+     - 9 cuts
+     - 1.4 mA a cut
+     - 12.6 mA
+   * - vdd_core
+     - Metal2 to Metal5 landings
+     - 2.5 um
+     - 2 mA/um
+     - 5 mA
+   * - vdd_core
+     - Via1 to Via4 arrays
+     - 25 cuts each
+     - 0.4 mA a cut
+     - 10 mA
+   * - vdd_core
+     - Metal1 rail
+     - 2.0 um
+     - 1 mA/um
+     - 2.0 mA
+   * - vss
+     - pin and Metal1 rail
+     - 2.0 um
+     - 1 mA/um
+     - 2.0 mA
+   * - vss
+     - Via1 to Via4 arrays to the decap bottom plate
+     - 20 cuts each
+     - 0.4 mA a cut
+     - 8 mA
+   * - vss
+     - Metal2 to Metal4 landings
+     - 2.0 um
+     - 2 mA/um
+     - 4 mA
+   * - both
+     - device supply stubs, Metal1
+     - 0.26 um
+     - 0.36 mA
+     - 0.36 mA
+   * - both
+     - diffusion contacts a supply strip
+     - 7 to 14 cuts
+     - 0.3 mA a cut
+     - 2.1 mA or more
+
+Each stub carries only its own device's share. A schematic operating point at tt splits the
+core current 39.5, 34.1 and 26.4% between SBI1, INV and SBI2, so at 2 mA the worst stub (the
+centre NMOS stub of INV) carries 0.34 mA, and 0.27 mA at the 1.56 mA of the fastest corner.

@@ -29,8 +29,10 @@ stage poles sit near the band, so each gain follows gm over the node capacitance
 inverter is biased at half of vdd_core, so all three share one current density, and at
 1.14 V and -40 C the rail leaves little above the two stacked thresholds. Wider devices
 carry more current but add the same share of capacitance, and more current at tt breaks the
-power row before ss_cold recovers (doc/attempts, attempts 4 to 6). No fix is in place, and
-s21_band and gain_awake at ss_cold stand in signoff/pending.
+power row before ss_cold recovers (doc/attempts, attempts 4 to 6). The calibrated rail
+fixed it. With the rail at code 0 on the slow corners and a higher code at tt, the core
+draws more at ss and less at tt than a fixed Rs allows, and S21 in band is 8.41 dB at the new
+ss_cold and 10.0 dB at tt (signoff run, core extracted).
 
 Compression lost with the higher input resistance
 -------------------------------------------------
@@ -113,3 +115,39 @@ The first run of the records bench (``signoff sim model/records.toml sweep``) st
 2.40 GHz because the last input step ended exactly at the stop time of the transient, and the
 tone phasor needs data up to the end of its window. The transient now runs one period longer
 than its last step.
+
+Rail code alone starves the core at ss_cold_hv
+----------------------------------------------
+
+With ss transistors at 1.26 V and -40 C the rail code alone brings S21 to the window near
+code 24, but ip1db is then -32.84 dBm (compression bench with a hand-set code, ``signoff
+sim``, core extracted), because vdd_core falls to 1.11 V and the slow inverters run close to
+their stacked thresholds. Lower gain at code 28 did not help (-32.78 dBm). The low-gain segment
+across Rf2 takes the gain out of the Cherry-Hooper stage instead, and with it in at code 0,
+vdd_core stays at 1.23 V and ip1db is -27.69 dBm (signoff run). The table puts the segment in
+wherever it leaves at least 8 dB of S21 at code 0.
+
+Compression at ff_cold with a weak low-gain segment
+---------------------------------------------------
+
+With a 0.6 um segment the table reached the window at ff_cold only at code 15, where ip1db was
+-32.15 dBm (compression bench, ``signoff sim``, core extracted), because the rail again took
+most of the gain. A 0.4 um segment gave -31.45 dBm at code 8 but left ss_cold_hv with 7.46 dB of
+S21 at code 0. The segment is 0.45 um, which gives -31.69 dBm at ff_cold on code 10 and
+8.43 dB of S21 at ss_cold_hv (signoff run).
+
+Temperature edges of the table read as one number
+-------------------------------------------------
+
+The first table sent tt to code 14 and ss_cold to code 3 instead of 18 and 0, because
+ngspice's compose reads "-30 -10" as one difference and the temperature edges lost a value, so
+every later cell of the table moved. The table now carries its temperature edges in kelvin,
+and tests/test_calibration.py checks that the written table has no negative number and that
+the rule reads the cell that the generator meant.
+
+Noise plots renamed by the rule's operating points
+--------------------------------------------------
+
+Once every bench ran the rule first, the noise bench found no plot named noise1, because
+ngspice numbers its plots across all analyses of a run. The bench now takes the spectrum as
+the plot before the summary that the noise analysis leaves current.

@@ -1,4 +1,4 @@
-"""Output power and gain against available input power at 2.44 GHz, at tt, ss_cold and ff_hot,
+"""Output power and gain against available input power at 2.44 GHz, at the five corners,
 drawn into doc/compression.png with the 1 dB compression point of each corner marked.
 
 Reads the compression bench's compression.dat of the last `signoff run signoff/bosinvlna.toml`,

@@ -1,4 +1,4 @@
-"""S21, S11 and noise figure from 1 to 5 GHz at tt, ss_cold and ff_hot, drawn into doc/sparam.png.
+"""S21, S11 and noise figure from 1 to 5 GHz at the five corners, drawn into doc/sparam.png.
 
 Reads the stability bench's Touchstone file (stability.s2p) and the noise bench's wide sweep
 (noise_spectrum.txt) of the last `signoff run signoff/bosinvlna.toml`, in which lna_core is

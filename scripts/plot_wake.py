@@ -1,5 +1,5 @@
-"""Stage bias voltages after the power-down release at 50 ns, one panel each for tt, ss_cold and
-ff_hot, drawn into doc/wake.png.
+"""Stage bias voltages after the power-down release at 50 ns, one panel for each of the five
+corners, drawn into doc/wake.png.
 
 Reads the wake bench's wake_tran.txt of the last `signoff run signoff/bosinvlna.toml`, in which
 lna_core is extracted. Other folders holding BENCH/CORNER runs can be given instead, searched in
@@ -21,7 +21,7 @@ SHOWN_NS = (40, 140)
 
 def draw(options):
     traces = {corner: wake_traces(corner_folder(options.runs, "wake", corner)) for corner in options.corner}
-    figure, axes = plt.subplots(1, len(traces), figsize=(8, 3.2), dpi=100, sharey=True, squeeze=False)
+    figure, axes = plt.subplots(1, len(traces), figsize=(11, 3.2), dpi=100, sharey=True, squeeze=False)
     for axis, (corner, (time, nodes)) in zip(axes[0], traces.items()):
         shown = (time >= SHOWN_NS[0] * 1e-9) & (time <= SHOWN_NS[1] * 1e-9)
         for node in WAKE_NODES:

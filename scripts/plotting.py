@@ -13,7 +13,7 @@ if str(ROOT) not in sys.path:
 from measure import compression, wake  # noqa: E402
 from measure.post import MeasureError, read_table  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ss_cold_hv"]
 SIGNOFF_RUN = ROOT / "build/signoff/bosinvlna/spec"
 LIMITS = ROOT / "signoff/bosinvlna.limits.toml"
 RELEASE = wake.RELEASE

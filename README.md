@@ -5,64 +5,91 @@ with no spiral inductor and no bias generator. Three CMOS inverters give the gai
 complementary current reuse: a self-biased inverter (SBI1) with an rppd feedback resistor,
 then a Cherry-Hooper stage of an inverter (INV) and a second self-biased inverter (SBI2) with
 an rhigh feedback resistor. Each inverter biases itself at VG = VD near half of its rail. The
-three draw from a core rail (vdd_core) fed through an rsil resistor and held by a cap_cmim
-decap, so the rail drop rather than the thresholds sets their current. A PMOS header gates the
-supply on power-down, cap_cmim capacitors couple the signal in and out, and an NMOS source
-follower drives the mixer input through an output network of about 1 kohm. The input and
-output transformers are lumped models (Q = 10) outside the core.
+three draw from a core rail (vdd_core) held by a cap_cmim decap and fed through lna_rail, a
+binary ladder of rsil segments with PMOS bypass switches. Its code (trim0 to trim4) comes from
+a calibration table, so the rail drop rather than the thresholds sets the core current at
+every process, supply and temperature. A switched rhigh segment across Rf2 (lna_gain_switch,
+pin low_gain) is the table's second field and lowers the Cherry-Hooper gain at the fast
+corners without starving the rail. A PMOS header gates the supply on power-down, cap_cmim
+capacitors couple the signal in and out, and an NMOS source follower drives the mixer input
+through an output network of about 1 kohm. The input and output transformers are lumped models
+(Q = 10) outside the core.
 
 The core (lna_core) is drawn in Magic from the kit's device generators, DRC clean and LVS
-matched, and every whole-LNA bench simulates its extracted netlist. The LNA meets its rows at
-tt and ff_hot, and at ss_cold it misses the gain rows (S21 5.1 dB against 7 dB). A Python
-cascade model of the five blocks (doc/model.rst) agrees with the extracted transistors in noise
-figure within 0.22 dB at every corner. The IP holds no logic, so it has no logic testbench and
-no OpenROAD flow. The datasheet (doc/datasheet.rst) gives every figure with its limit, margin,
-tag and run.
+matched, and every whole-LNA bench simulates its extracted netlist. The rail, the gain switch,
+the header, the follower and the networks are schematic. The LNA meets every locked row at the
+five corners of the locked limits, each bench on the code that the calibration rule gives. The
+project's own sbi2_swing budget and the two stretch rows miss, and stand in signoff/pending. A
+Python cascade model of the five blocks (doc/model.rst) agrees with the extracted transistors in
+noise figure within 0.34 dB at every corner. The IP holds no logic, so it has no logic
+testbench and no OpenROAD flow. The datasheet (doc/datasheet.rst) gives every figure with its
+limit, status, tag and run.
+
+## Calibration
+
+The chip sets the rail code from a table that it reads by three things it can measure. At
+production test (27 C, 1.2 V) the tester reads the LNA supply current at code 16, pd low less
+pd high, and the chip keeps that reading as its process bin. In operation the chip reads the
+table by the bin, the step of its temperature sensor and the step of its supply monitor, and
+sets trim0 to trim4 and low_gain. No rule needs S21 or NF.
+
+Every whole-LNA bench and the model bench apply the rule inside their own deck
+(bench/trim.inc): an operating point at 27 C and 1.2 V at code 16 with pd low and one with pd
+high give the bin, the table gives the code for the bench's own temperature and supply, and the
+pins are moved with alter and op only, so that a mismatch sample stays one die. Each bench
+prints tester_ua, cal_bin, cal_code and cal_low_gain. `make calibration` writes the table
+(bench/calibration.inc, a generated file) from a code sweep of six dies (calibration/dies.toml)
+over six temperatures and five supplies on the extracted core, and records it in
+records/calibration.txt. Each die lands in its own bin. In each cell of the table the
+low-gain segment goes in where it leaves at least 8 dB of S21 at code 0, and the code is the
+one that puts S21 at 2.44 GHz deepest into the window of 10.2 to 10.8 dB, or closest to it.
 
 ## Results
 
-From `signoff run signoff/bosinvlna.toml` (the run that CI makes), at the corners of the
-locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, passives wcs) and ff_hot (ff,
-1.26 V, 85 C, passives bcs). In that run lna_core is its extracted netlist (capacitance only)
-and the header, follower and networks are schematic, so every row below is on the extracted
-core. signoff words these rows as "on the schematic", because the other blocks have no
-layout. model_nf compares the cascade model (model/) with the whole LNA on the extracted core,
-both run by the model bench. The typical column is also what `make typical` prints.
+From `signoff run signoff/bosinvlna.toml` (the run that CI makes), at the five corners of the
+locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, resistors bcs, capacitors wcs),
+ss_hot (ss, 1.14 V, 85 C, bcs, wcs), ff_cold (ff, 1.26 V, -40 C, wcs, bcs) and ss_cold_hv (ss,
+1.26 V, -40 C, wcs, bcs). In that run lna_core is its extracted netlist (capacitance only) and
+the other blocks are schematic, so every row below is on the extracted core. signoff words
+these rows as "on the schematic", because the other blocks have no layout. model_nf compares
+the cascade model with the whole LNA on the extracted core, both run by the model bench. The
+first two lines give the rule's choice and the power at each corner from the sparam and wake
+benches. `make results` writes this table and doc/results.rst from the last run.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| gain_typical, S21 at 2.44 GHz (dB) | at least 10, tt | 12.1 | | | met |
-| s21_band, least S21 in 2.40 to 2.48 GHz (dB) | at least 7 | 11.9 | 5.1 | 12.3 | missed at ss_cold |
-| s11_band, most S11 in band (dB) | at most -7 | -25.2 | -14.5 | -14.6 | met |
-| nf_band, most NF in band (dB) | at most 6 | 4.38 | 5.88 | 4.36 | met |
-| ip1db, input 1 dB compression (dBm) | at least -32 | -31.2 | -25.7 | -31.1 | met |
-| power (mW) | at most 0.8, tt | 0.74 | | | met |
-| stability_k, least k 0.1 to 20 GHz | above 1 | 243 | 261 | 323 | met |
-| stability_mu, least mu 0.1 to 20 GHz | above 1 | 1.009 | 1.007 | 1.010 | met |
-| wake_settle (ns) | at most 500 | 55 | 60 | 47 | met |
-| gain_awake, tone after wake-up (dB) | at least 7 | 12.0 | 5.2 | 12.3 | missed at ss_cold |
-| s21_mismatch, ten seeds at tt (dB) | at least 7 | 11.8 to 12.7 | | | met |
-| loop_margin, least phase margin (deg) | at least 45 | 72.5 | 72.3 | 72.2 | met |
-| nf_typical, stretch (dB) | at most 4.5, tt | 4.38 | | | met (stretch) |
-| iip3, stretch (dBm) | at least -22, tt | -21.2 | | | met (stretch) |
-| model_nf, model against transistors (dB) | at most 0.5 | 0.12 | 0.22 | 0.09 | met |
+<!-- rows: written by make results from the last signoff run -->
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_cold_hv | Status |
+|---|---|---|---|---|---|---|---|
+| bin, code, low gain (rule) | | 3, 18, 0 | 1, 0, 0 | 1, 1, 0 | 5, 10, 1 | 0, 0, 1 | |
+| power at the rule's code (mW) | | 0.597 | 0.453 | 0.673 | 0.978 | 0.820 | |
+| gain_typical, S21 at 2.44 GHz, the main figure | at least 10 dB | 10.43 |  |  |  |  | met |
+| s21_band, S21, least across 2.40 to 2.48 GHz | at least 7 dB | 10.02 | 8.411 | 10.00 | 10.29 | 8.426 | met |
+| gain_awake, transducer gain of a 2.44 GHz tone in a transient that starts at power-down release | at least 7 dB | 10.19 | 8.596 | 10.16 | 10.35 | 8.492 | met |
+| s21_mismatch, S21 across the band, every mismatch sample at typical | at least 7 dB | 9.886 to 10.13 |  |  |  |  | met |
+| nf_band, noise figure from .noise, most across 2.40 to 2.48 GHz | at most 6 dB | 4.576 | 4.348 | 5.019 | 2.909 | 3.256 | met |
+| nf_typical, noise figure, most across the band, at typical | at most 4.5 dB | 4.576 |  |  |  |  | missed at tt (stretch) |
+| s11_band, S11, most across 2.40 to 2.48 GHz | at most -7 dB | -11.79 | -10.16 | -10.68 | -22.19 | -20.71 | met |
+| ip1db, input 1 dB compression point at 2.44 GHz | at least -32 dBm | -31.56 | -26.39 | -29.54 | -31.69 | -27.69 | met |
+| follower_headroom, least follower channel current over the cycle at -32 dBm input | at least 0 uA | 47.70 | 30.90 | 31.37 | 52.26 | 42.54 | met |
+| sbi2_swing, SBI2 output peak swing at -32 dBm input, with three sigma of its mismatch offset added | at most 250 mV | 295 | 270 | 310 | 286 | 257 | missed at tt, ss_cold, ss_hot, ff_cold, ss_cold_hv (pending) |
+| core_gain_ceiling, gain from the SBI1 gate to the SBI2 output at 2.44 GHz, held so that the SBI2 output stays inside its swing at -32 dBm | at most 19 dB | 15.78 | 14.23 | 16.33 | 16.90 | 14.61 | met |
+| iip3, input third-order intercept, tones at 2.435 and 2.445 GHz | at least -22 dBm | -22.45 |  |  |  |  | missed at tt (stretch) |
+| power, supply power once settled, taken from a transient | at most 0.8 mW | 0.597 |  |  |  |  | met |
+| wake_settle, time from power-down release until every stage bias stays within 10% of its final value | at most 500 ns | 56.20 | 45.43 | 48.07 | 61.34 | 56.16 | met |
+| stability_k, Rollett k, least from 0.1 to 20 GHz | at least 1 | 174 | 136 | 256 | 232 | 150 | met |
+| stability_mu, Edwards-Sinsky mu, least from 0.1 to 20 GHz | at least 1 | 1.009 | 1.007 | 1.007 | 1.010 | 1.010 | met |
+| loop_margin, least phase margin of the SBI feedback loops (both SBIs) | at least 45 deg | 88.02 | 74.65 | 80.77 | 81.85 | 80.50 | met |
+| model_nf, difference between the cascade model noise figure and the transistor noise figure at 2.44 GHz | at most 0.5 dB | 0.332 | 0.341 | 0.309 | 0.230 | 0.230 | met |
+<!-- end of rows -->
 
-The project's own budget rows: the gain from the SBI1 gate to the SBI2 output
-(core_gain_ceiling, at most 19 dB) is 20.1, 11.8 and 21.6 dB, the SBI2 swing at -32 dBm
-(sbi2_swing, at most 250 mV) is 287, 144 and 280 mV, and the least follower current at -32 dBm
-(follower_headroom, above 0) is 23, 52 and 59 uA at tt, ss_cold and ff_hot. The first two
-miss. They stand for compression, and the ip1db row is met at every corner. The core alone is
-signed off in signoff/lna_core.toml (SIGNOFF PASS): DRC, LVS, and its supply current of 415 uA
-at tt (row core_current, 280 to 420 uA).
+The sbi2_swing budget adds three sigma of the SBI2 offset (18.4 mV over the ten seeds at tt)
+to the swing at -32 dBm, and misses at every corner. Every code that keeps gain_typical at tt
+swings 240 mV or more, and three attempts on the trimmed design are in doc/attempts. The row
+stands in for compression, and the ip1db row is met at every corner. The core alone is signed
+off in signoff/lna_core.toml at the same five corners (SIGNOFF PASS): DRC, LVS, and its supply
+current at tt on the rule's code (row core_current, 280 to 420 uA). `make crossings` records
+the runs at ten crossings of the ranges in records/crossings.txt, each on the rule's code.
 
-The gain at ss_cold is short because each stage at 2.44 GHz follows gm over its node
-capacitance, and all three inverters share one current density, which is lowest at 1.14 V and
--40 C. doc/failures.rst explains it, and doc/attempts holds six recorded attempts on S21,
-three of them on the revised core. `make crossings` records the runs at the crossings of the
-ranges in records/crossings.txt, and `make mismatch` the SBI2 offset over ten seeds at ss_cold
-in records/mismatch.txt.
-
-![S21, S11 and noise figure at the three corners](doc/sparam.png)
+![S21, S11 and noise figure at the five corners](doc/sparam.png)
 
 ![Output power and gain against input power at 2.44 GHz](doc/compression.png)
 
@@ -72,9 +99,9 @@ in records/mismatch.txt.
 `signoff run`, with lna_core extracted (scripts/plot_sparam.py, plot_compression.py and
 plot_wake.py). The noise bench sweeps 1 to 5 GHz for the plot after the band sweep that its
 figures come from. `make plot_runs` makes the same runs with `signoff sim` and keeps every
-corner in build/plot_runs, from which `make plots PLOT_RUNS=build/plot_runs` draws. The plots
-in doc/ were drawn that way. plot_compression.py takes `--model FILE`, a text file of input and
-output power in dBm, and draws it dashed over the runs.
+corner in build/plot_runs, from which `make plots PLOT_RUNS=build/plot_runs` draws.
+plot_compression.py takes `--model FILE`, a text file of input and output power in dBm, and
+draws it dashed over the runs.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
@@ -84,9 +111,10 @@ output power in dBm, and draws it dashed over the runs.
           lna_input_network         lna_core (drawn)                   lna_follower          lna_output_network
 50 ohm --[Lp 1.92n : Ls 50.3n]--Cin--+--SBI1--+--INV--+--SBI2--+--Cc--M_sf (source)--Cout--+--[27.7n : 1.33n]-- 50 ohm
                                      |__Rf1___|       |__Rf2___|       |        |          |
-                                        rppd            rhigh        rhigh    rppd     mixer gate
-                                                                    divider   load    (bench load)
-vdd --[lna_header: PMOS, gate = pd]-- vdd_sw (4.8 pF) --Rs (rsil)-- vdd_core (4.5 pF) feeds SBI1, INV and SBI2
+                                        rppd          |  rhigh |     rhigh    rppd     mixer gate
+                                                      |_switch_|    divider   load    (bench load)
+                                                    lna_gain_switch (low_gain)
+vdd --[lna_header: PMOS, gate = pd]-- vdd_sw (4.8 pF) --[lna_rail: rsil ladder, trim0 to trim4]-- vdd_core (4.5 pF) feeds SBI1, INV and SBI2
                                       vdd_sw feeds the follower and its divider
 ```
 
@@ -94,9 +122,11 @@ vdd --[lna_header: PMOS, gate = pd]-- vdd_sw (4.8 pF) --Rs (rsil)-- vdd_core (4.
 
 | Port | Direction | Function |
 |---|---|---|
-| rf_in | input | RF input, from the input network (50 ohm port stepped up to about 1.4 kohm) |
+| rf_in | input | RF input, from the input network (50 ohm port stepped up to the SBI1 input) |
 | rf_out | output | mixer gate, AC-coupled; the mixer keeps its own DC bias |
 | pd | input | power-down, active high (pd at vdd turns the header off) |
+| trim0 to trim4 | input | static rail code from a register, at vss or vdd; a high pin keeps its segment (10, 20, 40, 80 and 160 um of rsil) in the rail |
+| low_gain | input | static, high puts the rhigh segment across Rf2 |
 | vdd | supply | 1.14 to 1.26 V |
 | vss | ground | |
 
@@ -130,24 +160,26 @@ make check
 The project needs `signoff`, the sign-off command installed on these machines. Only a verdict
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 signoff/pending, which .ci/run prints. Other targets: `make layout` (the core's GDS in build/,
-which typical and check make first), `make layout_plot`, `make sbichar` (inverter and rail
+which typical and check make first), `make layout_plot`, `make calibration` (the table),
+`make results` (the table of rows from the last signoff run), `make sbichar` (inverter and rail
 resistor record), `make crossings` (crossing record), `make mismatch` (ten seeds at ss_cold),
-`make model_records` (the cascade model across the band and in compression at the three
+`make model_records` (the cascade model across the band and in compression at the five
 corners, records/model.txt), `make plots` and `make plot_runs`.
 
 ## Files
 
 | Path | Content |
 |---|---|
-| netlist/ | one SPICE subcircuit a block: lna_sbi, lna_inv, lna_core, lna_follower, lna_header, lna_input_network, lna_output_network, bosinvlna |
+| netlist/ | one SPICE subcircuit a block: lna_sbi, lna_inv, lna_core, lna_rail, lna_gain_switch, lna_follower, lna_header, lna_input_network, lna_output_network, bosinvlna |
 | layout/ | lna_core.tcl, the Magic script that draws the core |
-| bench/ | ngspice testbenches and the shared fixture (ports, mixer input load, supply grid, pd driver), the core bench and the characterisation benches |
+| bench/ | ngspice testbenches, the shared fixture (ports, mixer input load, supply grid, pd and static pin drivers), the calibration rule (trim.inc) and its table (calibration.inc, written by `make calibration`), the table's code sweep, the core bench and the characterisation benches |
 | model/ | the cascade model: Friis and intercept equations (cascade.py), block benches cut from the flattened LNA (benches.py, netlist.py), the model bench (`python3 -m model`) and its records (records.py, records.toml) |
 | measure/ | Python measurement code: noise shares, Touchstone reduction (k, mu), tone phasors, compression, intercept, loop gain, wake-up, and the shared run-folder reader (post.py) |
-| scripts/ | figure tables for make, the datasheet and layout plots |
+| scripts/ | figure tables for make, the calibration table generator, the results tables of README and datasheet, and the datasheet and layout plots |
 | tests/ | unit tests of the measurement code, the model and the scripts, and the planted faults |
 | signoff/ | configurations (bosinvlna, kind models, and lna_core, kind analog), the locked limits and the pending list |
 | crossing/ | configuration of the crossing corners, run outside CI |
+| calibration/ | the dies of the calibration table, swept outside CI |
 | records/ | recorded runs outside CI |
 | doc/ | datasheet, model, design review, failures and attempts |
 

@@ -9,7 +9,8 @@ reviewed before it was built (R9 to R14), against the first cut's corner runs an
 the kit. The revision for the calibrated core rail (R15 to R30) was reviewed against the
 drawn core's runs, studies on the kit and a reading of the layout and the model, and its
 findings were then built or left open as the third table says. Severity is blocker, serious
-or minor. Figures named "signoff run" are from the
+or minor. The figures of the first three tables are from the runs of their time, before the
+rail was trimmed. Figures named "signoff run" are from the
 ``signoff run`` of signoff/bosinvlna.toml with lna_core drawn and extracted and the other
 blocks schematic.
 

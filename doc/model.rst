@@ -139,10 +139,9 @@ blocks measured at different codes.
 Figures
 -------
 
-From ``signoff sim signoff/bosinvlna.toml model`` at tt and at ss_cold, with the table of
-bench/calibration.inc as it stands, which gives bin 0, code 0 and no low gain at both corners.
-The model bench has not been run at ss_hot, ff_cold or ss_cold_hv with the rail. Gains are
-available gains and noise figures are at each block's own source impedance.
+From ``signoff run signoff/bosinvlna.toml`` at the five corners, each deck on the code that
+the rule gives. Gains are available gains and noise figures are at each block's own source
+impedance.
 
 .. list-table::
    :header-rows: 1
@@ -150,63 +149,112 @@ available gains and noise figures are at each block's own source impedance.
    * - Figure
      - tt
      - ss_cold
+     - ss_hot
+     - ff_cold
+     - ss_cold_hv
      - Unit
+   * - Bin, code and low gain
+     - 3, 18, 0
+     - 1, 0, 0
+     - 1, 1, 0
+     - 5, 10, 1
+     - 0, 0, 1
+     -
    * - Input network gain
      - -1.27
      - -1.28
+     - -1.28
+     - -1.27
+     - -1.27
      - dB
    * - Input network output resistance
      - 711
      - 765
+     - 765
+     - 650
+     - 650
      - ohm
    * - SBI1 gain
-     - 11.73
+     - 9.17
      - 8.56
+     - 9.34
+     - 11.80
+     - 11.82
      - dB
    * - SBI1 noise figure
-     - 1.54
+     - 2.12
      - 1.95
+     - 2.46
+     - 1.19
+     - 1.27
      - dB
    * - Cherry-Hooper gain
-     - 10.87
-     - 2.71
+     - 3.56
+     - 2.70
+     - 3.63
+     - 1.74
+     - -0.13
      - dB
    * - Cherry-Hooper noise figure
-     - 4.90
+     - 7.50
      - 6.93
+     - 7.78
+     - 6.32
+     - 7.35
      - dB
    * - Follower gain
-     - 0.29
+     - -0.05
      - 0.01
+     - -0.02
+     - -0.09
+     - -0.09
      - dB
    * - Follower noise figure
-     - 2.83
+     - 3.10
      - 2.58
+     - 3.48
+     - 2.27
+     - 2.31
      - dB
    * - Output network gain
-     - -1.64
+     - -1.63
      - -1.67
+     - -1.66
+     - -1.71
+     - -1.63
      - dB
    * - S21 into 50 ohm at 2.44 GHz
-     - 18.95
+     - 8.80
      - 7.28
+     - 8.98
+     - 9.35
+     - 7.69
      - dB
    * - Cascade noise figure
-     - 3.26
+     - 4.85
      - 4.61
+     - 5.26
+     - 3.11
+     - 3.46
      - dB
    * - Whole LNA noise figure, extracted
-     - 3.10
+     - 4.51
      - 4.27
+     - 4.95
+     - 2.88
+     - 3.23
      - dB
    * - nf_error_db (row model_nf, at most 0.5)
-     - 0.16
+     - 0.33
      - 0.34
+     - 0.31
+     - 0.23
+     - 0.23
      - dB
 
-The model reads high at both corners. The Cherry-Hooper term of the Friis sum adds 0.40 dB to
-the cascade at tt and 1.28 dB at ss_cold, where the input network and SBI1 together give
-only 7.3 dB of available gain ahead of it.
+The model reads high at every corner, by 0.23 to 0.34 dB. The Cherry-Hooper block follows the
+low-gain segment: its available gain falls from 3.6 dB at tt to 1.7 dB at ff_cold and -0.1 dB
+at ss_cold_hv, where the segment is in, and SBI1 carries more of the gain there.
 
 Records
 -------

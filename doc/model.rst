@@ -267,3 +267,47 @@ every block and compression deck must repeat them. It took 2 minutes 22 seconds 
 is too long for CI. The record holds the bin and code, then S21, noise figure, input 1 dB
 compression and input intercept at each frequency, and the output power against input power
 at 2.44 GHz.
+
+Each block is swept three steps (6 dB) past the LNA's last input level, because a block ahead
+of it can expand the signal. Without them the records stopped at ss_cold, where SBI1 expands
+and the Cherry-Hooper block was asked for a level above its sweep.
+
+At 2.44 GHz the record and the transistors compare as follows (``make model_records`` against
+the compression bench of ``signoff run``, both on the rule's code).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ss_cold_hv
+   * - S21, model (dB)
+     - 8.80
+     - 7.28
+     - 8.98
+     - 9.35
+     - 7.69
+   * - S21 at 2.44 GHz, extracted transistors (dB)
+     - 10.43
+     - 8.83
+     - 10.39
+     - 10.50
+     - 8.63
+   * - ip1db, model (dBm)
+     - -28.79
+     - -24.48
+     - -28.04
+     - -31.04
+     - -27.18
+   * - ip1db, extracted transistors (dBm)
+     - -31.56
+     - -26.39
+     - -29.54
+     - -31.69
+     - -27.69
+
+The model reads 0.9 to 1.6 dB low in gain and 0.5 to 2.8 dB high in compression. The cause has
+not been looked into, and no row is judged on these figures.

@@ -11,8 +11,10 @@ from model.__main__ import environment, mismatch_db, rule_figures, stages
 FREQUENCIES = [2.40e9, 2.42e9, 2.44e9, 2.46e9, 2.48e9]
 
 # lna input from -50 to -14 dBm, each block driven at the same levels
-# shifted by the small-signal gain before it
+# shifted by the small-signal gain before it, and three steps further, because a
+# block ahead of it can expand the signal (sbi1 does at ss_cold)
 LEVELS = (-50.0, 2.0, 19)
+EXTRA_STEPS = 3
 COMPRESSING = ("sbi1", "cherry_hooper", "follower")
 
 
@@ -21,7 +23,7 @@ def at_frequency(circuit, frequency, header, folder, temperature, reference):
     curves, before = {}, 0.0
     for number, (stage, measured) in enumerate(chain):
         if stage.name in COMPRESSING:
-            levels = (LEVELS[0] + before, LEVELS[1], LEVELS[2])
+            levels = (LEVELS[0] + before, LEVELS[1], LEVELS[2] + EXTRA_STEPS)
             power, compression = benches.measure_compression(
                 circuit, number, measured.source, frequency, levels, header, folder / f"{stage.name}_compression", reference
             )

@@ -17,9 +17,10 @@ through an output network of about 1 kohm. The input and output transformers are
 
 The core (lna_core) is drawn in Magic from the kit's device generators, DRC clean and LVS
 matched, and every whole-LNA bench simulates its extracted netlist. The rail, the gain switch,
-the header, the follower and the networks are schematic. The LNA meets every locked row at the
-five corners of the locked limits, each bench on the code that the calibration rule gives. The
-project's own sbi2_swing budget and the two stretch rows miss, and stand in signoff/pending. A
+the header, the follower and the networks are schematic. The LNA meets every binding row of the
+locked limits at their five corners, each bench on the code that the calibration rule gives.
+The two stretch rows (nf_typical, iip3) and the project's own sbi2_swing budget miss, and stand
+in signoff/pending. A
 Python cascade model of the five blocks (doc/model.rst) agrees with the extracted transistors in
 noise figure within 0.34 dB at every corner. The IP holds no logic, so it has no logic
 testbench and no OpenROAD flow. The datasheet (doc/datasheet.rst) gives every figure with its

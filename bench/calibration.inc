@@ -1,7 +1,6 @@
 * written by make calibration (scripts/calibration.py) from the code sweep of the dies
 * in calibration/dies.toml on the extracted core; not edited by hand
 .control
-let cal_reference = 16
 compose cal_bin_edges_ua values 407.485 458.394 496.242 536.819 573.3
 compose cal_temp_edges_k values 243.15 263.15 286.65 311.65 340.65
 compose cal_vdd_edges values 1.155 1.185 1.215 1.245

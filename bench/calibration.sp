@@ -1,48 +1,25 @@
 bosinvlna gain and bias over the rail code, for the calibration table
 .include netlist/bosinvlna.spice
 .include bench/fixture.inc
+.include bench/calibration.inc
+.include bench/trim.inc
 
 vsup supply 0 {vdd}
 vpd pd_drive 0 0
 vp1 port_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 port_out 0 dc 0 ac 0 portnum 2 z0 50
 xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 low_gain_drive 0 lna_fixture
-vtrim0 trim_drive0 0 0
-vtrim1 trim_drive1 0 0
-vtrim2 trim_drive2 0 0
-vtrim3 trim_drive3 0 0
-vtrim4 trim_drive4 0 0
-vlow low_gain_drive 0 0
 
 .control
 set num_threads=1
 
-* the table's temperature and supply points, and the tester's reference code
+* the table's temperature and supply points; the tester's reading is the one that the
+* rule of bench/trim.inc has just taken, and every pin it set is swept below
 set temps = ( -40 -20 0 27 50 85 )
 set supplies = ( 1.14 1.17 1.2 1.23 1.26 )
 set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
-let reference = 16
-
-* production test, 27 C and 1.2 V, pd low less pd high
-option temp=27
-alter vsup dc = 1.2
-foreach bit 0 1 2 3 4
-  let level = 1.2 * (floor(reference / 2^$bit) - 2 * floor(reference / 2^($bit + 1)))
-  alter vtrim{$bit} dc = $&level
-end
-op
-let value = -i(vsup)
-set tester_on = $&value
-alter vpd dc = 1.2
-op
-let value = -i(vsup)
-set tester_off = $&value
-alter vpd dc = 0
-setplot const
-let tester_ua = ($tester_on - $tester_off) * 1e6
-echo "reference_code = $&reference"
-echo "tester_ua = $&tester_ua"
-echo "reference $&reference tester_ua $&tester_ua" > tester.txt
+echo "reference_code = $&cal_reference"
+echo "reference $&cal_reference tester_ua $&tester_ua" > tester.txt
 
 echo "celsius vdd low_gain code supply_ua vdd_core_v sbi2_out_v follower_source_v s21_low_db s21_center_db s21_high_db s11_max_db" > sweep.txt
 foreach celsius $temps

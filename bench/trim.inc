@@ -15,6 +15,9 @@ btemp sensor 0 v = temper
 * with alter and op only, so a mismatch sample stays one die through the search.
 .control
 set num_threads=1
+
+* the tester's reference code, kept in the constant plot where every later plot sees it
+let cal_reference = 16
 op
 let value = v(supply)
 set corner_vdd = $&value

@@ -169,7 +169,6 @@ def include_text(table):
         "* written by make calibration (scripts/calibration.py) from the code sweep of the dies",
         "* in calibration/dies.toml on the extracted core; not edited by hand",
         ".control",
-        f"let cal_reference = {table['reference']}",
         f"compose cal_bin_edges_ua values {numbers(table['bin_edges']) or '1e9'}",
         f"compose cal_temp_edges_k values {numbers([edge + 273.15 for edge in table['temp_edges']])}",
         f"compose cal_vdd_edges values {numbers(table['vdd_edges'])}",

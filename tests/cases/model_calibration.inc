@@ -1,7 +1,6 @@
 * three bins, two temperature steps (edge at 0 C, in kelvin) and three supply steps. Only the
 * cell of bin 1 above 0 C at 1.2 V holds code 21 and the low gain
 .control
-let cal_reference = 16
 compose cal_bin_edges_ua values 400 600
 compose cal_temp_edges_k values 273.15
 compose cal_vdd_edges values 1.17 1.23

@@ -8,7 +8,7 @@ vsup supply 0 {vdd}
 vpd pd_drive 0 0
 vp1 port_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 port_out 0 dc 0 ac 0 portnum 2 z0 50
-xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 low_gain_drive 0 lna_fixture
+xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 0 lna_fixture
 
 .control
 set num_threads=1
@@ -21,7 +21,7 @@ set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
 echo "reference_code = $&cal_reference"
 echo "reference $&cal_reference tester_ua $&tester_ua" > tester.txt
 
-echo "celsius vdd low_gain code supply_ua vdd_core_v sbi2_out_v follower_source_v s21_low_db s21_center_db s21_high_db s11_max_db" > sweep.txt
+echo "celsius vdd knob0 knob1 code supply_ua vdd_core_v sbi2_out_v follower_source_v s21_low_db s21_center_db s21_high_db s11_max_db" > sweep.txt
 foreach celsius $temps
   option temp=$celsius
   foreach supply $supplies

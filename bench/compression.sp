@@ -6,7 +6,7 @@
 
 vsup supply 0 {vdd}
 vpd pd_drive 0 0
-xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 low_gain_drive 0 lna_fixture
+xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 0 lna_fixture
 
 * emf peak for -60 dBm into 50 ohm is 0.632 mV. The first step lasts 50 periods to settle, every later
 * step 20 periods, and each change falls on a zero crossing of the tone.

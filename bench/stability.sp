@@ -6,7 +6,7 @@
 
 vsup supply 0 {vdd}
 vpd pd_drive 0 0
-xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 low_gain_drive 0 lna_fixture
+xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 0 lna_fixture
 
 vp1 port_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 port_out 0 dc 0 ac 1 portnum 2 z0 50

@@ -24,8 +24,8 @@ set sbi2_wn 8
 set sbi2_wp 20
 set sbi2_ngn 2
 set sbi2_ngp 4
-set rf2_w 1
-set rf2_l 3.2
+set rf2_w 0.5
+set rf2_l 14
 
 set gds build/layout/lna_core.gds
 set marks build/layout/lna_core_marks.gds
@@ -121,7 +121,7 @@ device inv_p sg13_lv_pmos [concat $pmos w [expr {double($inv_wp) / $inv_ngp}] nf
 device sbi2_n sg13_lv_nmos [concat $nmos w [expr {double($sbi2_wn) / $sbi2_ngn}] nf $sbi2_ngn]
 device sbi2_p sg13_lv_pmos [concat $pmos w [expr {double($sbi2_wp) / $sbi2_ngp}] nf $sbi2_ngp]
 device rf1 rppd [concat $passive w $rf1_w l $rf1_l]
-device rf2 rhigh [concat $passive w $rf2_w l $rf2_l]
+device rf2 rppd [concat $passive w $rf2_w l $rf2_l]
 device decap cap_cmim [list w $decap_w l $decap_l doports 0]
 
 # sbi1 is split in halves either side of inv, so that both trip points share
@@ -234,6 +234,9 @@ foreach cell {rf1 rf2} net {n1 out} end {fb1 fb2} x [list $rf1_x $rf2_x] {
     set lower [expr {$origin + ([lindex $bottom_pad($cell) 1] + [lindex $bottom_pad($cell) 3]) / 2}]
     square via2 $x $upper
     square via2 $x $lower
+    # a 0.5 um resistor's own metal2 pad is under the least metal2 area (M2.d)
+    square m2 $x $upper 0.4
+    square m2 $x $lower 0.4
     rect m3 [expr {$x - 0.15}] [expr {min($upper, $track($net))}] [expr {$x + 0.15}] [expr {max($upper, $track($net))}]
     rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $lower
     pin $end m3 $x 0.2
@@ -241,9 +244,6 @@ foreach cell {rf1 rf2} net {n1 out} end {fb1 fb2} x [list $rf1_x $rf2_x] {
     lassign $poly($cell) x1 y1 x2 y2
     set extension [list [expr {$x + $x1 - 0.18}] [expr {$origin + $y1 - 0.18}] [expr {$x + $x2 + 0.18}] [expr {$origin + $y2 + 0.18}]]
     lappend mark_boxes {111 0} {*}$extension
-    if {$cell eq "rf2"} {
-        lappend mark_boxes {7 0} {*}$extension
-    }
 }
 
 # signal tracks, and in and sum down to the pins in the gaps beside sbi1a and sbi2
@@ -273,9 +273,12 @@ rect {via1 via2 via3 via4 via5} [expr {$plate_left - 3.5}] [expr {$tab - 1.25}] 
 rect m6 [expr {$plate_left - 3.75}] [expr {$tab - 1.5}] [expr {$plate_left + 3.0}] [expr {$tab + 1.5}]
 pin vdd_core m6 [expr {$plate_left - 2.25}] $tab 2.5
 
-# rails on metal1 and the tie contacts under them
+# rails on metal1 and the tie contacts under them. rf2 reaches the vdd_core rail, so
+# the rail ends at the row and goes on to the tab in metal4.
 rect m1 0 $vss_y [expr {$plate_left + 3.5}] [expr {$vss_y + $rail}]
-rect m1 [expr {$left - 0.5}] $vdd_y [expr {$plate_left - 1.0}] [expr {$vdd_y + $rail}]
+rect m1 [expr {$left - 0.5}] $vdd_y [expr {$right + 0.6}] [expr {$vdd_y + $rail}]
+rect {via1 via2 via3} [expr {$right - 2.0}] $vdd_y [expr {$right + 0.5}] [expr {$vdd_y + $rail}]
+rect m4 [expr {$right - 2.0}] $vdd_y [expr {$plate_left - 1.0}] [expr {$vdd_y + $rail}]
 rect psc [expr {$left - 0.2}] [expr {$vss_y + $rail / 2 - 0.2}] [expr {$right + 0.2}] [expr {$vss_y + $rail / 2 + 0.2}]
 rect nsc [expr {$left - 0.2}] [expr {$vdd_y + $rail / 2 - 0.2}] [expr {$right + 0.2}] [expr {$vdd_y + $rail / 2 + 0.2}]
 pin vss m1 [expr {$rail / 2}] [expr {$vss_y + $rail / 2}] $rail

@@ -7,10 +7,10 @@ xcd vdd_core vss cap_cmim w=55u l=55u
 xsbi1 in n1 fb1 vdd_core vss lna_sbi wn=12u wp=30u ngn=4 ngp=10 rfl=50u
 
 * cherry-hooper pair on the same rail, so the trip points track sbi1;
-* inv at twice the first width carries the slow-corner gain into rf2
+* inv at 0.87 of the sbi1 width carries the slow-corner gain into rf2
 xinv n1 sum vdd_core vss lna_inv wn=10.4u wp=26u ngn=4 ngp=8
 xsbi2 sum out vdd_core vss lna_inv wn=8u wp=20u ngn=2 ngp=4
-* about 4.6 kohm, sized at ss_cold where rhigh sits at its low corner;
-* the fast corners are held by the rail code and the low-gain segment
-xrf2 out fb2 vss rhigh w=1u l=3.2u b=0
+* 7.4 kohm of rppd, sized at ss_cold on code 0 with the knob's off load on the
+* summing node; the fast corners are held by the rail code and the knob
+xrf2 out fb2 vss rppd w=0.5u l=14u b=0
 .ends lna_core

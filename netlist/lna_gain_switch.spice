@@ -1,13 +1,23 @@
-.subckt lna_gain_switch out fb low_gain vss
-* rhigh like rf2, so the step keeps its ratio over the corners; 0.45 um takes about
-* 11 dB off at ff_cold and still leaves 8.6 dB of s21 at ss_cold_hv on code 0
-xrk out k1 vss rhigh w=1u l=0.45u b=0
+.subckt lna_gain_switch out fb knob0 knob1 vss
+* binary rppd segments across rf2, so every step keeps its ratio to rf2 over the corners.
+* knob0 is the fine step, about 2 dB at the slow corners, and knob1 has twice its
+* conductance. The segment sits on the fb side, so the switch and its holds load the
+* summing node only through it.
+xrk0 fb k01 vss rppd w=0.5u l=10u b=0
+xrk1 fb k11 vss rppd w=0.5u l=5u b=0
 
-* both switch ends coupled and held at vss, so the gate sees the whole supply even at
-* ss and 1.14 V; 1 pF is 65 ohm at 2.44 ghz
-xca k1 k2 cap_cmim w=26u l=26u
-xcb k3 fb cap_cmim w=26u l=26u
-xsw k2 low_gain k3 vss sg13_lv_nmos w=10u l=0.13u ng=2
-xha k2 vss vss rhigh w=0.5u l=18u b=0
-xhb k3 vss vss rhigh w=0.5u l=18u b=0
+* each switch is coupled at both ends and held at vss, so its gate sees the whole supply
+* even at ss and 1.14 V; 1 pF is 65 ohm at 2.44 ghz. The switches are narrow because their
+* junctions load the summing node when off, and they stay under a fifth of their segment on.
+xca0 k01 k02 cap_cmim w=26u l=26u
+xcb0 k03 out cap_cmim w=26u l=26u
+xsw0 k02 knob0 k03 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xha0 k02 vss vss rhigh w=0.5u l=18u b=0
+xhb0 k03 vss vss rhigh w=0.5u l=18u b=0
+
+xca1 k11 k12 cap_cmim w=26u l=26u
+xcb1 k13 out cap_cmim w=26u l=26u
+xsw1 k12 knob1 k13 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xha1 k12 vss vss rhigh w=0.5u l=18u b=0
+xhb1 k13 vss vss rhigh w=0.5u l=18u b=0
 .ends lna_gain_switch

@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MISMATCH_TAG := lna_core extracted, the other blocks schematic
 
-.PHONY: setup typical check test signoff layout layout_plot calibration results sbichar crossings mismatch model_records plots plot_runs clean
+.PHONY: setup typical check test signoff layout layout_plot calibration results sbichar crossings corner_crossings statistics mismatch model_records plots plot_runs clean
 
 # signoff runs the posts with the python3 on the PATH, so the packages go there
 setup:
@@ -49,11 +49,10 @@ layout:
 	$(MAGIC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/lna_core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
 
-# the rail calibration table, from a code sweep of each die on the extracted
+# the calibration table, from a sweep of the kit's 45 corner dies on the extracted
 # core; it rewrites bench/calibration.inc and records/calibration.txt
 calibration: setup layout
 	$(PYTHON) scripts/calibration.py run
-	$(PYTHON) scripts/calibration.py table
 
 # the table of rows in README.md and doc/results.rst, from the last signoff run
 results:
@@ -99,20 +98,42 @@ sbichar: setup layout
 	$(PYTHON) scripts/figures.py table build/records/reschar.json >> records/sbichar.txt
 	cat records/sbichar.txt
 
-# each block's shortest bench once at the crossings of the ranges, outside CI
+# the rule on every corner die at the table's step edges, passed by the reading
+# errors, outside CI
 crossings: setup layout
+	$(PYTHON) scripts/crossings.py run
+	$(PYTHON) scripts/crossings.py record
+
+# each block's shortest bench once at the crossings of the ranges, outside CI
+corner_crossings: setup layout
 	rm -f build/records/crossings_*.json
 	@for bench in follower sparam noise compression wake; do \
 	  for corner in $(CROSSING_CORNERS); do \
 	    $(PYTHON) scripts/figures.py sim $(CROSSINGS) $$bench $$corner build/records/crossings_$$bench.json || exit 1; \
 	  done; \
 	done
-	echo "crossings of the specification's ranges, written by make crossings (lna_core extracted, the other blocks schematic)" > records/crossings.txt
+	echo "crossings of the specification's ranges, written by make corner_crossings (lna_core extracted, the other blocks schematic)" > records/corner_crossings.txt
 	@for bench in follower sparam noise compression wake; do \
-	  echo >> records/crossings.txt; echo "$$bench" >> records/crossings.txt; \
-	  $(PYTHON) scripts/figures.py table build/records/crossings_$$bench.json >> records/crossings.txt; \
+	  echo >> records/corner_crossings.txt; echo "$$bench" >> records/corner_crossings.txt; \
+	  $(PYTHON) scripts/figures.py table build/records/crossings_$$bench.json >> records/corner_crossings.txt; \
 	done
-	cat records/crossings.txt
+	cat records/corner_crossings.txt
+
+# dies drawn from the kit's statistical sections, each calibrated by the rule
+# and run at every step of the table, outside CI; a failed run or a missing
+# figure stops the target, a miss of a row is recorded
+STATISTICS_WORKERS ?= 6
+STATISTICS_RUN := build/signoff/statistics.sim.dies/spec/dies/tt
+
+statistics: setup layout
+	mkdir -p build/records
+	rm -f $(STATISTICS_RUN)/results.json
+	STATISTICS_WORKERS=$(STATISTICS_WORKERS) signoff sim statistics/statistics.toml dies --corner tt > build/records/statistics.log 2>&1 || \
+	  { cat build/records/statistics.log; tail -n 20 $(STATISTICS_RUN)/command.log 2>/dev/null; exit 1; }
+	@if [ ! -s $(STATISTICS_RUN)/results.json ] || grep -q '=none' build/records/statistics.log; then \
+	  cat build/records/statistics.log; echo "statistics: the dies bench gave no results"; exit 1; fi
+	$(PYTHON) scripts/statistics.py record $(STATISTICS_RUN)/results.json records/statistics.txt
+	cat records/statistics.txt
 
 # ten mismatch seeds at ss_cold, where the sbi2 headroom is least, outside CI
 mismatch: setup layout

@@ -4,7 +4,7 @@
 .include bench/trim.inc
 
 * bosinvlna with both ties brought out, kept line for line as its source (checked by the post);
-* the low-gain segment returns through fb2, so the probe opens it with rf2
+* the knob segments return through fb2, so the probe opens them with rf2
 .subckt lna_open rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 knob0 knob1 vdd vss in fb1 sum fb2
 xhead pd vdd vdd_sw vss lna_header
 xrail vdd_sw vdd_core trim0 trim1 trim2 trim3 trim4 vss lna_rail
@@ -64,29 +64,38 @@ op
 let mixer_gate_v = v(xfix.rf_out)
 print mixer_gate_v
 
-alter vinj1 ac = 1
-ac dec 40 1k 100g
-let forward = v(in1)
-let returned = v(ret1)
-wrdata loop_fb1_voltage.dat forward returned
-alter vinj1 ac = 0
+* every knob setting, at the rule's code
+foreach knob 0 1 2 3
+  foreach bit 0 1
+    let level = $corner_vdd * (floor($knob / 2^$bit) - 2 * floor($knob / 2^($bit + 1)))
+    alter vknob{$bit} dc = $&level
+  end
 
-alter iinj1 ac = 1
-ac dec 40 1k 100g
-let probe_current = i(vinj1)
-wrdata loop_fb1_current.dat probe_current
-alter iinj1 ac = 0
+  alter vinj1 ac = 1
+  ac dec 40 1k 100g
+  let forward = v(in1)
+  let returned = v(ret1)
+  wrdata loop_knob{$knob}_fb1_voltage.dat forward returned
+  alter vinj1 ac = 0
 
-alter vinj2 ac = 1
-ac dec 40 1k 100g
-let forward = v(in2)
-let returned = v(ret2)
-wrdata loop_fb2_voltage.dat forward returned
-alter vinj2 ac = 0
+  alter iinj1 ac = 1
+  ac dec 40 1k 100g
+  let probe_current = i(vinj1)
+  wrdata loop_knob{$knob}_fb1_current.dat probe_current
+  alter iinj1 ac = 0
 
-alter iinj2 ac = 1
-ac dec 40 1k 100g
-let probe_current = i(vinj2)
-wrdata loop_fb2_current.dat probe_current
+  alter vinj2 ac = 1
+  ac dec 40 1k 100g
+  let forward = v(in2)
+  let returned = v(ret2)
+  wrdata loop_knob{$knob}_fb2_voltage.dat forward returned
+  alter vinj2 ac = 0
+
+  alter iinj2 ac = 1
+  ac dec 40 1k 100g
+  let probe_current = i(vinj2)
+  wrdata loop_knob{$knob}_fb2_current.dat probe_current
+  alter iinj2 ac = 0
+end
 .endc
 .end

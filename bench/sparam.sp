@@ -14,6 +14,8 @@ xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_d
 set num_threads=1
 op
 let offset_mv = (v(xfix.xdut.n_out) - v(xfix.xdut.in)) * 1000
+let supply_power_mw = -i(vsup) * v(supply) * 1e3
+echo "supply_power_mw = $&supply_power_mw"
 echo "mixer_gate_v = $&v(xfix.rf_out)"
 echo "sbi2_offset_mv = $&offset_mv"
 

@@ -20,8 +20,17 @@ op
 let mixer_gate_v = v(xfix.rf_out)
 print mixer_gate_v
 
-* 10 MHz steps, so the sweep ends exactly on 20 GHz
+* 10 MHz steps, so the sweep ends exactly on 20 GHz. stability.s2p holds the rule's own setting
+* for the plots, and stability_knobN.s2p each knob setting at the rule's code.
 sp lin 1991 0.1g 20g
 wrs2p stability.s2p
+foreach knob 0 1 2 3
+  foreach bit 0 1
+    let level = $corner_vdd * (floor($knob / 2^$bit) - 2 * floor($knob / 2^($bit + 1)))
+    alter vknob{$bit} dc = $&level
+  end
+  sp lin 1991 0.1g 20g
+  wrs2p stability_knob{$knob}.s2p
+end
 .endc
 .end

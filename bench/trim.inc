@@ -7,9 +7,12 @@ vtrim4 trim_drive4 0 0
 vknob0 knob_drive0 0 0
 vknob1 knob_drive1 0 0
 
-* on-chip temperature sensor, read exactly here; its error and the hysteresis widen
-* every cell of the table instead
-btemp sensor 0 v = temper
+* on-chip temperature sensor and supply monitor, read exactly unless a deck offsets
+* them; their errors and the hysteresis widen every cell of the table
+.param sensor_offset_c = 0 monitor_offset_v = 0
+btemp die_temp 0 v = temper
+vsensor_offset sensor_offset 0 {sensor_offset_c}
+vmonitor_offset monitor_offset 0 {monitor_offset_v}
 
 * the sign of each tester error as the deck applies it, in units of cal_tester_error;
 * opposite signs move the ratio of the two readings furthest. A source carries each
@@ -29,8 +32,12 @@ set num_threads=1
 op
 let value = v(supply)
 set corner_vdd = $&value
-let value = v(sensor)
+let value = v(die_temp)
 set corner_temp = $&value
+let value = v(die_temp) + v(sensor_offset)
+set sensor_temp = $&value
+let value = v(supply) + v(monitor_offset)
+set monitor_vdd = $&value
 let value = v(sign_i0)
 set sign_i0 = $&value
 let value = v(sign_i16)
@@ -58,21 +65,24 @@ foreach code 0 16
 end
 alter vpd dc = $corner_pd
 setplot const
-let tester_i0_ua = ($tester_on_0 - $tester_off_0) * 1e6 * (1 + cal_tester_error * $sign_i0)
-let tester_i16_ua = ($tester_on_16 - $tester_off_16) * 1e6 * (1 + cal_tester_error * $sign_i16)
+let cal_exact_i0_ua = ($tester_on_0 - $tester_off_0) * 1e6
+let cal_exact_i16_ua = ($tester_on_16 - $tester_off_16) * 1e6
+let tester_i0_ua = cal_exact_i0_ua * (1 + cal_tester_error * $sign_i0)
+let tester_i16_ua = cal_exact_i16_ua * (1 + cal_tester_error * $sign_i16)
 echo "tester_i0_ua = $&tester_i0_ua"
 echo "tester_i16_ua = $&tester_i16_ua"
 
-* a die outside the training dies by more than the tester error has no row
+* a die outside the training dies by more than the tester error has no row; the
+* millionth keeps a training die read with its whole error inside
 let least = cal_train_i0_ua[0]
 let most = cal_train_i0_ua[1]
-if tester_i0_ua lt least * (1 - cal_tester_error) | tester_i0_ua gt most * (1 + cal_tester_error)
+if tester_i0_ua lt least * (1 - cal_tester_error - 1e-6) | tester_i0_ua gt most * (1 + cal_tester_error + 1e-6)
   echo "calibration: the code 0 reading, $&tester_i0_ua uA, lies outside the training dies ($&least to $&most uA) by more than the tester error"
   quit 1
 end
 let least = cal_train_i16_ua[0]
 let most = cal_train_i16_ua[1]
-if tester_i16_ua lt least * (1 - cal_tester_error) | tester_i16_ua gt most * (1 + cal_tester_error)
+if tester_i16_ua lt least * (1 - cal_tester_error - 1e-6) | tester_i16_ua gt most * (1 + cal_tester_error + 1e-6)
   echo "calibration: the code 16 reading, $&tester_i16_ua uA, lies outside the training dies ($&least to $&most uA) by more than the tester error"
   quit 1
 end
@@ -89,8 +99,8 @@ let cal_class = cal_group * (cal_ratio_edge_count + 1) + cal_member
 * in operation
 option temp=$corner_temp
 alter vsup dc = $corner_vdd
-let cal_temp_step = floor(length(cal_temp_edges_k) * mean($corner_temp + 273.15 gt cal_temp_edges_k) + 0.5)
-let cal_vdd_step = floor(length(cal_vdd_edges) * mean($corner_vdd gt cal_vdd_edges) + 0.5)
+let cal_temp_step = floor(length(cal_temp_edges_k) * mean($sensor_temp + 273.15 gt cal_temp_edges_k) + 0.5)
+let cal_vdd_step = floor(length(cal_vdd_edges) * mean($monitor_vdd gt cal_vdd_edges) + 0.5)
 let cal_cell = (cal_class * (length(cal_temp_edges_k) + 1) + cal_temp_step) * (length(cal_vdd_edges) + 1) + cal_vdd_step
 let cal_code = cal_codes[cal_cell]
 let cal_knob = cal_knobs[cal_cell]

@@ -13,6 +13,9 @@ DATA = "compression.dat"
 COLUMNS = ["time", "envelope", "source", "load", "sbi2_out", "follower_id"]
 SWING_LEVEL_DBM = -32.0
 LEAST_STEP_PERIODS = 8
+WINDOW_PERIODS = 20
+SETTLED_DB = 0.01
+WIDEST_BRACKET_DB = 1.05
 DECK = Path("bench/compression.sp")
 FOLLOWER = Path("netlist/lna_follower.spice")
 
@@ -36,18 +39,47 @@ def plateaus(time, envelope):
     return steps
 
 
-def step_levels(table):
-    """Available input power, transducer gain and window of each step, the later half of it measured."""
+def window_gain(table, window):
     time = table["time"]
+    emf = tone_phasor(time, table["source"], FREQUENCY, *window)
+    load = tone_phasor(time, table["load"], FREQUENCY, *window)
+    pin = available_dbm(emf)
+    return pin, load_dbm(load) - pin
+
+
+def step_levels(table):
+    """Available input power, transducer gain, window and drift of each step. The gain is
+    taken over the last WINDOW_PERIODS of the step, and the drift is its change from the
+    window before."""
+    time = table["time"]
+    span = WINDOW_PERIODS / FREQUENCY
     levels = []
     for start, stop in plateaus(time, table["envelope"]):
-        window = ((start + stop) / 2, stop)
-        emf = tone_phasor(time, table["source"], FREQUENCY, *window)
-        load = tone_phasor(time, table["load"], FREQUENCY, *window)
-        pin = available_dbm(emf)
-        levels.append((pin, load_dbm(load) - pin, window))
+        window = (stop - span, stop)
+        before = (stop - 2 * span, stop - span)
+        if before[0] < start - 1e-6 / FREQUENCY:
+            raise MeasureError(
+                f"step at {1e9 * start:.3f} ns lasts {(stop - start) * FREQUENCY:.2f} periods, "
+                f"fewer than two windows of {WINDOW_PERIODS}"
+            )
+        pin, gain = window_gain(table, window)
+        drift = gain - window_gain(table, before)[1]
+        levels.append((pin, gain, window, drift))
     levels.sort(key=lambda level: level[0])
     return levels
+
+
+def check_settled(levels):
+    """Every step's gain must change by SETTLED_DB or less between its last two windows."""
+    unsettled = [level for level in levels if not abs(level[3]) <= SETTLED_DB]
+    if unsettled:
+        steps = ", ".join(f"{pin:.1f} dBm ({drift:+.3f} dB)" for pin, _, _, drift in unsettled)
+        raise MeasureError(
+            f"gain not settled to {SETTLED_DB} dB between the last two windows of "
+            f"{WINDOW_PERIODS} periods at {len(unsettled)} steps: {steps}"
+        )
+    worst = max(levels, key=lambda level: abs(level[3]))
+    return {"step_drift_db": abs(worst[3]), "step_drift_dbm": worst[0]}
 
 
 def one_db_point(pin, gain):
@@ -64,6 +96,11 @@ def one_db_point(pin, gain):
             f"{gain[0]:.2f} dB at {pin[0]:.1f} dBm"
         )
     k = below[0]
+    if pin[k] - pin[k - 1] > WIDEST_BRACKET_DB:
+        raise MeasureError(
+            f"1 dB point lies between steps at {pin[k - 1]:.1f} and {pin[k]:.1f} dBm, "
+            f"further apart than {WIDEST_BRACKET_DB} dB"
+        )
     return pin[k - 1] + (target - gain[k - 1]) * (pin[k] - pin[k - 1]) / (gain[k] - gain[k - 1])
 
 
@@ -113,6 +150,7 @@ def compression_figures(table):
         "small_signal_gain_db": gain[0],
         "ip1db_dbm": one_db_point(pin, gain),
     }
+    figures.update(check_settled(levels))
 
     nearest = int(np.argmin(np.abs(np.asarray(pin) - SWING_LEVEL_DBM)))
     if abs(pin[nearest] - SWING_LEVEL_DBM) > 0.05:

@@ -7,15 +7,16 @@ import numpy as np
 from measure.post import MeasureError, figure_lines, read_table, run_post
 
 LOOPS = ("fb1", "fb2")
+KNOBS = (0, 1, 2, 3)
 DECK = Path("bench/loop.sp")
 CORE_SOURCE = (Path("netlist/bosinvlna.spice"), "bosinvlna", "lna_open")
 FIXTURE_SOURCE = (Path("bench/fixture.inc"), "lna_fixture", "loop_fixture")
 # the lines that differ between each source and its copy in the deck
 OPENED = {
     "xcore in n_out sum in sum vdd_core vss lna_core": "xcore in n_out sum fb1 fb2 vdd_core vss lna_core",
-    "xstep n_out sum low_gain vss lna_gain_switch": "xstep n_out fb2 low_gain vss lna_gain_switch",
-    "xdut rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 low_gain vdd vss bosinvlna":
-        "xdut rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 low_gain vdd vss in fb1 sum fb2 lna_open",
+    "xstep n_out sum knob0 knob1 vss lna_gain_switch": "xstep n_out fb2 knob0 knob1 vss lna_gain_switch",
+    "xdut rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 knob0 knob1 vdd vss bosinvlna":
+        "xdut rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 knob0 knob1 vdd vss in fb1 sum fb2 lna_open",
 }
 
 
@@ -59,26 +60,34 @@ def phase_margin(frequency, gain):
     return min(margins)
 
 
-def loop_figures(sweeps):
-    """sweeps maps each loop name to (frequency, loop gain)."""
+def loop_figures(settings):
+    """settings maps each knob setting to a map of loop name to (frequency, loop gain)."""
+    if not settings:
+        raise MeasureError("no knob setting was read")
     figures = {}
     notes = []
-    for name, (frequency, gain) in sweeps.items():
-        result = phase_margin(frequency, gain)
-        figures[f"{name}_low_frequency_gain_db"] = 20 * math.log10(abs(gain[0]))
+    margins = []
+    for knob, sweeps in settings.items():
+        crossed = 0
+        for name, (frequency, gain) in sweeps.items():
+            result = phase_margin(frequency, gain)
+            figures[f"low_frequency_gain_{name}_knob{knob}_db"] = 20 * math.log10(abs(gain[0]))
 
-        # a loop that never reaches unity gain has no margin, so it is named in a note and
-        # left out of pm_min_deg. The run fails when neither loop has a margin.
-        if result is None:
-            notes.append(f"{name}: loop gain stays below unity over the sweep, so it has no phase margin")
-            continue
-        figures[f"{name}_pm_deg"], figures[f"{name}_crossover_hz"] = result
+            # a loop that never reaches unity gain has no margin, so it is named in a note and
+            # left out of pm_min_deg. A setting in which neither loop crosses fails the run.
+            if result is None:
+                notes.append(f"{name} at knob {knob}: loop gain stays below unity over the sweep, so it has no phase margin")
+                continue
+            margin, crossover = result
+            figures[f"pm_{name}_knob{knob}_deg"] = margin
+            figures[f"crossover_{name}_knob{knob}_hz"] = crossover
+            margins.append((margin, knob))
+            crossed += 1
+        if not crossed:
+            raise MeasureError(f"no loop crosses unity gain at knob {knob}, so its margin cannot be judged")
 
-    margins = [figures[f"{name}_pm_deg"] for name in sweeps if f"{name}_pm_deg" in figures]
-    if not margins:
-        raise MeasureError("no loop crosses unity gain, so pm_min_deg cannot be judged")
-    figures["pm_min_deg"] = min(margins)
-    return figures, notes
+    least, knob = min(margins)
+    return {"pm_min_deg": least, "pm_min_knob": knob, **figures}, notes
 
 
 def subckt_body(text, name):
@@ -107,12 +116,13 @@ def check_copy(source_text, source_name, copy_text, copy_name):
         raise MeasureError(f"{copy_name} in {DECK} no longer matches {source_name}: {differ}")
 
 
-def read_loop(directory, name):
-    voltage = read_table(directory / f"loop_{name}_voltage.dat", ["frequency", "forward", "returned"])
-    current = read_table(directory / f"loop_{name}_current.dat", ["frequency", "probe_current"])
+def read_loop(directory, knob, name):
+    stem = f"loop_knob{knob}_{name}"
+    voltage = read_table(directory / f"{stem}_voltage.dat", ["frequency", "forward", "returned"])
+    current = read_table(directory / f"{stem}_current.dat", ["frequency", "probe_current"])
     frequency = voltage["frequency"].real
     if not np.array_equal(frequency, current["frequency"].real):
-        raise MeasureError(f"{name}: the two injection sweeps differ in frequency")
+        raise MeasureError(f"{name} at knob {knob}: the two injection sweeps differ in frequency")
     return frequency, loop_gain(voltage["forward"], voltage["returned"], current["probe_current"])
 
 
@@ -120,7 +130,8 @@ def measure(directory):
     deck = DECK.read_text()
     for path, source_name, copy_name in (CORE_SOURCE, FIXTURE_SOURCE):
         check_copy(path.read_text(), source_name, deck, copy_name)
-    figures, notes = loop_figures({name: read_loop(directory, name) for name in LOOPS})
+    settings = {knob: {name: read_loop(directory, knob, name) for name in LOOPS} for knob in KNOBS}
+    figures, notes = loop_figures(settings)
     return notes + figure_lines(figures)
 
 

@@ -7,7 +7,8 @@ import skrf
 from measure.post import MeasureError, figure_lines, run_post
 
 SWEEP_HZ = (0.1e9, 20e9)
-TOUCHSTONE = "stability.s2p"
+KNOBS = (0, 1, 2, 3)
+TOUCHSTONE = "stability_knob{knob}.s2p"
 
 
 def rollett_k(s):
@@ -64,8 +65,26 @@ def least_over_sweep(network, sweep=SWEEP_HZ):
     }
 
 
+def least_over_settings(settings):
+    """settings maps each knob setting to its least_over_sweep figures."""
+    if not settings:
+        raise MeasureError("no knob setting was read")
+    figures = {}
+    for name in ("k_min", "mu_min"):
+        value, knob = min((least[name], knob) for knob, least in settings.items())
+        figures[name] = value
+        figures[f"{name}_hz"] = settings[knob][f"{name}_hz"]
+        figures[f"{name}_knob"] = knob
+    for knob, least in settings.items():
+        for name in ("k_min", "mu_min"):
+            figures[f"{name}_knob{knob}"] = least[name]
+            figures[f"{name}_knob{knob}_hz"] = least[f"{name}_hz"]
+    return figures
+
+
 def measure(directory):
-    return figure_lines(least_over_sweep(read_network(directory / TOUCHSTONE)))
+    settings = {knob: least_over_sweep(read_network(directory / TOUCHSTONE.format(knob=knob))) for knob in KNOBS}
+    return figure_lines(least_over_settings(settings))
 
 
 def main(argv=None):

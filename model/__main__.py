@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -18,7 +19,7 @@ def environment():
 
 def stages(circuit, frequency, header, folder, temperature, reference):
     """Each block at the output impedance of the one before it, in signal order, at the
-    reference's bin and code."""
+    reference's class, code and knob."""
     found = []
     source = complex(benches.PORT_OHM)
     for number, block in enumerate(benches.BLOCKS):
@@ -36,7 +37,7 @@ def mismatch_db(output, load=benches.PORT_OHM):
 
 
 def rule_figures(rule):
-    return {"cal_bin": rule.bin, "cal_code": rule.code, "cal_low_gain": rule.low_gain}
+    return dataclasses.asdict(rule)
 
 
 def run(folder, header, cells, temperature, frequency=FREQUENCY):

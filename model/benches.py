@@ -14,6 +14,7 @@ from model.cascade import T0
 BOLTZMANN = 1.380649e-23
 PORT_OHM = 50.0
 TIE_OHM = 10e6
+JOINED_OHM = 1e-3
 BLOCK_FARAD = 10e-9
 SETTLE_PERIODS = 50
 STEP_PERIODS = 20
@@ -26,10 +27,19 @@ SCHEMATIC = ["netlist/lna_core.spice", "netlist/lna_sbi.spice", "netlist/lna_inv
 WRAPPERS = ["netlist/bosinvlna.spice", "bench/fixture.inc"]
 RULE = ["bench/calibration.inc", "bench/trim.inc"]
 TRIM_BITS = 5
+KNOB_BITS = 2
 FAILED_RUN = re.compile(r"(?im)^\s*error|transient op|timestep too small|singular matrix|simulation interrupted")
 
 # fixture nets, and the supply and pd sources by the names that bench/trim.inc alters
-FIXTURE_NETS = ["port_in", "port_out", "pd_drive", "supply", *(f"trim_drive{bit}" for bit in range(TRIM_BITS)), "low_gain_drive", "0"]
+FIXTURE_NETS = [
+    "port_in",
+    "port_out",
+    "pd_drive",
+    "supply",
+    *(f"trim_drive{bit}" for bit in range(TRIM_BITS)),
+    *(f"knob_drive{bit}" for bit in range(KNOB_BITS)),
+    "0",
+]
 SUPPLY = ["vsup supply 0 {vdd}", "vpd pd_drive 0 0"]
 
 
@@ -54,11 +64,18 @@ BLOCKS = [
 
 @dataclass(frozen=True)
 class Rule:
-    """What the calibration rule chose in one deck: the process bin, the rail code and the low-gain pin."""
+    """What the calibration rule read and chose in one deck: the two tester readings as
+    printed, the class, the rail code and the knob setting."""
 
-    bin: int
-    code: int
-    low_gain: int
+    tester_i0_ua: float
+    tester_i16_ua: float
+    cal_class: int
+    cal_code: int
+    cal_knob: int
+
+
+READINGS = ("tester_i0_ua", "tester_i16_ua")
+CHOICES = ("cal_class", "cal_code", "cal_knob")
 
 
 @dataclass
@@ -116,20 +133,32 @@ class Circuit:
 
     def includes(self, header):
         """The netlists of the block decks, then the calibration rule, whose .control
-        blocks run ahead of the deck's own and leave the pins at the chosen code."""
+        blocks run ahead of the deck's own and leave the pins at the chosen code and knob."""
         lines = [f".include {header}", f".include {self.cells.resolve()}"]
         return lines + self.project(SCHEMATIC[1:]) + self.project(RULE)
 
 
 def source_lines(node, impedance, frequency):
-    """Noiseless source of the given impedance at one frequency. A capacitive source
-    blocks dc by itself, an inductive one gets a large series capacitor."""
+    """Noiseless source of the given impedance at one frequency, off until the deck turns
+    it on. A capacitive source blocks dc by itself, an inductive one gets a large series
+    capacitor."""
     omega = 2 * math.pi * frequency
-    lines = ["vsig sig 0 dc 0 ac 1", f"rsig sig sig_r {impedance.real:.6g} noisy=0"]
+    lines = ["vsig sig 0 dc 0 ac 0", f"rsig sig sig_r {impedance.real:.6g} noisy=0"]
     if impedance.imag < 0:
         return lines + [f"csig sig_r {node} {-1 / (omega * impedance.imag):.6g}"]
     reactance = impedance.imag + 1 / (omega * BLOCK_FARAD)
     return lines + [f"lsig sig_r sig_x {reactance / omega:.6g}", f"csig sig_x {node} {BLOCK_FARAD:.6g}"]
+
+
+def tie_lines(ties):
+    """Each cut starts joined, so that the rule reads the whole LNA. The far side keeps
+    its dc level through the tie once it is opened."""
+    return [f"rtie_{near} {near} {far} {JOINED_OHM:.6g} noisy=0" for near, far in ties]
+
+
+def opening_lines(ties):
+    """Control lines that open the ties to their cut value, after the rule has run."""
+    return [f"alter rtie_{near} = {TIE_OHM:.6g}" for near, _ in ties]
 
 
 def block_deck(circuit, number, source, frequency, header):
@@ -139,7 +168,7 @@ def block_deck(circuit, number, source, frequency, header):
     lines = [f"bosinvlna model, {block.name} block", *circuit.includes(header), ".options sparse", *SUPPLY]
 
     if number == 0:
-        lines += ["vsig sig 0 dc 0 ac 1", f"rsig sig port_in {PORT_OHM} noisy=0"]
+        lines += ["vsig sig 0 dc 0 ac 0", f"rsig sig port_in {PORT_OHM} noisy=0"]
     else:
         before = BLOCKS[number - 1]
         elements, far_net = netlist.cut(elements, before.output, before.far)
@@ -152,8 +181,7 @@ def block_deck(circuit, number, source, frequency, header):
     if block.output != "port_out":
         lines.append(f"rload port_out 0 {PORT_OHM} noisy=0")
 
-    # the far side of each cut keeps its dc level through a noiseless resistor
-    lines += [f"rtie_{near} {near} {far} {TIE_OHM:.6g} noisy=0" for near, far in ties]
+    lines += tie_lines(ties)
     lines += [" ".join(fields) for fields in elements]
     lines.append(f"iout 0 {block.output} dc 0 ac 0")
 
@@ -164,6 +192,8 @@ def block_deck(circuit, number, source, frequency, header):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        *opening_lines(ties),
+        "alter @vsig[acmag] = 1",
         "op",
         f"ac {sweep}",
         f"wrdata signal.dat {out}",
@@ -188,17 +218,19 @@ def compression_deck(circuit, number, source, frequency, levels, header):
     block, before = BLOCKS[number], BLOCKS[number - 1]
     first, step, count = levels
     elements, far_net = netlist.cut(circuit.elements, before.output, before.far)
+    ties = [(before.output, far_net)]
     emf = math.sqrt(8 * source.real * 1e-3 * 10 ** (first / 10))
     periods = SETTLE_PERIODS + STEP_PERIODS * (count - 1) + 1
 
     lines = [f"bosinvlna model, {block.name} compression", *circuit.includes(header), *SUPPLY]
     lines += [f"rport port_in 0 {PORT_OHM} noisy=0", f"rload port_out 0 {PORT_OHM} noisy=0"]
-    lines += [f"rtie_{before.output} {before.output} {far_net} {TIE_OHM:.6g} noisy=0"]
+    lines += tie_lines(ties)
     lines += [" ".join(fields) for fields in elements]
 
     # the first level settles, and every change falls on a zero crossing of the tone
     lines += [
-        f"benv env 0 v = {emf:.6g} * pow(10, min(floor(max(time * {frequency:.6g} - {SETTLE_PERIODS - STEP_PERIODS}, 0)"
+        "vdrive drive 0 dc 0",
+        f"benv env 0 v = v(drive) * {emf:.6g} * pow(10, min(floor(max(time * {frequency:.6g} - {SETTLE_PERIODS - STEP_PERIODS}, 0)"
         f" / {STEP_PERIODS}), {count - 1}) * {step:.6g} / 20)",
         f"bsig sig 0 v = v(env) * sin(2 * pi * {frequency:.6g} * time)",
     ]
@@ -208,6 +240,8 @@ def compression_deck(circuit, number, source, frequency, levels, header):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        *opening_lines(ties),
+        "alter vdrive dc = 1",
         f"save env sig {block.output}",
         f"tran {TIME_STEP:.6g} {periods / frequency:.6g} 0 {TIME_STEP:.6g}",
         "let envelope = v(env)",
@@ -245,8 +279,8 @@ def lna_deck(circuit, frequency, header):
 
 
 def simulate(folder, deck, reference=None):
-    """Runs one deck in its own folder. Returns the folder and the rule's choice
-    there, which must be the reference's where one is given."""
+    """Runs one deck in its own folder. Returns the folder and what the rule read and
+    chose there, which must be the reference's where one is given."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.dat"):
@@ -262,22 +296,32 @@ def simulate(folder, deck, reference=None):
         raise MeasureError(f"{folder}: {failure.group(0).strip()}")
 
     rule = read_rule(folder / "run.log")
-    if reference is not None and rule != reference:
-        raise MeasureError(
-            f"{folder}: bin {rule.bin}, code {rule.code}, low gain {rule.low_gain} against bin {reference.bin},"
-            f" code {reference.code}, low gain {reference.low_gain} in the whole lna"
-        )
+    if reference is not None:
+        check_rule(folder, rule, reference)
     return folder, rule
 
 
+def check_rule(folder, rule, reference):
+    """Stops where a deck read or chose otherwise than the whole LNA, since its blocks
+    would then be measured on another die class, code or knob."""
+    differences = [
+        f"{name} {getattr(rule, name)} against {getattr(reference, name)}"
+        for name in READINGS + CHOICES
+        if getattr(rule, name) != getattr(reference, name)
+    ]
+    if differences:
+        raise MeasureError(f"{folder}: calibration differs from the whole LNA's (this deck against the whole LNA): {', '.join(differences)}")
+
+
 def read_rule(path):
-    """The bin, code and low-gain pin that bench/trim.inc printed, each once and whole."""
+    """The readings, class, code and knob that bench/trim.inc printed, each once.
+    A reading keeps its printed digits, and the choices are whole numbers."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
     text = path.read_text()
     found = {}
-    for name in ("cal_bin", "cal_code", "cal_low_gain"):
+    for name in READINGS + CHOICES:
         printed = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
         if len(printed) != 1:
             raise MeasureError(f"{path}: {len(printed)} lines of {name}, expected one")
@@ -285,12 +329,17 @@ def read_rule(path):
             value = float(printed[0])
         except ValueError:
             raise MeasureError(f"{path}: {name} is {printed[0]}") from None
+        if name in READINGS:
+            if not (math.isfinite(value) and value > 0):
+                raise MeasureError(f"{path}: {name} is {printed[0]}, not a positive current")
+            found[name] = value
+            continue
         if not (math.isfinite(value) and value >= 0 and abs(value - round(value)) < 1e-6):
             raise MeasureError(f"{path}: {name} is {printed[0]}, not a whole number")
         found[name] = round(value)
-    if found["cal_code"] >= 2 ** TRIM_BITS or found["cal_low_gain"] > 1:
-        raise MeasureError(f"{path}: code {found['cal_code']} or low gain {found['cal_low_gain']} is out of range")
-    return Rule(found["cal_bin"], found["cal_code"], found["cal_low_gain"])
+    if found["cal_code"] >= 2 ** TRIM_BITS or found["cal_knob"] >= 2 ** KNOB_BITS:
+        raise MeasureError(f"{path}: code {found['cal_code']} or knob {found['cal_knob']} is out of range")
+    return Rule(**found)
 
 
 def read_point(path, column):
@@ -340,7 +389,7 @@ def measure_compression(circuit, number, source, frequency, levels, header, fold
 
 
 def measure_lna(circuit, frequency, header, folder):
-    """Noise factor of the whole LNA from a 50 ohm port, and the rule's choice that
-    every other deck must repeat."""
+    """Noise factor of the whole LNA from a 50 ohm port, and the rule's readings and
+    choice that every other deck must repeat."""
     folder, rule = simulate(folder, lna_deck(circuit, frequency, header))
     return 1 + read_noise(folder / "noise.dat") ** 2 / (4 * BOLTZMANN * T0 * PORT_OHM), rule

@@ -52,10 +52,14 @@ def at_frequency(circuit, frequency, header, folder, temperature, reference):
 def sweep(folder, header, cells, temperature, frequencies):
     circuit = benches.Circuit(Path.cwd(), cells)
 
-    # the whole lna sets the bin and code that every block deck must repeat
+    # the whole lna sets the readings, class, code and knob that every block deck must repeat
     _, rule = benches.measure_lna(circuit, CENTER, header, folder / "lna")
     figures, curve = rule_figures(rule), []
-    lines = [f"bin {rule.bin}, rail code {rule.code}, low gain {rule.low_gain}", ""]
+    lines = [
+        f"tester readings {rule.tester_i0_ua} and {rule.tester_i16_ua} uA, class {rule.cal_class},"
+        f" rail code {rule.cal_code}, knob {rule.cal_knob}",
+        "",
+    ]
     lines.append(f"{'frequency_ghz':>14} {'s21_db':>8} {'nf_db':>8} {'ip1db_dbm':>10} {'iip3_dbm':>9}")
     for frequency in frequencies:
         tag = f"f{frequency / 1e6:.0f}"

@@ -1,44 +1,191 @@
-"""Write the rail calibration table from the code sweep of each die.
+"""Write the calibration table from a sweep of the kit's corner dies.
 
-usage: python3 scripts/calibration.py run      sweep every die of calibration/dies.toml
-       python3 scripts/calibration.py table    write bench/calibration.inc and records/calibration.txt
+usage: python3 scripts/calibration.py run      sweep every die and choose the table, through signoff sim
+       python3 scripts/calibration.py sweep    the sweep's command bench (CALIBRATION_DIES="die ..." sweeps only those)
+       python3 scripts/calibration.py choose   the choice's command bench, which writes bench/calibration.inc
+                                               and records/calibration.txt
 """
+import itertools
 import math
+import os
+import re
 import shutil
 import subprocess
 import sys
-import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-CONFIG = Path("calibration/dies.toml")
+CONFIG = Path("calibration/sweep.toml")
+DECK = Path("bench/calibration.sp")
+TONE_DECK = Path("bench/tone.sp")
+CHOICE = Path("build/calibration/choice.json")
 RUNS = Path("build/calibration")
 INCLUDE = Path("bench/calibration.inc")
 RECORD = Path("records/calibration.txt")
-COLUMNS = ["celsius", "vdd", "low_gain", "code", "supply_ua", "vdd_core_v", "sbi2_out_v",
-           "follower_source_v", "s21_low_db", "s21_center_db", "s21_high_db", "s11_max_db"]
+COLUMNS = ["celsius", "vdd", "knob", "code", "supply_ua", "vdd_core_v", "sbi2_dc_v", "follower_dc_ua",
+           "s21_low_db", "s21_center_db", "s21_high_db", "s11_max_db", "nf_max_db", "sbi2_gain", "follower_ac_ua"]
 CODES = 32
+KNOBS = 4
 
-# the window for S21 at 2.44 GHz on the extracted core: gain_typical needs 10 dB at tt,
-# and ip1db reaches -32 dBm there near 11 dB
-LOW_DB = 10.2
-HIGH_DB = 10.8
+# the kit's corner space: every mos corner with every resistor and capacitor corner
+MOS = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+SECTIONS = {"cornerMOSlv.lib": "mos", "cornerMOShv.lib": "mos", "cornerRES.lib": "res", "cornerCAP.lib": "cap"}
 
-# the low-gain segment goes in only where it leaves at least this much at code 0,
-# 1 dB above the s21_band row
-SEGMENT_FLOOR_DB = 8.0
+# ranges of the specification, and the table's steps inside them
+TEMP_RANGE = (-40.0, 85.0)
+VDD_RANGE = (1.14, 1.26)
+TEMP_EDGES = (-30.0, -10.0, 13.5, 38.5, 67.5)
+VDD_EDGES = (1.155, 1.185, 1.215, 1.245)
+NOMINAL = (27.0, 1.2)
 
-# dies whose tester currents differ by less than this share the bin
-BIN_GAP = 0.03
+# errors assumed for the chip's readings. A cell holds over its step widened on each
+# side by the sensor or monitor error and the hysteresis.
+TESTER_ERROR = 0.01
+SENSOR_ERROR_C = 2.0
+TEMP_HYSTERESIS_C = 2.0
+MONITOR_ERROR_V = 0.005
+VDD_HYSTERESIS_V = 0.005
+TEMP_WIDEN = SENSOR_ERROR_C + TEMP_HYSTERESIS_C
+VDD_WIDEN = MONITOR_ERROR_V + VDD_HYSTERESIS_V
+
+# margins on the rows: three sigma of the mismatch spread of s21 (ten seeds at the old
+# ss_cold gave a sigma of 0.15 dB), a decibel on s11 and 0.3 dB on the noise figure.
+# The main figure at tt keeps three sigma of its own spread (0.078 dB) above 10 dB.
+S21_FLOOR_DB = 7.0 + 0.5
+S11_CEILING_DB = -7.0 - 1.0
+NF_CEILING_DB = 6.0 - 0.3
+MAIN_FLOOR_DB = 10.0 + 0.25
+MAIN_DIE = "tt_rtyp_ctyp"
+
+# compression is judged by a tone at the ip1db row's level plus 0.5 dB, which must lose
+# less than 1 dB against a small tone in the same transient. A small-signal stand-in
+# ranks the settings and the members: the sbi2 swing against its headroom to the
+# nearer rail, and the follower's ac current against its bias. Nine runs of a stepped
+# tone (corner dies, extracted core) compressed by 1 dB with the swing at 0.60 to 0.75
+# of the headroom and the follower at 1.01 to 1.89 of its bias, so a setting beyond the
+# largest of them is not tried, and the members nearest the least of them are tried.
+STANDIN_DBM = -31.5
+SMALL_DBM = -50.0
+SWING_SHARE = 0.78
+FOLLOWER_SHARE = 1.9
+SWING_RANK = 0.60
+FOLLOWER_RANK = 1.01
+COMPRESSION_DB = 1.0
+CHECKED_MEMBERS = 2
+TRIED_SETTINGS = 6
+TONE_HZ = 2.44e9
+EMF_V = math.sqrt(8 * 50 * 1e-3 * 10 ** (STANDIN_DBM / 10))
+SMALL_EMF_V = math.sqrt(8 * 50 * 1e-3 * 10 ** (SMALL_DBM / 10))
+
+# readings whose code 0 currents lie this far apart start another group, and ratios
+# this far apart another member
+GROUP_GAP = 0.10
+RATIO_GAP = 0.03
 
 
 class CalibrationError(Exception):
     pass
 
 
-def dies(config=CONFIG):
-    return [corner["name"] for corner in tomllib.loads(Path(config).read_text())["corner"]]
+def die_name(mos, res, cap):
+    return f"{mos}_r{res}_c{cap}"
+
+
+def dies():
+    return [die_name(*corner) for corner in itertools.product(MOS, PASSIVES, PASSIVES)]
+
+
+def die_corner(name):
+    match = re.fullmatch(r"(\w\w)_r(\w+)_c(\w+)", name)
+    if not match or match.group(1) not in MOS or {match.group(2), match.group(3)} - set(PASSIVES):
+        raise CalibrationError(f"{name} is not a die of the corner space")
+    return {"mos": match.group(1), "res": match.group(2), "cap": match.group(3)}
+
+
+def die_header(header, name):
+    """The corner header that signoff wrote, moved to another die's sections."""
+    corner = die_corner(name)
+    lines, moved = [], set()
+    for line in header.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0].lower() == ".lib" and Path(fields[1]).name in SECTIONS:
+            kind = SECTIONS[Path(fields[1]).name]
+            line = f".lib {fields[1]} {kind}_{corner[kind]}"
+            moved.add(kind)
+        lines.append(line)
+    if moved != {"mos", "res", "cap"}:
+        raise CalibrationError(f"the header has no .lib line for {' '.join(sorted({'mos', 'res', 'cap'} - moved))}")
+    return "\n".join(lines) + "\n"
+
+
+def sweep_points():
+    """Temperatures and supplies of the sweep: every edge of every widened step, the
+    range ends and the nominal point."""
+    temps = {*TEMP_RANGE, NOMINAL[0]}
+    for edge in TEMP_EDGES:
+        temps |= {edge - TEMP_WIDEN, edge + TEMP_WIDEN}
+    supplies = {*VDD_RANGE, NOMINAL[1]}
+    for edge in VDD_EDGES:
+        supplies |= {round(edge - VDD_WIDEN, 4), round(edge + VDD_WIDEN, 4)}
+    return sorted(temps), sorted(supplies)
+
+
+def steps(edges, span, widen):
+    """(low, high) of every step, widened on each side and clipped to the range."""
+    bounds = [span[0], *edges, span[1]]
+    return [(max(span[0], low - widen), min(span[1], high + widen)) for low, high in zip(bounds, bounds[1:])]
+
+
+def run_deck(header, netlist, name, root):
+    """One die's sweep in its own folder with plain ngspice, one thread."""
+    folder = RUNS / name
+    folder.mkdir(parents=True, exist_ok=True)
+    temps, supplies = sweep_points()
+    deck = (root / DECK).read_text().splitlines()
+    text = [deck[0], die_header(header, name).rstrip(), f".include {netlist}"]
+    for line in deck[1:]:
+        if line.startswith(".include "):
+            line = f".include {(root / line.split()[1]).resolve()}"
+        elif line.startswith("set temps = "):
+            line = f"set temps = ( {' '.join(f'{value:g}' for value in temps)} )"
+        elif line.startswith("set supplies = "):
+            line = f"set supplies = ( {' '.join(f'{value:g}' for value in supplies)} )"
+        text.append(line)
+    (folder / "sweep.sp").write_text("\n".join(text) + "\n")
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    for stale in ("sweep.txt", "tester.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    (folder / "sweep.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|transient op", result.stdout + result.stderr):
+        raise CalibrationError(f"{folder}/sweep.log: the sweep of {name} failed")
+    read_sweep(folder / "sweep.txt")
+    read_tester(folder / "tester.txt")
+    return name
+
+
+def sweep():
+    """The command bench: every die of the corner space, in parallel."""
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(variable):
+            raise CalibrationError(f"{variable} is not set: run through signoff sim {CONFIG} sweep")
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    workers = int(os.environ.get("CALIBRATION_WORKERS", "8"))
+    chosen = os.environ.get("CALIBRATION_DIES", "").split() or dies()
+    unknown = set(chosen) - set(dies())
+    if unknown:
+        raise CalibrationError(f"CALIBRATION_DIES names {' '.join(sorted(unknown))}, not dies of the corner space")
+    root = Path.cwd()
+    with ThreadPoolExecutor(workers) as pool:
+        done = list(pool.map(lambda name: run_deck(header, netlist, name, root), chosen))
+    print(f"dies = {len(done)}")
 
 
 def read_sweep(path):
@@ -59,7 +206,7 @@ def read_sweep(path):
         raise CalibrationError(f"{path}: NaN or infinite value")
 
     sweep = {name: data[:, index] for index, name in enumerate(COLUMNS)}
-    expected = len(np.unique(sweep["celsius"])) * len(np.unique(sweep["vdd"])) * 2 * CODES
+    expected = len(np.unique(sweep["celsius"])) * len(np.unique(sweep["vdd"])) * KNOBS * CODES
     keys = {tuple(row) for row in data[:, :4]}
     if len(keys) != data.shape[0] or data.shape[0] != expected:
         raise CalibrationError(f"{path}: {data.shape[0]} points, {len(keys)} distinct, expected {expected}")
@@ -67,166 +214,401 @@ def read_sweep(path):
 
 
 def read_tester(path):
-    """(reference code, tester current in uA) of one die."""
+    """(code 0 current, code 16 current) in uA, the tester's exact readings of one die."""
     path = Path(path)
     if not path.is_file():
         raise CalibrationError(f"{path}: missing")
     fields = path.read_text().split()
-    if len(fields) != 4 or fields[0] != "reference" or fields[2] != "tester_ua":
-        raise CalibrationError(f"{path}: expected 'reference CODE tester_ua VALUE'")
+    if len(fields) != 4 or fields[0] != "i0_ua" or fields[2] != "i16_ua":
+        raise CalibrationError(f"{path}: expected 'i0_ua VALUE i16_ua VALUE'")
     try:
-        reference, current = int(float(fields[1])), float(fields[3])
+        readings = float(fields[1]), float(fields[3])
     except ValueError:
         raise CalibrationError(f"{path}: not a number") from None
-    if not math.isfinite(current) or current <= 0:
-        raise CalibrationError(f"{path}: tester current {current}")
-    return reference, current
+    if not all(math.isfinite(value) and value > 0 for value in readings):
+        raise CalibrationError(f"{path}: readings {readings}")
+    return readings
 
 
-def bin_edges(currents, gap=BIN_GAP):
-    """Edges between neighbouring tester currents that lie more than gap apart, each at
-    their geometric mean."""
-    ordered = sorted(currents)
+def split_edges(values, gap):
+    """Edges between neighbouring values more than gap apart, each at their geometric mean."""
+    ordered = sorted(values)
     return [math.sqrt(low * high) for low, high in zip(ordered, ordered[1:]) if high > low * (1 + gap)]
 
 
-def step_edges(points):
-    ordered = sorted(set(points))
-    return [(low + high) / 2 for low, high in zip(ordered, ordered[1:])]
-
-
-def step(value, edges):
+def position(value, edges):
     return sum(value > edge for edge in edges)
 
 
-def gains(sweep, celsius, vdd, low_gain):
-    """S21 at 2.44 GHz over the codes, at one temperature, supply and low-gain setting."""
-    chosen = (sweep["celsius"] == celsius) & (sweep["vdd"] == vdd) & (sweep["low_gain"] == low_gain)
-    order = np.argsort(sweep["code"][chosen])
-    return sweep["s21_center_db"][chosen][order]
+@dataclass
+class Classes:
+    """Classes of the two readings: the code 0 current gives the group, the ratio of
+    the code 0 to the code 16 current the member inside it."""
+
+    i0_edges: list
+    ratio_edges: list
+    error: float = TESTER_ERROR
+
+    @property
+    def members_per_group(self):
+        """At least two, so that the rule always slices a vector of ratio edges; a
+        padded member is never reached."""
+        return max(1, *(len(edges) for edges in self.ratio_edges)) + 1
+
+    def padded_ratio_edges(self):
+        width = self.members_per_group - 1
+        return [edges + [1e9] * (width - len(edges)) for edges in self.ratio_edges]
+
+    def count(self):
+        return len(self.ratio_edges) * self.members_per_group
+
+    def classify(self, i0, i16):
+        group = position(i0, self.i0_edges)
+        return group * self.members_per_group + position(i0 / i16, self.ratio_edges[group])
+
+    def reachable(self, i0, i16):
+        """Every class that a die's readings can land in within the tester error."""
+        low, high = 1 - self.error, 1 + self.error
+        groups = range(position(i0 * low, self.i0_edges), position(i0 * high, self.i0_edges) + 1)
+        ratio = i0 / i16
+        found = set()
+        for group in groups:
+            first = position(ratio * low / high, self.ratio_edges[group])
+            last = position(ratio * high / low, self.ratio_edges[group])
+            found |= {group * self.members_per_group + member for member in range(first, last + 1)}
+        return found
 
 
-def score(gain):
-    return np.minimum(gain - LOW_DB, HIGH_DB - gain)
+def build_classes(testers, error=TESTER_ERROR):
+    i0_edges = split_edges([i0 for i0, _ in testers.values()], GROUP_GAP)
+    ratio_edges = []
+    for group in range(len(i0_edges) + 1):
+        ratios = [i0 / i16 for i0, i16 in testers.values() if position(i0, i0_edges) == group]
+        ratio_edges.append(split_edges(ratios, RATIO_GAP))
+    return Classes(i0_edges, ratio_edges, error)
 
 
-def choose(members):
-    """(low_gain, code) for one cell of the table. members holds, for every die and point
-    of the cell, its S21 over the codes with the low-gain segment out and in. The segment
-    goes in wherever it leaves SEGMENT_FLOOR_DB at code 0 on every member, because it
-    lowers the gain without starving the rail, which costs compression on slow dies at a
-    high supply. The code is then the one whose worst member lies deepest in the window,
-    the lower code on a tie."""
-    if not members:
-        raise CalibrationError("a cell of the table has no die")
-    low_gain = int(all(with_segment[0] >= SEGMENT_FLOOR_DB for _, with_segment in members))
-    worst = np.min([score(pair[low_gain]) for pair in members], axis=0)
-    return low_gain, int(np.argmax(worst))
+def at(sweep, celsius, vdd):
+    """Rows of one point, indexed [knob, code]."""
+    chosen = (sweep["celsius"] == celsius) & (sweep["vdd"] == vdd)
+    if np.count_nonzero(chosen) != KNOBS * CODES:
+        raise CalibrationError(f"no sweep at {celsius:g} C and {vdd:g} V")
+    order = np.lexsort((sweep["code"][chosen], sweep["knob"][chosen]))
+    return {name: sweep[name][chosen][order].reshape(KNOBS, CODES) for name in COLUMNS}
 
 
-def build(sweeps, testers):
-    """The table from each die's sweep and tester reading."""
-    references = {reference for reference, _ in testers.values()}
-    if len(references) != 1:
-        raise CalibrationError(f"the dies were tested at different reference codes {sorted(references)}")
-    edges = bin_edges([current for _, current in testers.values()])
-    temperatures = sorted(set(np.concatenate([sweep["celsius"] for sweep in sweeps.values()])))
-    supplies = sorted(set(np.concatenate([sweep["vdd"] for sweep in sweeps.values()])))
-    bins = {die: step(current, edges) for die, (_, current) in testers.items()}
-
-    codes, lows, cells = [], [], []
-    for number in range(len(edges) + 1):
-        members_of_bin = [die for die in sweeps if bins[die] == number]
-        for celsius in temperatures:
-            for vdd in supplies:
-                members = [(gains(sweeps[die], celsius, vdd, 0), gains(sweeps[die], celsius, vdd, 1))
-                           for die in members_of_bin]
-                low_gain, code = choose(members)
-                chosen = [pair[low_gain][code] for pair in members]
-                codes.append(code)
-                lows.append(low_gain)
-                cells.append((number, celsius, vdd, low_gain, code, min(chosen), max(chosen), members_of_bin))
+def margins(point):
+    """Each row's margin in dB (or share) at one point, positive where held, [knob, code]."""
+    headroom = np.minimum(point["sbi2_dc_v"], point["vdd_core_v"] - point["sbi2_dc_v"])
+    swing = EMF_V * point["sbi2_gain"]
+    follower = EMF_V * point["follower_ac_ua"]
     return {
-        "reference": references.pop(),
-        "bin_edges": edges,
-        "temp_edges": step_edges(temperatures),
-        "vdd_edges": step_edges(supplies),
-        "codes": codes,
-        "low_gains": lows,
-        "bins": bins,
-        "cells": cells,
+        "s21": np.minimum(point["s21_low_db"], point["s21_high_db"]) - S21_FLOOR_DB,
+        "s11": S11_CEILING_DB - point["s11_max_db"],
+        "nf": NF_CEILING_DB - point["nf_max_db"],
+        "swing": 1 - swing / (SWING_SHARE * np.maximum(headroom, 1e-6)),
+        "follower": 1 - follower / (FOLLOWER_SHARE * np.maximum(point["follower_dc_ua"], 1e-6)),
     }
+
+
+def stress(point):
+    """How near a setting lies to compression by the stand-in, 1 at the least share
+    that compressed, [knob, code]."""
+    headroom = np.maximum(np.minimum(point["sbi2_dc_v"], point["vdd_core_v"] - point["sbi2_dc_v"]), 1e-6)
+    swing = EMF_V * point["sbi2_gain"] / headroom
+    follower = EMF_V * point["follower_ac_ua"] / np.maximum(point["follower_dc_ua"], 1e-6)
+    return np.maximum(swing / SWING_RANK, follower / FOLLOWER_RANK)
+
+
+def choose(points, main=None):
+    """(settings, worst row, its margin) for one cell. points holds the rows of every
+    member at every point of the widened cell; main, if given, the rows of the main die
+    at the nominal point. A setting is good where every row holds its margin at every
+    point; the good settings come in order of their supply current, the least first.
+    Where none is good the one setting whose worst margin is largest comes alone, with
+    that margin."""
+    if not points:
+        raise CalibrationError("a cell of the table has no die")
+    worst = np.full((KNOBS, CODES), np.inf)
+    which = np.full((KNOBS, CODES), "", dtype=object)
+    current = np.zeros((KNOBS, CODES))
+    checks = [margins(point) for point in points]
+    if main is not None:
+        checks.append({"main": main["s21_center_db"] - MAIN_FLOOR_DB})
+    for check in checks:
+        for row, margin in check.items():
+            lower = margin < worst
+            worst = np.where(lower, margin, worst)
+            which = np.where(lower, row, which)
+    for point in points:
+        current = np.maximum(current, point["supply_ua"])
+
+    good = worst >= 0
+    if good.any():
+        order = np.argsort(np.where(good, current, np.inf), axis=None, kind="stable")[:np.count_nonzero(good)]
+        settings = [tuple(int(value) for value in np.unravel_index(index, good.shape)) for index in order]
+        return settings, "", float(worst[settings[0]])
+    best = tuple(int(value) for value in np.unravel_index(np.argmax(worst), worst.shape))
+    return [best], str(which[best]), float(worst[best])
+
+
+def weakest(located, setting, count=CHECKED_MEMBERS):
+    """The members and points of a cell nearest compression at one setting, by the
+    stand-in, one point a die. located holds (die, celsius, vdd, rows)."""
+    ranked = sorted(located, key=lambda item: -stress(item[3])[setting])
+    found, dies_seen = [], set()
+    for die, celsius, vdd, _ in ranked:
+        if die not in dies_seen:
+            found.append((die, celsius, vdd))
+            dies_seen.add(die)
+        if len(found) == count:
+            break
+    return found
+
+
+def build(sweeps, testers, checker=None):
+    """The table from each die's sweep and its tester readings. checker takes a list of
+    (die, celsius, vdd, knob, code) and gives the compression of each in dB; without it
+    the first good setting of every cell stands unchecked."""
+    classes = build_classes(testers)
+    temps, supplies = sweep_points()
+    temp_steps = steps(TEMP_EDGES, TEMP_RANGE, TEMP_WIDEN)
+    vdd_steps = steps(VDD_EDGES, VDD_RANGE, VDD_WIDEN)
+    reach = {die: classes.reachable(*testers[die]) for die in sweeps}
+    home = {die: classes.classify(*testers[die]) for die in sweeps}
+    main_class = home.get(MAIN_DIE)
+
+    cells = []
+    for number in range(classes.count()):
+        members = sorted(die for die in sweeps if number in reach[die])
+        for step_t, (t_low, t_high) in enumerate(temp_steps):
+            for step_v, (v_low, v_high) in enumerate(vdd_steps):
+                cell = {"class": number, "temp_step": step_t, "vdd_step": step_v, "members": members,
+                        "settings": [(0, 0)], "row": "unreachable", "margin": math.nan, "checks": []}
+                cells.append(cell)
+                if not members:
+                    continue
+                inside_t = [value for value in temps if t_low - 1e-9 <= value <= t_high + 1e-9]
+                inside_v = [value for value in supplies if v_low - 1e-9 <= value <= v_high + 1e-9]
+                located = [(die, celsius, vdd, at(sweeps[die], celsius, vdd))
+                           for die in members for celsius in inside_t for vdd in inside_v]
+                main = None
+                if number == main_class and t_low <= NOMINAL[0] <= t_high and v_low <= NOMINAL[1] <= v_high:
+                    main = at(sweeps[MAIN_DIE], *NOMINAL)
+                settings, row, margin = choose([item[3] for item in located], main)
+                cell.update(settings=settings[:TRIED_SETTINGS], row=row, margin=margin, located=located)
+
+    # compression, cell by cell: the cheapest good setting whose weakest members keep
+    # the tone within the row, tried in rounds so that the checks of every cell share
+    # the workers
+    for cell in cells:
+        cell["chosen"] = cell["settings"][0]
+    pending = [cell for cell in cells if cell["members"] and checker is not None and not cell["row"]]
+    tried = {}
+    while pending:
+        wanted = []
+        for cell in pending:
+            setting = cell["settings"][len(cell["checks"])]
+            cell["points"] = weakest(cell["located"], setting)
+            wanted += [(die, celsius, vdd, *setting) for die, celsius, vdd in cell["points"]]
+        fresh = sorted(set(wanted) - set(tried))
+        tried.update(zip(fresh, checker(fresh)))
+        still = []
+        for cell in pending:
+            setting = cell["settings"][len(cell["checks"])]
+            drops = [tried[(die, celsius, vdd, *setting)] for die, celsius, vdd in cell["points"]]
+            cell["checks"].append((setting, list(zip(cell["points"], drops))))
+            if max(drops) < COMPRESSION_DB:
+                cell["chosen"] = setting
+            elif len(cell["checks"]) < len(cell["settings"]):
+                still.append(cell)
+            else:
+                best = min(cell["checks"], key=lambda check: max(drop for _, drop in check[1]))
+                cell["chosen"] = best[0]
+                cell["row"] = "ip1db"
+                cell["margin"] = COMPRESSION_DB - max(drop for _, drop in best[1])
+        pending = still
+
+    for cell in cells:
+        cell.pop("located", None)
+    return {"classes": classes, "homes": home, "cells": cells,
+            "codes": [cell["chosen"][1] for cell in cells], "knobs": [cell["chosen"][0] for cell in cells],
+            "temp_steps": temp_steps, "vdd_steps": vdd_steps}
+
+
+def tone_deck(root, header, netlist, die, celsius, vdd, knob, code):
+    lines = (root / TONE_DECK).read_text().splitlines()
+    header = die_header(header, die).replace(".temp 27", f".temp {celsius:g}").replace(".param vdd=1.2", f".param vdd={vdd:g}")
+    text = [lines[0], header.rstrip(), f".include {netlist}"]
+    for line in lines[1:]:
+        if line.startswith(".include "):
+            line = f".include {(root / line.split()[1]).resolve()}"
+        elif line.startswith(".param code = "):
+            line = f".param code = {code} knob = {knob}"
+        elif line.startswith(".param small_emf = "):
+            line = f".param small_emf = {SMALL_EMF_V:.6g} tone_emf = {EMF_V:.6g}"
+        text.append(line)
+    return "\n".join(text) + "\n"
+
+
+def tone_phasor(time, signal, start, stop):
+    inside = (time >= start - 1e-15) & (time <= stop + 1e-15)
+    if np.count_nonzero(inside) < 40:
+        raise CalibrationError(f"{np.count_nonzero(inside)} samples between {start:g} and {stop:g} s")
+    span = time[inside][-1] - time[inside][0]
+    return 2 * np.trapezoid(signal[inside] * np.exp(-2j * np.pi * TONE_HZ * time[inside]), time[inside]) / span
+
+
+def tone_compression(path):
+    """Gain lost by the large tone against the small one, in dB, each over the last 20
+    periods of its level."""
+    path = Path(path)
+    if not path.is_file():
+        raise CalibrationError(f"{path}: missing")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError:
+        raise CalibrationError(f"{path}: not a table of numbers") from None
+    if data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise CalibrationError(f"{path}: expected time, emf and load, all finite")
+    time, emf, load = data.T
+    period = 1 / TONE_HZ
+    if time[-1] < 189.9 * period:
+        raise CalibrationError(f"{path}: ends at {time[-1] * TONE_HZ:.1f} periods, before 190")
+
+    def gain(first, last):
+        return 20 * np.log10(2 * abs(tone_phasor(time, load, first * period, last * period))
+                             / abs(tone_phasor(time, emf, first * period, last * period)))
+
+    return gain(20, 40) - gain(170, 190)
+
+
+def run_tone(root, header, netlist, job):
+    die, celsius, vdd, knob, code = job
+    folder = RUNS / "tone" / f"{die}_{celsius:g}_{vdd:g}_{knob}_{code}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "tone.sp").write_text(tone_deck(root, header, netlist, *job))
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    (folder / "tone.dat").unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "tone.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    (folder / "tone.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small", result.stdout + result.stderr):
+        raise CalibrationError(f"{folder}/tone.log: the tone run failed")
+    return tone_compression(folder / "tone.dat")
 
 
 def numbers(values):
     return " ".join(f"{value:.6g}" for value in values)
 
 
-def include_text(table):
+def include_text(table, testers):
     """The table as ngspice vectors. compose reads "-30 -10" as one difference, so the
     temperature edges are written in kelvin."""
+    classes = table["classes"]
+    i0 = [value for value, _ in testers.values()]
+    i16 = [value for _, value in testers.values()]
     return "\n".join([
-        "* written by make calibration (scripts/calibration.py) from the code sweep of the dies",
-        "* in calibration/dies.toml on the extracted core; not edited by hand",
+        "* written by make calibration (scripts/calibration.py) from the sweep of the kit's",
+        "* corner dies on the extracted core; not edited by hand",
         ".control",
-        f"compose cal_bin_edges_ua values {numbers(table['bin_edges']) or '1e9'}",
-        f"compose cal_temp_edges_k values {numbers([edge + 273.15 for edge in table['temp_edges']])}",
-        f"compose cal_vdd_edges values {numbers(table['vdd_edges'])}",
+        f"compose cal_tester_error values {TESTER_ERROR:g}",
+        f"compose cal_train_i0_ua values {min(i0):.6g} {max(i0):.6g}",
+        f"compose cal_train_i16_ua values {min(i16):.6g} {max(i16):.6g}",
+        f"compose cal_i0_edges_ua values {numbers(classes.i0_edges) or '1e9'}",
+        f"compose cal_ratio_edge_count values {classes.members_per_group - 1}",
+        f"compose cal_ratio_edges values {numbers(sum(classes.padded_ratio_edges(), [])) or '1e9'}",
+        f"compose cal_temp_edges_k values {numbers([edge + 273.15 for edge in TEMP_EDGES])}",
+        f"compose cal_vdd_edges values {numbers(VDD_EDGES)}",
         f"compose cal_codes values {numbers(table['codes'])}",
-        f"compose cal_low_gains values {numbers(table['low_gains'])}",
+        f"compose cal_knobs values {numbers(table['knobs'])}",
         ".endc",
         "",
     ])
 
 
 def record_text(table, testers):
+    classes = table["classes"]
     lines = [
-        "rail calibration table, written by make calibration (signoff sim calibration/dies.toml sweep",
-        f"at each die, lna_core extracted, the other blocks schematic); S21 window {LOW_DB} to {HIGH_DB} dB at 2.44 GHz",
+        "calibration table, written by make calibration (signoff sim calibration/sweep.toml sweep and choose,",
+        f"{len(testers)} corner dies, lna_core extracted, the other blocks schematic)",
         "",
-        f"tester current at code {table['reference']}, 27 C and 1.2 V, pd low less pd high",
+        f"tester error {TESTER_ERROR:.0%} on each reading; temperature steps widened by {TEMP_WIDEN:g} C "
+        f"(sensor {SENSOR_ERROR_C:g} C, hysteresis {TEMP_HYSTERESIS_C:g} C)",
+        f"and supply steps by {VDD_WIDEN * 1e3:g} mV (monitor {MONITOR_ERROR_V * 1e3:g} mV, hysteresis {VDD_HYSTERESIS_V * 1e3:g} mV)",
+        f"a setting is good where S21 >= {S21_FLOOR_DB:g} dB, S11 <= {S11_CEILING_DB:g} dB and NF <= {NF_CEILING_DB:g} dB at every member",
+        f"and point of the widened cell, and the sbi2 swing at {STANDIN_DBM:g} dBm stays under {SWING_SHARE:g} of its headroom and",
+        f"the follower's ac current under {FOLLOWER_SHARE:g} of its bias; at the nominal point the tt die keeps S21 at 2.44 GHz",
+        f">= {MAIN_FLOOR_DB:g} dB. Good settings are tried in order of supply current: a tone at {STANDIN_DBM:g} dBm must lose",
+        f"less than {COMPRESSION_DB:g} dB against one at {SMALL_DBM:g} dBm (bench/tone.sp) at the {CHECKED_MEMBERS} members",
+        f"nearest compression, else the next of at most {TRIED_SETTINGS} is tried.",
         "",
-        "die             tester_ua  bin",
+        "die              i0_ua   i16_ua  ratio  class",
     ]
-    for die, (_, current) in sorted(testers.items(), key=lambda item: item[1][1]):
-        lines.append(f"{die:<15} {current:9.2f}  {table['bins'][die]}")
-    lines += ["", "bin edges (uA): " + (numbers(table["bin_edges"]) or "none"),
-              "temperature step edges (C): " + numbers(table["temp_edges"]),
-              "supply step edges (V): " + numbers(table["vdd_edges"]), "",
-              "bin  celsius  vdd   low_gain  code  s21_least_db  s21_most_db  dies"]
-    for number, celsius, vdd, low_gain, code, least, most, members in table["cells"]:
-        lines.append(f"{number:<4} {celsius:>7g}  {vdd:<5g} {low_gain:>8}  {code:>4}  {least:12.2f}  {most:11.2f}  {' '.join(members)}")
+    for die, (i0, i16) in sorted(testers.items(), key=lambda item: (item[1][0], item[1][0] / item[1][1])):
+        lines.append(f"{die:<15} {i0:7.1f}  {i16:7.1f}  {i0 / i16:5.3f}  {table['homes'][die]}")
+    lines += ["", "code 0 group edges (uA): " + (numbers(classes.i0_edges) or "none"),
+              "ratio edges by group: " + " | ".join(numbers(edges) or "none" for edges in classes.ratio_edges),
+              "temperature steps (C, widened): " + ", ".join(f"{low:g} to {high:g}" for low, high in table["temp_steps"]),
+              "supply steps (V, widened): " + ", ".join(f"{low:g} to {high:g}" for low, high in table["vdd_steps"]), "",
+              "class temp vdd  knob code  short_row  margin  tone checks (die celsius vdd: dB lost)  members"]
+    failing = []
+    for cell in table["cells"]:
+        knob, code = cell["chosen"]
+        checks = "; ".join(f"{knob_code[0]}/{knob_code[1]}: " + ", ".join(f"{die} {celsius:g} {vdd:g}: {drop:.2f}"
+                                                                     for (die, celsius, vdd), drop in found)
+                           for knob_code, found in cell["checks"]) or "none"
+        lines.append(f"{cell['class']:<5} {cell['temp_step']:>4} {cell['vdd_step']:>3}  {knob:>4} {code:>4}  "
+                     f"{cell['row'] or '-':<9}  {cell['margin']:6.2f}  {checks}  {' '.join(cell['members'])}")
+        if cell["members"] and cell["row"]:
+            failing.append(cell)
+    lines += ["", f"cells with no good setting: {len(failing)}"]
+    lines += [f"class {cell['class']} temp step {cell['temp_step']} vdd step {cell['vdd_step']}: {cell['row']} short by "
+              f"{-cell['margin']:.2f}" for cell in failing]
     return "\n".join(lines) + "\n"
 
 
 def run():
-    for die in dies():
-        folder = Path("build/signoff/dies.sim.sweep/spec/sweep") / die
-        result = subprocess.run(["signoff", "sim", str(CONFIG), "sweep", "--corner", die], capture_output=True, text=True)
+    for bench in ("sweep", "choose"):
+        result = subprocess.run(["signoff", "sim", str(CONFIG), bench, "--corner", "tt"], capture_output=True, text=True)
         print(result.stdout, end="")
-        if result.returncode != 0:
-            raise CalibrationError(f"signoff sim at {die} exited with {result.returncode}: {result.stderr.strip()}")
-        target = RUNS / die
-        target.mkdir(parents=True, exist_ok=True)
-        for name in ("sweep.txt", "tester.txt"):
-            if not (folder / name).is_file():
-                raise CalibrationError(f"{folder / name}: missing after the run at {die}")
-            shutil.copy(folder / name, target / name)
-        read_sweep(target / "sweep.txt")
-
-
-def table():
-    names = dies()
-    sweeps = {die: read_sweep(RUNS / die / "sweep.txt") for die in names}
-    testers = {die: read_tester(RUNS / die / "tester.txt") for die in names}
-    built = build(sweeps, testers)
-    INCLUDE.write_text(include_text(built))
-    RECORD.write_text(record_text(built, testers))
+        if result.returncode != 0 or not re.search(rf"\b{'dies' if bench == 'sweep' else 'cells'}=\d+", result.stdout):
+            raise CalibrationError(f"signoff sim {CONFIG} {bench} failed: {result.stderr.strip()}")
     print(RECORD.read_text(), end="")
 
 
+def read_dies():
+    names = dies()
+    return ({die: read_sweep(RUNS / die / "sweep.txt") for die in names},
+            {die: read_tester(RUNS / die / "tester.txt") for die in names})
+
+
+def choose_table():
+    """The command bench that chooses every cell, with its tone checks, and writes the
+    table and its record."""
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(variable):
+            raise CalibrationError(f"{variable} is not set: run through signoff sim {CONFIG} choose")
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    workers = int(os.environ.get("CALIBRATION_WORKERS", "8"))
+    root = Path.cwd()
+    shutil.rmtree(RUNS / "tone", ignore_errors=True)
+
+    def checker(jobs):
+        with ThreadPoolExecutor(workers) as pool:
+            return list(pool.map(lambda job: run_tone(root, header, netlist, job), jobs))
+
+    sweeps, testers = read_dies()
+    built = build(sweeps, testers, checker)
+    INCLUDE.write_text(include_text(built, testers))
+    RECORD.write_text(record_text(built, testers))
+    print(f"cells = {len(built['cells'])}")
+    print(f"short_cells = {sum(1 for cell in built['cells'] if cell['members'] and cell['row'])}")
+
+
 def main(argv):
-    commands = {"run": run, "table": table}
+    commands = {"run": run, "sweep": sweep, "choose": choose_table}
     if len(argv) != 1 or argv[0] not in commands:
         print(__doc__, file=sys.stderr)
         return 2

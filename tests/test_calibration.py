@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,19 +12,38 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import calibration  # noqa: E402
 
-TEMPERATURES = [-40.0, 27.0, 85.0]
-SUPPLIES = [1.14, 1.2, 1.26]
+HEADER = """* tt
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.lib /kit/models/cornerMOShv.lib mos_tt
+.lib /kit/models/cornerRES.lib res_typ
+.lib /kit/models/cornerCAP.lib cap_typ
+.lib /kit/models/cornerHBT.lib hbt_typ
+.option seed=1 method=gear reltol=1e-4
+.temp 27
+.param vdd=1.2
+"""
 
 
-def sweep_rows(gain):
-    """A sweep whose S21 is gain(celsius, vdd, low_gain, code)."""
+@pytest.fixture
+def small_grid(monkeypatch):
+    """Two temperature and two supply steps, widened by 5 C and 10 mV."""
+    monkeypatch.setattr(calibration, "TEMP_EDGES", (30.0,))
+    monkeypatch.setattr(calibration, "VDD_EDGES", (1.2,))
+    monkeypatch.setattr(calibration, "TEMP_WIDEN", 5.0)
+    monkeypatch.setattr(calibration, "VDD_WIDEN", 0.01)
+    return calibration.sweep_points()
+
+
+def rows_for(temps, supplies, gain, current=lambda knob, code: 900.0 - 10 * code):
+    """A die whose S21 is gain(celsius, vdd, knob, code), with every other row held."""
     rows = []
-    for celsius in TEMPERATURES:
-        for vdd in SUPPLIES:
-            for low_gain in (0, 1):
+    for celsius in temps:
+        for vdd in supplies:
+            for knob in range(calibration.KNOBS):
                 for code in range(calibration.CODES):
-                    center = gain(celsius, vdd, low_gain, code)
-                    rows.append([celsius, vdd, low_gain, code, 500, 1.0, 0.5, 0.5, center + 0.4, center, center - 0.4, -12])
+                    center = gain(celsius, vdd, knob, code)
+                    rows.append([celsius, vdd, knob, code, current(knob, code), 1.1, 0.55, 200.0,
+                                 center + 0.3, center, center - 0.3, -12.0, 4.0, 1.0, 1.0])
     return rows
 
 
@@ -33,62 +53,137 @@ def write_sweep(path, rows, header=None):
     return path
 
 
-def falling(start, slope=0.5, step=15.0):
-    """Gain that falls by slope a code, and by step with the low-gain segment in."""
-    return lambda celsius, vdd, low_gain, code: start(celsius, vdd) - slope * code - step * low_gain
+def test_die_header_moves_the_corner_sections():
+    text = calibration.die_header(HEADER, "ss_rbcs_cwcs")
+    assert ".lib /kit/models/cornerMOSlv.lib mos_ss" in text
+    assert ".lib /kit/models/cornerMOShv.lib mos_ss" in text
+    assert ".lib /kit/models/cornerRES.lib res_bcs" in text
+    assert ".lib /kit/models/cornerCAP.lib cap_wcs" in text
+    assert ".lib /kit/models/cornerHBT.lib hbt_typ" in text
+    assert ".option seed=1 method=gear reltol=1e-4" in text
 
 
-def test_bin_edges_split_only_wide_gaps():
-    edges = calibration.bin_edges([500.0, 400.0, 505.0])
+@pytest.mark.parametrize("name", ["nokit_rtyp_ctyp", "tt_rtyp", "tt_rhot_ctyp"])
+def test_a_die_outside_the_corner_space_fails(name):
+    with pytest.raises(calibration.CalibrationError):
+        calibration.die_header(HEADER, name)
+
+
+def test_a_header_without_a_section_fails():
+    with pytest.raises(calibration.CalibrationError):
+        calibration.die_header(HEADER.replace(".lib /kit/models/cornerCAP.lib cap_typ\n", ""), "tt_rtyp_ctyp")
+
+
+def test_corner_space_has_45_dies():
+    assert len(set(calibration.dies())) == 45
+    assert "ff_rwcs_cbcs" in calibration.dies()
+
+
+def test_sweep_points_cover_every_widened_edge(small_grid):
+    temps, supplies = small_grid
+    assert temps == [-40.0, 25.0, 27.0, 35.0, 85.0]
+    assert supplies == pytest.approx([1.14, 1.19, 1.2, 1.21, 1.26])
+
+
+def test_steps_are_widened_and_clipped():
+    assert calibration.steps((0.0, 50.0), (-40.0, 85.0), 4.0) == [(-40.0, 4.0), (-4.0, 54.0), (46.0, 85.0)]
+
+
+def test_split_edges_take_only_wide_gaps_in_either_order():
+    edges = calibration.split_edges([500.0, 400.0, 505.0], 0.05)
     assert edges == pytest.approx([math.sqrt(400.0 * 500.0)])
-    assert calibration.bin_edges([505.0, 500.0, 400.0]) == pytest.approx(edges)
+    assert calibration.split_edges([505.0, 500.0, 400.0], 0.05) == pytest.approx(edges)
 
 
-def test_step_edges_are_midpoints():
-    assert calibration.step_edges([85.0, -40.0, 27.0, 27.0]) == pytest.approx([-6.5, 56.0])
-    assert calibration.step(-40.0, [-6.5, 56.0]) == 0
-    assert calibration.step(27.0, [-6.5, 56.0]) == 1
-    assert calibration.step(85.0, [-6.5, 56.0]) == 2
+def test_classes_group_by_the_code_0_reading_and_split_by_the_ratio():
+    testers = {"slow_low": (620.0, 440.0), "slow_high": (610.0, 380.0), "fast": (1300.0, 600.0)}
+    classes = calibration.build_classes(testers)
+    assert len(classes.i0_edges) == 1
+    assert classes.members_per_group == 2
+    assert classes.classify(620.0, 440.0) == 0
+    assert classes.classify(610.0, 380.0) == 1
+    assert classes.classify(1300.0, 600.0) == 2
+    assert classes.padded_ratio_edges()[1] == [1e9]
+    assert calibration.Classes([1000.0], [[], []]).members_per_group == 2
 
 
-def test_code_is_deepest_in_the_window():
+def test_a_reading_near_an_edge_reaches_both_classes():
+    classes = calibration.Classes([1000.0], [[1.5], [2.0]], 0.01)
+    assert classes.reachable(800.0, 800.0 / 1.49) == {0, 1}
+    assert classes.reachable(800.0, 800.0 / 1.40) == {0}
+    assert classes.reachable(995.0, 995.0 / 1.4) == {0, 2}
+
+
+def point_of(**rows):
+    base = {name: np.zeros((calibration.KNOBS, calibration.CODES)) for name in calibration.COLUMNS}
+    base.update({"s21_low_db": np.full_like(base["code"], 10.0), "s21_high_db": np.full_like(base["code"], 10.0),
+                 "s21_center_db": np.full_like(base["code"], 10.0), "s11_max_db": np.full_like(base["code"], -12.0),
+                 "nf_max_db": np.full_like(base["code"], 4.0), "vdd_core_v": np.full_like(base["code"], 1.1),
+                 "sbi2_dc_v": np.full_like(base["code"], 0.5), "sbi2_gain": np.full_like(base["code"], 1.0),
+                 "follower_dc_ua": np.full_like(base["code"], 200.0), "follower_ac_ua": np.full_like(base["code"], 100.0),
+                 "supply_ua": np.tile(900.0 - 10.0 * np.arange(calibration.CODES), (calibration.KNOBS, 1))})
+    base.update(rows)
+    return base
+
+
+def test_margins_have_known_values():
+    emf = calibration.EMF_V
+    point = point_of(sbi2_gain=np.full((4, 32), 0.3 / emf), follower_ac_ua=np.full((4, 32), 110.0 / emf))
+    margin = calibration.margins(point)
+    stress = calibration.stress(point)
+    assert margin["s21"][0, 0] == pytest.approx(10.0 - calibration.S21_FLOOR_DB)
+    assert margin["s11"][0, 0] == pytest.approx(calibration.S11_CEILING_DB + 12.0)
+    assert margin["nf"][0, 0] == pytest.approx(calibration.NF_CEILING_DB - 4.0)
+    # 0.3 V of swing against 0.5 V of headroom, 110 uA against 200 uA of bias
+    assert margin["swing"][0, 0] == pytest.approx(1 - 0.6 / calibration.SWING_SHARE)
+    assert margin["follower"][0, 0] == pytest.approx(1 - 0.55 / calibration.FOLLOWER_SHARE)
+    assert stress[0, 0] == pytest.approx(max(0.6 / calibration.SWING_RANK, 0.55 / calibration.FOLLOWER_RANK))
+
+
+def test_least_current_wins_among_good_settings():
+    gain = 20.0 - 0.4 * np.arange(calibration.CODES)
+    point = point_of(s21_low_db=np.tile(gain, (4, 1)), s21_high_db=np.tile(gain, (4, 1)))
+    # the highest code whose s21 still holds the floor draws the least current, and the
+    # codes below it follow in order of current
+    code = int(np.flatnonzero(gain >= calibration.S21_FLOOR_DB).max())
+    settings, row, _ = calibration.choose([point])
+    assert settings[:3] == [(0, code), (1, code), (2, code)] and row == ""
+    assert len(settings) == 4 * (code + 1)
+
+
+def test_the_worst_member_bounds_the_choice_in_either_order():
     codes = np.arange(calibration.CODES)
-    without_segment = 20.0 - 0.5 * codes
-    with_segment = without_segment - 15.0
-    # 20 - 0.5 code is 10.5 at code 19, the middle of the window
-    assert calibration.choose([(without_segment, with_segment)]) == (0, 19)
+    high = point_of(s21_low_db=np.tile(20.0 - 0.4 * codes, (4, 1)), s21_high_db=np.tile(20.0 - 0.4 * codes, (4, 1)))
+    low = point_of(s21_low_db=np.tile(18.0 - 0.4 * codes, (4, 1)), s21_high_db=np.tile(18.0 - 0.4 * codes, (4, 1)))
+    first = calibration.choose([high, low])[0][0]
+    assert first == calibration.choose([low, high])[0][0]
+    assert 18.0 - 0.4 * first[1] >= calibration.S21_FLOOR_DB
+    assert 18.0 - 0.4 * (first[1] + 1) < calibration.S21_FLOOR_DB
 
 
-def test_segment_goes_in_where_it_still_reaches_the_window():
+def test_compression_stand_in_excludes_a_setting():
+    swing = np.zeros((4, 32))
+    swing[0, :] = 0.5 / calibration.EMF_V
+    point = point_of(sbi2_gain=swing)
+    settings, row, margin = calibration.choose([point])
+    assert all(knob != 0 for knob, _ in settings) and margin >= 0
+
+
+def test_no_good_setting_gives_the_largest_worst_margin():
     codes = np.arange(calibration.CODES)
-    without_segment = 30.0 - 0.5 * codes
-    with_segment = 14.0 - 0.5 * codes
-    assert calibration.choose([(without_segment, with_segment)]) == (1, 7)
+    point = point_of(s21_low_db=np.tile(5.0 - 0.1 * codes, (4, 1)), s21_high_db=np.tile(5.0 - 0.1 * codes, (4, 1)))
+    settings, row, margin = calibration.choose([point])
+    assert (settings, row) == ([(0, 0)], "s21")
+    assert margin == pytest.approx(5.0 - calibration.S21_FLOOR_DB)
 
 
-def test_worst_member_sets_the_code_in_either_order():
+def test_the_main_die_keeps_the_main_floor():
     codes = np.arange(calibration.CODES)
-    high = (22.0 - 0.5 * codes, 7.0 - 0.5 * codes)
-    low = (21.0 - 0.5 * codes, 6.0 - 0.5 * codes)
-    # the two dies lie 1 dB apart, wider than the window, so the code splits the miss
-    first = calibration.choose([high, low])
-    second = calibration.choose([low, high])
-    assert first == second
-    worst = min(calibration.score(high[0][first[1]]), calibration.score(low[0][first[1]]))
-    others = [min(calibration.score(high[0][code]), calibration.score(low[0][code])) for code in codes]
-    assert worst == pytest.approx(max(others))
-
-
-def test_slow_die_takes_the_most_gain():
-    codes = np.arange(calibration.CODES)
-    assert calibration.choose([(8.0 - 0.1 * codes, -8.0 - 0.1 * codes)]) == (0, 0)
-
-
-def test_segment_stays_out_where_it_drops_below_its_floor():
-    codes = np.arange(calibration.CODES)
-    floor = calibration.SEGMENT_FLOOR_DB
-    assert calibration.choose([(25.0 - 0.5 * codes, floor - 0.1 - 0.5 * codes)])[0] == 0
-    assert calibration.choose([(25.0 - 0.5 * codes, floor + 0.1 - 0.5 * codes)]) == (1, 0)
+    gain = np.tile(14.0 - 0.25 * codes, (4, 1))
+    point = point_of(s21_low_db=gain, s21_high_db=gain, s21_center_db=gain)
+    (knob, code), *_ = calibration.choose([point], main=point)[0]
+    assert 14.0 - 0.25 * code >= calibration.MAIN_FLOOR_DB
+    assert 14.0 - 0.25 * (code + 1) < calibration.MAIN_FLOOR_DB
 
 
 def test_empty_cell_fails():
@@ -96,15 +191,20 @@ def test_empty_cell_fails():
         calibration.choose([])
 
 
-def test_sweep_reads(tmp_path):
-    path = write_sweep(tmp_path / "sweep.txt", sweep_rows(falling(lambda celsius, vdd: 20.0)))
+def test_sweep_reads(tmp_path, small_grid):
+    temps, supplies = small_grid
+    path = write_sweep(tmp_path / "sweep.txt", rows_for(temps, supplies, lambda celsius, vdd, knob, code: 20.0 - code))
     sweep = calibration.read_sweep(path)
-    assert list(calibration.gains(sweep, 27.0, 1.2, 0)[:3]) == pytest.approx([20.0, 19.5, 19.0])
+    point = calibration.at(sweep, 27.0, 1.2)
+    assert point["s21_center_db"][2, :3] == pytest.approx([20.0, 19.0, 18.0])
+    with pytest.raises(calibration.CalibrationError):
+        calibration.at(sweep, 26.0, 1.2)
 
 
 @pytest.mark.parametrize("damage", ["missing", "header", "nan", "word", "short", "repeated"])
-def test_damaged_sweep_fails(tmp_path, damage):
-    rows = sweep_rows(falling(lambda celsius, vdd: 20.0))
+def test_damaged_sweep_fails(tmp_path, small_grid, damage):
+    temps, supplies = small_grid
+    rows = rows_for(temps, supplies, lambda celsius, vdd, knob, code: 20.0 - code)
     path = tmp_path / "sweep.txt"
     if damage == "header":
         write_sweep(path, rows, header=calibration.COLUMNS[:-1])
@@ -122,7 +222,7 @@ def test_damaged_sweep_fails(tmp_path, damage):
         calibration.read_sweep(path)
 
 
-@pytest.mark.parametrize("text", [None, "", "reference 16 tester_ua", "reference 16 tester_ua nan", "reference x tester_ua 5"])
+@pytest.mark.parametrize("text", [None, "", "i0_ua 900 i16_ua", "i0_ua 900 i16_ua nan", "i0_ua x i16_ua 500", "i16_ua 500 i0_ua 900"])
 def test_damaged_tester_reading_fails(tmp_path, text):
     path = tmp_path / "tester.txt"
     if text is not None:
@@ -132,76 +232,149 @@ def test_damaged_tester_reading_fails(tmp_path, text):
 
 
 @pytest.fixture
-def dies(tmp_path):
-    """A slow die whose gain rises with the supply and a fast one whose gain falls with heat."""
-    slow = sweep_rows(falling(lambda celsius, vdd: 9.0 + 10 * (vdd - 1.14)))
-    fast = sweep_rows(falling(lambda celsius, vdd: 26.0 - 0.02 * celsius))
+def two_dies(tmp_path, small_grid, monkeypatch):
+    """A slow die whose gain rises with the supply and a fast one whose gain falls with
+    heat and with each knob step."""
+    temps, supplies = small_grid
+    monkeypatch.setattr(calibration, "MAIN_DIE", "fast")
+    slow = rows_for(temps, supplies, lambda celsius, vdd, knob, code: 9.0 + 10 * (vdd - 1.14) - 0.3 * code - 2 * knob)
+    fast = rows_for(temps, supplies, lambda celsius, vdd, knob, code: 26.0 - 0.02 * celsius - 0.3 * code - 3 * knob)
     sweeps = {
         "slow": calibration.read_sweep(write_sweep(tmp_path / "slow.txt", slow)),
         "fast": calibration.read_sweep(write_sweep(tmp_path / "fast.txt", fast)),
     }
-    return sweeps, {"slow": (16, 400.0), "fast": (16, 600.0)}
+    return sweeps, {"slow": (620.0, 420.0), "fast": (1300.0, 620.0)}
 
 
-def test_table_follows_the_rule_order(dies):
-    sweeps, testers = dies
+def test_table_follows_the_rule_order(two_dies):
+    sweeps, testers = two_dies
     table = calibration.build(sweeps, testers)
-    assert table["bins"] == {"slow": 0, "fast": 1}
-    assert len(table["codes"]) == 2 * len(TEMPERATURES) * len(SUPPLIES)
-    index = (1 * len(TEMPERATURES) + 1) * len(SUPPLIES) + 2
-    assert (table["low_gains"][index], table["codes"][index]) == calibration.choose(
-        [(calibration.gains(sweeps["fast"], 27.0, 1.26, 0), calibration.gains(sweeps["fast"], 27.0, 1.26, 1))])
-    assert table["codes"][0] == 0 and table["low_gains"][0] == 0
+    assert table["homes"] == {"slow": 0, "fast": 2}
+    assert len(table["codes"]) == table["classes"].count() * 2 * 2
+    # unchecked, every cell takes its first good setting; the fast class at the hot step and the high supply step, whose widened box holds
+    # the nominal point, so the main die's floor applies there too
+    index = (2 * 2 + 1) * 2 + 1
+    points = [calibration.at(sweeps["fast"], celsius, vdd) for celsius in (25.0, 27.0, 35.0, 85.0)
+              for vdd in (1.19, 1.2, 1.21, 1.26)]
+    main = calibration.at(sweeps["fast"], 27.0, 1.2)
+    assert (table["knobs"][index], table["codes"][index]) == calibration.choose(points, main)[0][0]
+    # the slow class at the cold step and the low supply step: s21 at 1.14 V is
+    # 8.7 - 0.3 code at its low edge, so code 4 is the last to hold the floor
+    assert (table["knobs"][0], table["codes"][0]) == (0, 4)
 
 
-def test_dies_at_different_reference_codes_fail(dies):
-    sweeps, testers = dies
-    testers["fast"] = (8, 600.0)
-    with pytest.raises(calibration.CalibrationError):
-        calibration.build(sweeps, testers)
-
-
-def test_include_has_no_negative_number(dies):
-    sweeps, testers = dies
-    text = calibration.include_text(calibration.build(sweeps, testers))
+def test_include_has_no_negative_number(two_dies):
+    sweeps, testers = two_dies
+    text = calibration.include_text(calibration.build(sweeps, testers), testers)
     compose = [line for line in text.splitlines() if line.startswith("compose")]
-    assert len(compose) == 5
+    assert len(compose) == 10
     assert not any(field.startswith("-") for line in compose for field in line.split())
     edges = next(line for line in compose if "cal_temp_edges_k" in line).split()[3:]
-    assert [float(edge) for edge in edges] == pytest.approx([-6.5 + 273.15, 56.0 + 273.15])
+    assert [float(edge) for edge in edges] == pytest.approx([30.0 + 273.15])
 
 
-def rule_deck(include, celsius, vdd, load_ua):
-    return "\n".join([
-        "calibration rule on a resistive load",
-        f".include {include}",
-        f".include {ROOT / 'bench/trim.inc'}",
-        f".temp {celsius}",
-        f".param vdd={vdd}",
-        "vsup supply 0 {vdd}",
-        "vpd pd_drive 0 0",
-        f"bload supply 0 i = {load_ua}u * (1 - v(pd_drive) / 1.2)",
-        ".control",
-        "op",
-        ".endc",
-        ".end",
-        "",
-    ])
+LOAD = """calibration rule on a stand-in load
+.include {include}
+.include {rule}
+.temp {celsius}
+vsup supply 0 {vdd}
+vpd pd_drive 0 0
+bload supply 0 i = {i0}u * (1 - v(pd_drive) / v(supply)) * (1 - {drop} * (v(trim_drive0) + 2 * v(trim_drive1) + 4 * v(trim_drive2) + 8 * v(trim_drive3) + 16 * v(trim_drive4)) / v(supply))
+.control
+op
+.endc
+.end
+"""
 
 
-@pytest.mark.parametrize("celsius, vdd, load_ua", [(-40, 1.14, 600), (85, 1.26, 400), (27, 1.2, 600), (-40, 1.26, 400)])
-def test_rule_reads_the_written_table(dies, tmp_path, celsius, vdd, load_ua):
-    sweeps, testers = dies
+@pytest.mark.parametrize("die, celsius, vdd", [("slow", -40, 1.14), ("fast", 85, 1.26), ("fast", 27, 1.2), ("slow", 40, 1.26)])
+def test_rule_reads_the_written_table(two_dies, tmp_path, die, celsius, vdd):
+    sweeps, testers = two_dies
     table = calibration.build(sweeps, testers)
     include = tmp_path / "calibration.inc"
-    include.write_text(calibration.include_text(table))
+    include.write_text(calibration.include_text(table, testers))
+    i0, i16 = testers[die]
+    drop = (1 - i16 / i0) / 16
     deck = tmp_path / "run.sp"
-    deck.write_text(rule_deck(include, celsius, vdd, load_ua))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith("cal_"))
-    number = calibration.step(load_ua, table["bin_edges"])
-    index = (number * len(TEMPERATURES) + TEMPERATURES.index(celsius)) * len(SUPPLIES) + SUPPLIES.index(vdd)
-    assert "error" not in (result.stdout + result.stderr).lower()
-    assert int(float(printed["cal_bin"])) == number
-    assert int(float(printed["cal_code"])) == table["codes"][index]
-    assert int(float(printed["cal_low_gain"])) == table["low_gains"][index]
+    deck.write_text(LOAD.format(include=include, rule=ROOT / "bench/trim.inc", celsius=celsius, vdd=vdd, i0=i0, drop=drop))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    printed = {name: float(value) for name, value in re.findall(r"(?m)^(cal_\w+) = (\S+)$", result.stdout)}
+    number = table["homes"][die]
+    index = (number * 2 + int(celsius > 30.0)) * 2 + int(vdd > 1.2)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert printed["cal_class"] == number
+    assert printed["cal_code"] == table["codes"][index]
+    assert printed["cal_knob"] == table["knobs"][index]
+
+
+def test_weakest_members_come_by_stress_one_point_a_die_in_either_order():
+    calm = point_of()
+    tight = point_of(sbi2_gain=np.full((4, 32), 0.25 / calibration.EMF_V))
+    tighter = point_of(sbi2_gain=np.full((4, 32), 0.28 / calibration.EMF_V))
+    located = [("a", -40.0, 1.14, calm), ("a", 85.0, 1.26, tighter), ("b", 27.0, 1.2, tight), ("c", 27.0, 1.2, calm)]
+    for order in (located, located[::-1]):
+        assert calibration.weakest(order, (0, 3)) == [("a", 85.0, 1.26), ("b", 27.0, 1.2)]
+
+
+def test_compression_checks_move_a_cell_to_its_next_setting(two_dies):
+    sweeps, testers = two_dies
+    unchecked = calibration.build(sweeps, testers)
+    first = {(cell["class"], cell["temp_step"], cell["vdd_step"]): cell["chosen"] for cell in unchecked["cells"]}
+    asked = []
+
+    def checker(jobs):
+        asked.extend(jobs)
+        return [1.5 if (knob, code) == first_of(die) else 0.2 for die, _, _, knob, code in jobs]
+
+    def first_of(die):
+        return first[(unchecked["homes"][die], 0, 0)]
+
+    table = calibration.build(sweeps, testers, checker)
+    cell = table["cells"][0]
+    assert len(cell["checks"]) == 2 and cell["chosen"] != first_of("slow") and cell["row"] == ""
+    assert len(asked) == len(set(asked))
+
+
+def test_a_cell_whose_settings_all_compress_keeps_the_least_loss(two_dies, monkeypatch):
+    sweeps, testers = two_dies
+    monkeypatch.setattr(calibration, "TRIED_SETTINGS", 3)
+    losses = iter(np.linspace(3.0, 1.2, 10000))
+    table = calibration.build(sweeps, testers, lambda jobs: [next(losses) for _ in jobs])
+    cell = table["cells"][0]
+    assert len(cell["checks"]) == 3 and cell["row"] == "ip1db"
+    least = min(cell["checks"], key=lambda check: max(drop for _, drop in check[1]))
+    assert cell["chosen"] == least[0] and cell["margin"] < 0
+
+
+def tone_table(path, small_gain_db, large_gain_db, periods=190.0):
+    time = np.arange(0, periods / calibration.TONE_HZ, 5e-12)
+    small, large = calibration.SMALL_EMF_V, calibration.EMF_V
+    emf = np.where(time < 40 / calibration.TONE_HZ, small, large) * np.sin(2 * np.pi * calibration.TONE_HZ * time)
+    gain = np.where(time < 40 / calibration.TONE_HZ, 10 ** (small_gain_db / 20), 10 ** (large_gain_db / 20))
+    load = 0.5 * gain * emf
+    np.savetxt(path, np.column_stack([time, emf, load]), header="time emf load", comments="")
+    return path
+
+
+def test_tone_compression_has_a_known_answer(tmp_path):
+    assert calibration.tone_compression(tone_table(tmp_path / "tone.dat", 10.0, 9.2)) == pytest.approx(0.8, abs=0.01)
+    assert calibration.tone_compression(tone_table(tmp_path / "tone.dat", 9.2, 10.0)) == pytest.approx(-0.8, abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["missing", "short", "nan", "columns", "word"])
+def test_damaged_tone_table_fails(tmp_path, damage):
+    path = tmp_path / "tone.dat"
+    if damage == "short":
+        tone_table(path, 10.0, 9.0, periods=150.0)
+    elif damage != "missing":
+        tone_table(path, 10.0, 9.0)
+        lines = path.read_text().splitlines()
+        if damage == "nan":
+            lines[500] = lines[500].rsplit(" ", 1)[0] + " nan"
+        elif damage == "columns":
+            lines[500] = lines[500] + " 1.0"
+        elif damage == "word":
+            lines[500] = "x y z"
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(calibration.CalibrationError):
+        calibration.tone_compression(path)

@@ -8,6 +8,7 @@ import pytest
 
 from measure.post import MeasureError, read_table
 from model import benches, cascade, netlist
+from model.__main__ import rule_figures
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -117,9 +118,16 @@ def test_flatten_maps_ports_and_keeps_inner_nets():
 def test_rail_and_gain_switch_stay_whole_on_the_trim_nets():
     elements = by_name(core_elements())
     assert elements["xrail"][1:] == ["vdd_sw", "vdd_core", "trim0", "trim1", "trim2", "trim3", "trim4", "0", "lna_rail"]
-    assert elements["xstep"][1:] == ["n_out", "sum", "low_gain", "0", "lna_gain_switch"]
+    assert elements["xstep"][1:] == ["n_out", "sum", "knob0", "knob1", "0", "lna_gain_switch"]
     assert elements["rtrim0"][1:3] == ["trim_drive0", "trim0"]
-    assert elements["rlow"][1:3] == ["low_gain_drive", "low_gain"]
+    assert elements["rknob0"][1:3] == ["knob_drive0", "knob0"]
+    assert elements["rknob1"][1:3] == ["knob_drive1", "knob1"]
+
+
+def test_fixture_nets_follow_the_fixture_ports():
+    fixture = netlist.read_subcircuits([ROOT / "bench/fixture.inc"])["lna_fixture"]
+    assert benches.FIXTURE_NETS[:-1] == fixture.ports[:-1]
+    assert benches.FIXTURE_NETS[-1] == "0" and fixture.ports[-1] == "vss"
 
 
 def test_cut_moves_far_elements_and_their_wiring():
@@ -159,17 +167,62 @@ def test_fixture_without_its_trim_pins_fails():
 
 # calibration rule
 
+RULE = benches.Rule(tester_i0_ua=929.79, tester_i16_ua=509.91, cal_class=4, cal_code=19, cal_knob=2)
+
+
 def test_rule_is_read():
-    assert benches.read_rule(CASES / "model_rule.log") == benches.Rule(bin=2, code=19, low_gain=1)
+    assert benches.read_rule(CASES / "model_rule.log") == RULE
 
 
 @pytest.mark.parametrize(
     "name",
-    ["model_rule_absent.log", "model_rule_missing.log", "model_rule_fraction.log", "model_rule_nan.log", "model_rule_range.log", "model_rule_twice.log"],
+    [
+        "model_rule_absent.log",
+        "model_rule_missing.log",
+        "model_rule_reading_missing.log",
+        "model_rule_reading_garbled.log",
+        "model_rule_fraction.log",
+        "model_rule_nan.log",
+        "model_rule_range.log",
+        "model_rule_knob_range.log",
+        "model_rule_twice.log",
+    ],
 )
 def test_missing_or_garbled_rule_fails(name):
     with pytest.raises(MeasureError):
         benches.read_rule(CASES / name)
+
+
+def test_rule_figures_carry_each_reading_and_choice():
+    assert rule_figures(RULE) == {
+        "tester_i0_ua": 929.79,
+        "tester_i16_ua": 509.91,
+        "cal_class": 4,
+        "cal_code": 19,
+        "cal_knob": 2,
+    }
+
+
+def test_equal_rule_passes():
+    benches.check_rule("deck", RULE, benches.Rule(929.79, 509.91, 4, 19, 2))
+
+
+@pytest.mark.parametrize(
+    "changed",
+    [
+        {"tester_i0_ua": 929.8},
+        {"tester_i16_ua": 509.92},
+        {"cal_class": 5},
+        {"cal_code": 18},
+        {"cal_knob": 3},
+    ],
+)
+def test_rule_that_differs_in_either_order_stops(changed):
+    other = benches.Rule(**{**rule_figures(RULE), **changed})
+    name = next(iter(changed))
+    for deck, reference in ((other, RULE), (RULE, other)):
+        with pytest.raises(MeasureError, match=name):
+            benches.check_rule("deck", deck, reference)
 
 
 def control_after_rule(deck):
@@ -177,6 +230,13 @@ def control_after_rule(deck):
     lines = deck.splitlines()
     includes = [lines.index(f".include {(ROOT / path).resolve()}") for path in benches.RULE]
     return includes == sorted(includes) and includes[-1] < lines.index(".control")
+
+
+def ahead_of_analyses(deck, wanted):
+    """True when every wanted line stands in the deck's own control block before its first analysis."""
+    control = deck.splitlines()[deck.splitlines().index(".control"):]
+    first = min(number for number, line in enumerate(control) if line.split()[0] in ("op", "ac", "noise", "tran"))
+    return all(line in control[:first] for line in wanted)
 
 
 def test_every_deck_carries_the_rule():
@@ -198,37 +258,67 @@ def test_every_deck_carries_the_rule():
     assert len(call) == 1 and len(call[0]) == len(fixture.ports) + 2
 
 
+def test_block_decks_cut_and_drive_only_after_the_rule():
+    circuit = benches.Circuit(ROOT, CASES / "model_core_extracted.spice")
+    source = complex(700, -300)
+    decks = [
+        (["in"], benches.block_deck(circuit, 0, complex(benches.PORT_OHM), 2.44e9, "header.spice"), "alter @vsig[acmag] = 1"),
+        (["n1", "n_out"], benches.block_deck(circuit, 2, source, 2.44e9, "header.spice"), "alter @vsig[acmag] = 1"),
+        (["in"], benches.compression_deck(circuit, 1, source, 2.44e9, (-50.0, 2.0, 3), "header.spice"), "alter vdrive dc = 1"),
+    ]
+    for nets, deck, turn_on in decks:
+        lines = deck.splitlines()
+        ties = [line.split() for line in lines if line.startswith("rtie_")]
+        assert [fields[1] for fields in ties] == nets
+        assert all(float(fields[3]) == benches.JOINED_OHM for fields in ties)
+        assert "vsig sig 0 dc 0 ac 0" in lines or "vdrive drive 0 dc 0" in lines
+        opening = [f"alter rtie_{net} = {benches.TIE_OHM:.6g}" for net in nets]
+        assert ahead_of_analyses(deck, [*opening, turn_on])
+
+
 def rule_deck():
-    """The project's rule on a load that draws 500 uA with pd low, which with the
-    table of the case is bin 1 and, at 27 C and 1.2 V, code 21 with the low gain."""
-    pins = " ".join(f"v(trim_drive{bit})" for bit in range(benches.TRIM_BITS))
+    """The project's rule on a load behind a tie of the model, drawing 600 uA at code 0
+    and 400 uA at code 16 with pd low. With the case's table and its 1 % tester error the
+    readings are 606 and 396 uA, class 3 and, at 27 C and 1.2 V, code 22 with knob 2.
+    Once the deck opens the tie, the load draws almost nothing."""
+    ties = [("supply", "supply_far")]
+    pins = " ".join([f"v(trim_drive{bit})" for bit in range(benches.TRIM_BITS)] + ["v(knob_drive0)", "v(knob_drive1)"])
     lines = [
-        "model rule on a resistive load",
+        "model rule on a load behind a tie",
         f".include {CASES / 'model_calibration.inc'}",
         f".include {ROOT / 'bench/trim.inc'}",
         ".param vdd=1.2",
         *benches.SUPPLY,
-        "bload supply 0 i = 500u * (1 - v(pd_drive) / 1.2)",
+        *benches.tie_lines(ties),
+        "bload supply_far 0 i = v(supply_far) / 1.2 * (1 - v(pd_drive) / 1.2) * (600u - 200u * v(trim_drive4) / 1.2)",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        *benches.opening_lines(ties),
         "op",
-        f"wrdata pins.dat {pins} v(low_gain_drive)",
+        "let supply_ua = -i(vsup) * 1e6",
+        f"wrdata pins.dat {pins} supply_ua",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def test_deck_runs_at_the_code_of_the_rule(tmp_path):
+def test_deck_reads_the_whole_load_and_runs_at_the_code_of_the_rule(tmp_path):
     folder, rule = benches.simulate(tmp_path, rule_deck())
-    assert rule == benches.Rule(bin=1, code=21, low_gain=1)
-    names = [f"v(trim_drive{bit})" for bit in range(benches.TRIM_BITS)] + ["v(low_gain_drive)"]
-    table = read_table(folder / "pins.dat", names, least_rows=1)
-    assert [float(table[name][0]) for name in names] == pytest.approx([1.2, 0, 1.2, 0, 1.2, 1.2])
+    assert rule.tester_i0_ua == pytest.approx(606, abs=0.01)
+    assert rule.tester_i16_ua == pytest.approx(396, abs=0.01)
+    assert (rule.cal_class, rule.cal_code, rule.cal_knob) == (3, 22, 2)
+    names = [f"v(trim_drive{bit})" for bit in range(benches.TRIM_BITS)] + ["v(knob_drive0)", "v(knob_drive1)"]
+    table = read_table(folder / "pins.dat", names + ["supply_ua"], least_rows=1)
+    assert [float(table[name][0]) for name in names] == pytest.approx([0, 1.2, 1.2, 0, 1.2, 0, 1.2])
+    assert 0 < float(table["supply_ua"][0]) < 1
 
 
-def test_deck_on_another_code_stops(tmp_path):
-    with pytest.raises(MeasureError):
-        benches.simulate(tmp_path, rule_deck(), reference=benches.Rule(bin=1, code=20, low_gain=1))
+def test_deck_with_the_same_rule_runs_and_another_stops(tmp_path):
+    _, rule = benches.simulate(tmp_path / "first", rule_deck())
+    benches.simulate(tmp_path / "same", rule_deck(), reference=rule)
+    other = benches.Rule(rule.tester_i0_ua, rule.tester_i16_ua, rule.cal_class, rule.cal_code, 1)
+    with pytest.raises(MeasureError, match="cal_knob"):
+        benches.simulate(tmp_path / "other", rule_deck(), reference=other)

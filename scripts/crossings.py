@@ -1,0 +1,241 @@
+"""Run the calibration rule on every corner die at the table's step edges, beyond each by
+the reading errors, and write records/crossings.txt.
+
+usage: python3 scripts/crossings.py run       signoff sim calibration/sweep.toml edges
+       python3 scripts/crossings.py edges     the command bench itself, run by signoff
+       python3 scripts/crossings.py record    write records/crossings.txt from the runs
+"""
+import itertools
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import calibration as table
+
+DECK = Path("bench/point.sp")
+RUNS = Path("build/crossings")
+RECORD = Path("records/crossings.txt")
+FIGURES = ("tester_i0_ua", "tester_i16_ua", "cal_class", "cal_code", "cal_knob",
+           "supply_ua", "power_mw", "s21_min_db", "s21_center_db", "s11_max_db", "nf_max_db")
+FAILED = re.compile(r"(?im)^\s*error|timestep too small|transient op|singular matrix")
+
+# the rows, without margins
+S21_MIN_DB = 7.0
+S11_MAX_DB = -7.0
+NF_MAX_DB = 6.0
+
+# a reading put just across its edge
+ACROSS = 1e-3
+
+
+def conditions(edges, span, widen):
+    """(true value, offset of the reading) of every condition: the range ends read
+    exactly, and each edge passed by the widening with the reading left on the far side,
+    so that the die runs its neighbouring cell where that cell must still hold."""
+    found = [(span[0], 0.0), (span[1], 0.0)]
+    for edge in edges:
+        found.append((edge + widen, -widen - ACROSS * widen))
+        found.append((edge - widen, widen + ACROSS * widen))
+    return found
+
+
+def points():
+    temps = conditions(table.TEMP_EDGES, table.TEMP_RANGE, table.TEMP_WIDEN)
+    supplies = conditions(table.VDD_EDGES, table.VDD_RANGE, table.VDD_WIDEN)
+    return list(itertools.product(temps, supplies))
+
+
+def point_name(die, celsius, sensor, vdd, monitor):
+    return f"{die}_{celsius:g}C{sensor:+.3g}_{vdd:g}V{monitor:+.3g}"
+
+
+def deck_text(root, header, netlist, celsius, sensor, vdd, monitor):
+    lines = (root / DECK).read_text().splitlines()
+    header = header.replace(".temp 27", f".temp {celsius:g}").replace(".param vdd=1.2", f".param vdd={vdd:g}")
+    text = [lines[0], header.rstrip(), f".include {netlist}"]
+    for line in lines[1:]:
+        if line.startswith(".include "):
+            line = f".include {(root / line.split()[1]).resolve()}"
+        text.append(line)
+        if line.endswith("bench/trim.inc"):
+            text.append(f".param sensor_offset_c = {sensor:.6g} monitor_offset_v = {monitor:.6g}")
+    return "\n".join(text) + "\n"
+
+
+def read_log(text, path="log"):
+    """The figures of one run, or the rule's own stop message."""
+    stop = re.search(r"(?m)^calibration: .*$", text)
+    if stop:
+        return {"stop": stop.group(0)}
+    if FAILED.search(text):
+        raise table.CalibrationError(f"{path}: the run failed")
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text):
+        if name in FIGURES:
+            if name in found:
+                raise table.CalibrationError(f"{path}: {name} printed twice")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise table.CalibrationError(f"{path}: {name} = {value} is not a number") from None
+            if found[name] != found[name]:
+                raise table.CalibrationError(f"{path}: {name} is nan")
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise table.CalibrationError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def run_point(root, header, netlist, die, point):
+    (celsius, sensor), (vdd, monitor) = point
+    folder = RUNS / point_name(die, celsius, sensor, vdd, monitor)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "point.sp").write_text(deck_text(root, table.die_header(header, die), netlist, celsius, sensor, vdd, monitor))
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    log = result.stdout + result.stderr
+    (folder / "point.log").write_text(log)
+    figures = read_log(log, folder / "point.log")
+    if "stop" not in figures and result.returncode != 0:
+        raise table.CalibrationError(f"{folder}/point.log: ngspice exited with {result.returncode}")
+    return die, point, figures
+
+
+def edges():
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(variable):
+            raise table.CalibrationError(f"{variable} is not set: run through signoff sim {table.CONFIG} edges")
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    root = Path.cwd()
+    jobs = list(itertools.product(table.dies(), points()))
+    workers = int(os.environ.get("CALIBRATION_WORKERS", "8"))
+    shutil.rmtree(RUNS, ignore_errors=True)
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(lambda job: run_point(root, header, netlist, *job), jobs))
+    lines = [" ".join(("die", "celsius", "sensor_offset_c", "vdd", "monitor_offset_v", *FIGURES))]
+    for die, ((celsius, sensor), (vdd, monitor)), figures in results:
+        values = ["stop"] * len(FIGURES) if "stop" in figures else [f"{figures[name]:.6g}" for name in FIGURES]
+        lines.append(" ".join((die, f"{celsius:g}", f"{sensor:.6g}", f"{vdd:g}", f"{monitor:.6g}", *values)))
+    (RUNS / "points.txt").write_text("\n".join(lines) + "\n")
+    print(f"points = {len(results)}")
+
+
+def read_points(path):
+    path = Path(path)
+    if not path.is_file():
+        raise table.CalibrationError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    columns = ["die", "celsius", "sensor_offset_c", "vdd", "monitor_offset_v", *FIGURES]
+    if not lines or lines[0] != columns:
+        raise table.CalibrationError(f"{path}: the header is not {' '.join(columns)}")
+    rows = []
+    for fields in lines[1:]:
+        if len(fields) != len(columns):
+            raise table.CalibrationError(f"{path}: a row of {len(fields)} fields")
+        row = {"die": fields[0]}
+        try:
+            row.update({name: float(value) for name, value in zip(columns[1:5], fields[1:5])})
+            row.update({name: (None if value == "stop" else float(value)) for name, value in zip(FIGURES, fields[5:])})
+        except ValueError:
+            raise table.CalibrationError(f"{path}: a value is not a number") from None
+        rows.append(row)
+    return rows
+
+
+def misses(rows):
+    """Every point that misses a row, as (die, point, row, figure), and every rule stop."""
+    found = []
+    for row in rows:
+        where = (row["die"], row["celsius"], row["sensor_offset_c"], row["vdd"], row["monitor_offset_v"])
+        if row["s21_min_db"] is None:
+            found.append((*where, "rule", None))
+            continue
+        if row["s21_min_db"] < S21_MIN_DB:
+            found.append((*where, "s21_band", row["s21_min_db"]))
+        if row["s11_max_db"] > S11_MAX_DB:
+            found.append((*where, "s11_band", row["s11_max_db"]))
+        if row["nf_max_db"] > NF_MAX_DB:
+            found.append((*where, "nf_band", row["nf_max_db"]))
+    return found
+
+
+def worst(rows, name, sign):
+    """The row with the least margin for a figure, lowest (sign 1) or highest (sign -1)."""
+    measured = [row for row in rows if row[name] is not None]
+    if not measured:
+        raise table.CalibrationError(f"no point gave {name}")
+    return min(measured, key=lambda row: sign * row[name])
+
+
+def record_text(rows):
+    def where(row):
+        return (f"{row['die']} at {row['celsius']:g} C (read {row['celsius'] + row['sensor_offset_c']:.4g} C), "
+                f"{row['vdd']:g} V (read {row['vdd'] + row['monitor_offset_v']:.4g} V), class {row['cal_class']:g}, "
+                f"code {row['cal_code']:g}, knob {row['cal_knob']:g}")
+
+    lines = [
+        "calibration rule at the table's step edges, written by make crossings (signoff sim calibration/sweep.toml",
+        "edges, bench/point.sp on each of the 45 corner dies, lna_core extracted, the other blocks schematic)",
+        "",
+        f"each edge is passed by the sensor or monitor error and the hysteresis ({table.TEMP_WIDEN:g} C, "
+        f"{table.VDD_WIDEN * 1e3:g} mV) with the reading left",
+        "on the far side, so the die runs the neighbouring cell; the range ends are read exactly; the tester",
+        f"readings carry the rule's default errors ({table.TESTER_ERROR:.0%}, code 0 high and code 16 low)",
+        "",
+        f"points: {len(rows)}, dies: {len({row['die'] for row in rows})}",
+        f"least S21 across the band: {worst(rows, 's21_min_db', 1)['s21_min_db']:.2f} dB, {where(worst(rows, 's21_min_db', 1))}",
+        f"most S11: {worst(rows, 's11_max_db', -1)['s11_max_db']:.2f} dB, {where(worst(rows, 's11_max_db', -1))}",
+        f"most NF: {worst(rows, 'nf_max_db', -1)['nf_max_db']:.2f} dB, {where(worst(rows, 'nf_max_db', -1))}",
+        f"largest supply power: {worst(rows, 'power_mw', -1)['power_mw']:.3f} mW, {where(worst(rows, 'power_mw', -1))}",
+        "",
+    ]
+    found = misses(rows)
+    lines.append(f"misses: {len(found)}")
+    for die, celsius, sensor, vdd, monitor, row, figure in found:
+        text = "the rule stopped" if figure is None else f"{figure:.2f}"
+        lines.append(f"{die} {celsius:g} C{sensor:+.3g} {vdd:g} V{monitor:+.3g}: {row} {text}")
+    lines += ["", "die             celsius  read_c  vdd    read_v  class code knob  s21_min s21_2g44  s11_max  nf_max  power_mw"]
+    for row in rows:
+        if row["s21_min_db"] is None:
+            lines.append(f"{row['die']:<15} {row['celsius']:7g} {row['celsius'] + row['sensor_offset_c']:7.4g}  {row['vdd']:<6g} "
+                         f"{row['vdd'] + row['monitor_offset_v']:6.4g}  the rule stopped")
+            continue
+        lines.append(f"{row['die']:<15} {row['celsius']:7g} {row['celsius'] + row['sensor_offset_c']:7.4g}  {row['vdd']:<6g} "
+                     f"{row['vdd'] + row['monitor_offset_v']:6.4g}  {row['cal_class']:5g} {row['cal_code']:4g} {row['cal_knob']:4g}  "
+                     f"{row['s21_min_db']:7.2f} {row['s21_center_db']:8.2f} {row['s11_max_db']:8.2f} {row['nf_max_db']:7.2f}  {row['power_mw']:8.3f}")
+    return "\n".join(lines) + "\n"
+
+
+def run():
+    result = subprocess.run(["signoff", "sim", str(table.CONFIG), "edges", "--corner", "tt"], capture_output=True, text=True)
+    print(result.stdout, end="")
+    if result.returncode != 0 or not re.search(r"\bpoints=\d+", result.stdout):
+        raise table.CalibrationError(f"signoff sim {table.CONFIG} edges gave no points: {result.stderr.strip()}")
+
+
+def record():
+    RECORD.write_text(record_text(read_points(RUNS / "points.txt")))
+    print(RECORD.read_text(), end="")
+
+
+def main(argv):
+    commands = {"run": run, "edges": edges, "record": record}
+    if len(argv) != 1 or argv[0] not in commands:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        commands[argv[0]]()
+    except table.CalibrationError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MISMATCH_TAG := lna_core extracted, the other blocks schematic
 
-.PHONY: setup typical check test signoff layout layout_plot calibration results sbichar crossings corner_crossings statistics mismatch model_records plots plot_runs clean
+.PHONY: setup typical check test signoff layout layout_plot calibration results sbichar crossings corner_crossings statistics knob mismatch model_records plots plot_runs clean
 
 # signoff runs the posts with the python3 on the PATH, so the packages go there
 setup:
@@ -134,6 +134,19 @@ statistics: setup layout
 	  cat build/records/statistics.log; echo "statistics: the dies bench gave no results"; exit 1; fi
 	$(PYTHON) scripts/statistics.py record $(STATISTICS_RUN)/results.json records/statistics.txt
 	cat records/statistics.txt
+
+# where each off knob switch starts to conduct, at the five corners, outside CI; a
+# failed corner stops the target with a record of the corners before it
+knob: setup layout
+	mkdir -p build/records
+	rm -f build/records/knob.json
+	@for corner in $(CORNERS); do \
+	  $(PYTHON) scripts/figures.py sim calibration/knob.toml knob $$corner build/records/knob.json || { \
+	    $(PYTHON) -m scripts.knob record build/records/knob.json records/knob.txt $$corner; \
+	    cat records/knob.txt; exit 1; }; \
+	done
+	$(PYTHON) -m scripts.knob record build/records/knob.json records/knob.txt
+	cat records/knob.txt
 
 # ten mismatch seeds at ss_cold, where the sbi2 headroom is least, outside CI
 mismatch: setup layout

@@ -12,7 +12,7 @@ vpd pd_drive 0 0
 vsig source 0 dc 0 ac 1
 rsource source port_in 50 noisy=0
 rload port_out 0 50 noisy=0
-xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 0 lna_fixture
+xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 knob_drive2 0 lna_fixture
 
 * follower drain current from a replica held at its terminal voltages, as in the
 * compression bench; vreplica carries its ac current
@@ -37,8 +37,8 @@ foreach celsius $temps
   option temp=$celsius
   foreach supply $supplies
     alter vsup dc = $supply
-    foreach knob 0 1 2 3
-      foreach bit 0 1
+    foreach knob 0 1 2 3 4 5 6 7
+      foreach bit 0 1 2
         let level = $supply * (floor($knob / 2^$bit) - 2 * floor($knob / 2^($bit + 1)))
         alter vknob{$bit} dc = $&level
       end

@@ -6,7 +6,7 @@
 
 vsup supply 0 {vdd}
 vpd pd_drive 0 0
-xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 0 lna_fixture
+xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 knob_drive2 0 lna_fixture
 
 * emf peak for -60 dBm into 50 ohm is 0.632 mV. The -60 dBm step lasts 50 periods and gives the
 * small-signal gain. Every later step lasts 120 periods, because the follower and mixer gate bias

@@ -20,6 +20,7 @@ rtrim3 trim_drive3 trim3 500
 rtrim4 trim_drive4 trim4 500
 rknob0 knob_drive0 knob0 500
 rknob1 knob_drive1 knob1 500
+rknob2 knob_drive2 knob2 500
 xrail vdd_sw rail trim0 trim1 trim2 trim3 trim4 0 lna_rail
 xwrail rail 0 cparasitic c=20f
 vcore rail core_vdd 0
@@ -32,7 +33,7 @@ xwrf rf_in 0 cparasitic c=10f
 xcin rf_in in cap_cmim w=20u l=20u
 
 xcore in out sum in sum core_vdd 0 lna_core
-xstep out sum knob0 knob1 0 lna_gain_switch
+xstep out sum knob0 knob1 knob2 0 lna_gain_switch
 xwstep out 0 cparasitic c=5f
 
 * next stage: cc into the follower gate and its wire

@@ -5,12 +5,12 @@
 
 * bosinvlna with both ties brought out, kept line for line as its source (checked by the post);
 * the knob segments return through fb2, so the probe opens them with rf2
-.subckt lna_open rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 knob0 knob1 vdd vss in fb1 sum fb2
+.subckt lna_open rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 knob0 knob1 knob2 vdd vss in fb1 sum fb2
 xhead pd vdd vdd_sw vss lna_header
 xrail vdd_sw vdd_core trim0 trim1 trim2 trim3 trim4 vss lna_rail
 xcin rf_in in cap_cmim w=20u l=20u
 xcore in n_out sum fb1 fb2 vdd_core vss lna_core
-xstep n_out fb2 knob0 knob1 vss lna_gain_switch
+xstep n_out fb2 knob0 knob1 knob2 vss lna_gain_switch
 xcc n_out sf_in cap_cmim w=20u l=20u
 xsf sf_in sf_out vdd_sw vss lna_follower
 xcout sf_out rf_out cap_cmim w=20u l=20u
@@ -23,9 +23,9 @@ xwstep n_out vss cparasitic c=5f
 .ends lna_open
 
 * lna_fixture around lna_open, also checked by the post
-.subckt loop_fixture port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 vss in fb1 sum fb2
+.subckt loop_fixture port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 knob_drive2 vss in fb1 sum fb2
 xin port_in rf_in vss lna_input_network
-xdut rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 knob0 knob1 vdd vss in fb1 sum fb2 lna_open
+xdut rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 knob0 knob1 knob2 vdd vss in fb1 sum fb2 lna_open
 rgrid supply vdd 2
 rpd pd_drive pd 500
 rtrim0 trim_drive0 trim0 500
@@ -35,6 +35,7 @@ rtrim3 trim_drive3 trim3 500
 rtrim4 trim_drive4 trim4 500
 rknob0 knob_drive0 knob0 500
 rknob1 knob_drive1 knob1 500
+rknob2 knob_drive2 knob2 500
 xmix mix_d rf_out vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 xrmix rf_out mix_bias vss rppd w=0.5u l=38u b=0
 vmixb mix_bias vss 0.5
@@ -44,7 +45,7 @@ xout rf_out port_out vss lna_output_network
 
 vsup supply 0 {vdd}
 vpd pd_drive 0 0
-xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 0 in1 ret1 in2 ret2 loop_fixture
+xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 knob_drive2 0 in1 ret1 in2 ret2 loop_fixture
 rsrc port_in 0 50
 rload port_out 0 50
 
@@ -65,8 +66,8 @@ let mixer_gate_v = v(xfix.rf_out)
 print mixer_gate_v
 
 * every knob setting, at the rule's code
-foreach knob 0 1 2 3
-  foreach bit 0 1
+foreach knob 0 1 2 3 4 5 6 7
+  foreach bit 0 1 2
     let level = $corner_vdd * (floor($knob / 2^$bit) - 2 * floor($knob / 2^($bit + 1)))
     alter vknob{$bit} dc = $&level
   end

@@ -11,7 +11,7 @@ vpd pd_drive 0 0
 vsig source 0 dc 0 ac 1
 rsource source port_in 50 noisy=0
 rload port_out 0 50 noisy=0
-xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 0 lna_fixture
+xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 knob_drive2 0 lna_fixture
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ vsup supply 0 {vdd}
 vpd pd_drive 0 0
 vp1 port_in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 port_out 0 dc 0 ac 0 portnum 2 z0 50
-xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 0 lna_fixture
+xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 knob_drive2 0 lna_fixture
 
 .control
 set num_threads=1
@@ -39,8 +39,8 @@ echo "sbi1_gain_db = $&sbi1_gain"
 echo "cherry_hooper_gain_db = $&ch_gain"
 
 * s21 at 2.44 GHz in every knob setting at the rule's code
-foreach knob 0 1 2 3
-  foreach bit 0 1
+foreach knob 0 1 2 3 4 5 6 7
+  foreach bit 0 1 2
     let level = $corner_vdd * (floor($knob / 2^$bit) - 2 * floor($knob / 2^($bit + 1)))
     alter vknob{$bit} dc = $&level
   end

@@ -6,6 +6,7 @@ vtrim3 trim_drive3 0 0
 vtrim4 trim_drive4 0 0
 vknob0 knob_drive0 0 0
 vknob1 knob_drive1 0 0
+vknob2 knob_drive2 0 0
 
 * on-chip temperature sensor and supply monitor, read exactly unless a deck offsets
 * them; their errors and the hysteresis widen every cell of the table
@@ -108,7 +109,7 @@ foreach bit 0 1 2 3 4
   let level = $corner_vdd * (floor(cal_code / 2^$bit) - 2 * floor(cal_code / 2^($bit + 1)))
   alter vtrim{$bit} dc = $&level
 end
-foreach bit 0 1
+foreach bit 0 1 2
   let level = $corner_vdd * (floor(cal_knob / 2^$bit) - 2 * floor(cal_knob / 2^($bit + 1)))
   alter vknob{$bit} dc = $&level
 end

@@ -5,7 +5,7 @@
 .include bench/trim.inc
 
 vsup supply 0 {vdd}
-xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 0 lna_fixture
+xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 knob_drive2 0 lna_fixture
 
 * the dc value is the released state for the separate op, the pulse starts powered down
 vpd pd_drive 0 dc 0 pulse({vdd} 0 50n 200p 200p 1u 2u)

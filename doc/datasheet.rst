@@ -3,14 +3,15 @@ bosinvlna datasheet
 
 bosinvlna is a 2.4 GHz inductorless low-noise amplifier for IHP SG13G2 at 1.2 V. A
 self-biased inverter (SBI1) with an rppd feedback resistor drives a Cherry-Hooper pair of an
-inverter (INV) and a second self-biased inverter (SBI2) with an rhigh feedback resistor. The
+inverter (INV) and a second self-biased inverter (SBI2) with an rppd feedback resistor. The
 three inverters draw from a core rail (vdd_core) fed through lna_rail, a binary rsil ladder
-whose code comes from a calibration table, so the rail drop sets their current at every
-corner. A switched rhigh segment across Rf2 (lna_gain_switch) lowers the Cherry-Hooper gain
-where the table asks for it. A PMOS header gates the supply, cap_cmim capacitors couple the
-signal, and an NMOS source follower drives the mixer gate. The core (lna_core) is drawn and
-extracted. The IP holds no logic, so it has no logic testbench and no OpenROAD flow. pd,
-trim0 to trim4 and low_gain come from the chip's control logic and registers.
+whose code comes from a calibration table, so the rail drop sets their current. The table's
+second field is the Cherry-Hooper knob (lna_gain_switch): three binary rppd segments across
+Rf2, each switched by its own AC-coupled NMOS, which lower the Cherry-Hooper gain where a
+fast die would otherwise starve its rail. A PMOS header gates the supply, cap_cmim capacitors
+couple the signal, and an NMOS source follower drives the mixer gate. The core (lna_core) is
+drawn and extracted. The IP holds no logic, so it has no logic testbench and no OpenROAD
+flow. pd, trim0 to trim4 and knob0 to knob2 come from the chip's control logic and registers.
 
 Ports
 -----
@@ -34,9 +35,11 @@ Ports
      - input
      - static rail code at vss or vdd; a high pin keeps its rsil segment (10, 20, 40, 80
        and 160 um, 2 um wide) in the rail
-   * - low_gain
+   * - knob0 to knob2
      - input
-     - static; high puts the 0.45 um rhigh segment across Rf2
+     - static Cherry-Hooper knob at vss or vdd; a high pin switches its rppd segment across
+       Rf2 (10, 5 and 2.5 um, 0.5 um wide, so knob1 has twice the conductance of knob0 and
+       knob2 four times)
    * - vdd
      - supply
      - 1.14 to 1.26 V
@@ -95,30 +98,74 @@ through the lumped transformer models (Q = 10), the mixer input is the load, vdd
 Calibration
 -----------
 
-At production test the tester reads the supply current at code 16, 27 C and 1.2 V, pd low less
-pd high, and the chip keeps the bin that it falls in. In operation the chip reads the table by
-the bin, its temperature step and its supply step, and drives trim0 to trim4 and low_gain.
+At production test (27 C, 1.2 V) the tester reads the supply current at code 0 and at code
+16, pd low less pd high, and the chip keeps the class that the two readings give. In
+operation the chip reads the table by the class, its temperature step and its supply step,
+and drives trim0 to trim4 and knob0 to knob2. The code 0 current sorts the die into a group
+by its MOS corner, and the ratio of the code 0 to the code 16 current, which follows the rsil
+sheet through the ladder, sorts it inside the group. No reading sees the capacitors, the
+rppd sheet or the gain, so their spread is carried by every cell.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Edges
-   * - bin, tester current (uA)
-     - 407.5, 458.4, 496.2, 536.8 and 573.3 (six bins)
+   * - group, code 0 current (uA)
+     - 761.7 and 1110.7 (ss, then tt sf fs, then ff)
+   * - member, code 0 over code 16 current, in each group
+     - 1.502 and 1.577; 1.736; 2.013 and 2.152 (eight classes)
    * - temperature step (C)
      - -30, -10, 13.5, 38.5 and 67.5 (six steps)
    * - supply step (V)
      - 1.155, 1.185, 1.215 and 1.245 (five steps)
 
-The table (bench/calibration.inc) is written by ``make calibration`` from a code sweep of six
-dies on the extracted core and recorded in records/calibration.txt. The low-gain segment goes
-in where it leaves at least 8 dB of S21 at code 0, and the code puts S21 at 2.44 GHz deepest
-into 10.2 to 10.8 dB, or as close to it as the die allows. The rail measures 39 ohm at code 0
-and 1.10 kohm at code 31 at tt, 43 ohm and 751 ohm with ss transistors, bcs resistors and
--40 C, and 28 ohm and 990 ohm with ff transistors, wcs resistors and -40 C (an operating point
-of lna_rail alone at 300 uA, schematic). The runs at the neighbouring steps of the table are
-not made yet and stand in signoff/pending.
+The errors that the table assumes are listed below. Each cell must hold over its step widened
+on each side by the sensor or monitor error and the hysteresis, and each class holds every
+die whose readings reach it within the tester error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error
+     - Value
+   * - tester, each current reading
+     - 1% (applied in every deck, code 0 reading high and code 16 reading low)
+   * - temperature sensor
+     - 2 C
+   * - temperature hysteresis
+     - 2 C
+   * - supply monitor
+     - 5 mV
+   * - supply hysteresis
+     - 5 mV
+
+``make calibration`` writes the table (bench/calibration.inc) and records/calibration.txt. It
+sweeps the 45 dies of the kit's corner space over the 32 codes and 8 knob settings at every
+edge of every widened step, the range ends and the nominal point (extracted core), and for
+each cell takes the settings that hold every member at every point with these margins:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Held in the table at
+   * - s21_band
+     - at least 7.5 dB (three sigma of the mismatch spread of S21 above the row)
+   * - s11_band
+     - at most -8 dB
+   * - nf_band
+     - at most 5.7 dB
+   * - ip1db
+     - a tone at -31.5 dBm loses less than 1 dB against one at -50 dBm
+   * - gain_typical and power
+     - the tt die at 27 C and 1.2 V keeps at least 10.25 dB at 2.44 GHz and 0.76 mW
+
+Compression is judged directly. A fit of the tone's loss (0.379 f^2 + 1.332 code / 31 dB, f
+the follower's ac current over its bias) orders the settings to try, and bench/tone.sp runs
+the cheapest of them at the two members of the cell nearest compression; a setting whose tone
+loses 1 dB or more gives way to the next. Among the settings that hold, the least supply
+current wins.
 
 Tags and runs
 -------------
@@ -147,8 +194,8 @@ a limit at a corner prints none.
 Results
 -------
 
-The tables below are written by ``make results`` from that run. The rail code, the low-gain
-setting and the power are those of the sparam and wake benches at each corner. The power row
+The tables below are written by ``make results`` from that run. The class, the rail code, the
+knob setting and the power are those of the sparam and wake benches at each corner. The power row
 is judged at tt only, and no row limits the power elsewhere.
 
 .. include:: results.rst

@@ -352,12 +352,134 @@ hand-set code, which is not a row.
        on gain_typical and 0.45 dB on ip1db (signoff run), a window of three codes.
      - rows at the five corners; records/calibration.txt
 
+Calibration on any die
+----------------------
+
+The fourth round reviewed the calibrated rail against the 45 dies of the kit's corner space
+and a fresh reading of the revision "Calibration on any die" (R31 to R44). The revision was
+built as follows: Rf2 and a knob of three binary rppd segments, readings at codes 0 and 16
+with a tester error, classes, and a table trained on the 45 dies with each cell held over its
+widened step. "Sweep" figures are from the calibration sweep on the extracted core
+(``make calibration``, records/calibration.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R31
+     - The bin of one current held only on the six dies of the table, and the current does
+       not see the capacitor corner.
+     - blocker
+     - Two readings, at codes 0 and 16, give @@ classes: the code 0 current separates the MOS
+       corner and the ratio the rsil corner. The table is trained on all 45 dies, and each
+       class holds every die that its readings reach within the tester error, so the three
+       capacitor corners share every cell.
+     - ``make calibration`` (records/calibration.txt); ``make crossings`` on the 45 dies
+       (records/crossings.txt)
+   * - R32
+     - A cell chosen at its grid point fails inside its own step.
+     - serious
+     - Every cell is judged at every sweep point inside its step widened by 4 C or 10 mV on
+       each side (R39), the range ends and the nominal point included.
+     - records/calibration.txt; ``make crossings`` at each edge passed by the widening
+   * - R33
+     - S21 did not stand for compression on slow dies cold at the high supply, and one coarse
+       segment could not hold S21 and ip1db together there.
+     - serious
+     - The knob has three binary segments with a fine step of about 2 dB at the slow corners
+       (@@), and compression is judged directly: a tone at -31.5 dBm must lose less than 1 dB
+       against a -50 dBm tone at each cell's two members nearest compression (bench/tone.sp).
+       @@
+     - records/calibration.txt (tone checks); the compression bench at the weakest members
+       in records/crossings.txt
+   * - R34
+     - With the one segment the fast dies drew up to 2 mW.
+     - serious
+     - The knob lowers the Cherry-Hooper gain, and the least supply current breaks the ties
+       among good settings. @@
+     - largest power in records/crossings.txt and records/statistics.txt, doc/datasheet.rst
+   * - R35
+     - The 0.45 um rhigh segment was shorter than the kit's least salicide block.
+     - serious
+     - Every segment is rppd of at least 2.5 um (10, 5 and 2.5 um, 0.5 um wide), and Rf2 is
+       14 um of rppd. The knob is not drawn yet, so its DRC is open.
+     - DRC of the drawn Rf2 (signoff/lna_core.toml); the knob's own DRC waits for its layout
+   * - R36
+     - The reading took pd as the deck left it, so a deck that started powered down read
+       0 uA.
+     - serious
+     - The rule drives pd low for its readings and restores it, and a reading outside the
+       training dies by more than the tester error stops the deck with a "calibration:"
+       line.
+     - tests/test_rule.py (a deck that starts with pd high reads the same; a reading out of
+       range stops the deck)
+   * - R37
+     - The compression steps were too short to settle.
+     - serious
+     - Every step after the -60 dBm reference lasts 120 periods, and the post fails a step
+       whose gain moved by more than 0.01 dB between its last two 20-period windows. @@
+     - bench compression (step_drift_db); tests/test_compression.py
+   * - R38
+     - The off gain switch conducts at large swing.
+     - minor
+     - @@
+     - ``make knob`` (records/knob.txt), doc/datasheet.rst
+   * - R39
+     - A cell good over its own step did not cover the sensor and monitor errors.
+     - serious
+     - Each cell holds over its step widened by the sensor error (2 C) and the hysteresis
+       (2 C), or the monitor error (5 mV) and the hysteresis (5 mV). The supply steps stay at
+       30 mV. @@
+     - ``make crossings``: each edge passed by the widening with the reading left on the far
+       side
+   * - R40
+     - The corner dies tie together resistor kinds that the kit varies independently.
+     - serious
+     - Rf2 and the segments are rppd with Rf1, so the gain rests on one sheet. Thirty dies
+       drawn from the kit's statistical sections with their mismatch are calibrated by the
+       rule and run at the middle of every step. @@
+     - ``make statistics`` (records/statistics.txt)
+   * - R41
+     - No production test can read the IP's gain.
+     - serious
+     - The rule reads no gain. Each reading carries a tester error of 1%, applied in the deck
+       with opposite signs on the two readings (the default of bench/trim.inc), and the
+       capacitor spread is carried by every cell.
+     - every bench prints tester_i0_ua and tester_i16_ua with the error applied
+   * - R42
+     - The least current among good settings put every cell on a row.
+     - serious
+     - A setting is good only with margins: 0.5 dB on S21 (three sigma of the mismatch spread
+       at the old ss_cold), 1 dB on S11, 0.3 dB on NF, 0.5 dB on the compression level, and
+       the main figure at 10.25 dB with the power 5% under its row for the tt die. The
+       least current breaks the ties among them.
+     - records/calibration.txt
+   * - R43
+     - The model's block decks took their readings on a cut LNA.
+     - serious
+     - Every cut tie starts at 1 mohm and every block source off, so the rule reads the whole
+       LNA; the deck opens the ties and turns its source on afterwards. The bench stops when
+       a deck's readings, class, code or knob differ from the whole LNA's.
+     - bench model at the five corners; tests/test_model.py
+   * - R44
+     - A partial step closes the die that no single segment could.
+     - serious
+     - @@
+     - records/calibration.txt at the ss dies with bcs resistors, and records/crossings.txt
+
 Electromigration of the drawn core
 ----------------------------------
 
 The limits are those of the process specification, section 2.15, for 105 C. The fastest
 corner runs at 85 C, so no derating applies. Cut counts and widths were read from the GDS that
-``make layout`` writes, and every path is sized for 2 mA.
+``make layout`` writes (KLayout's Python module, cuts counted in each array), and every path
+is sized for 2 mA. Rf2 in rppd reaches the height of the vdd_core rail, so the Metal1 rail
+ends at the transistor row and a Metal4 strap carries vdd_core on to the decap tab.
 
 .. list-table::
    :header-rows: 1
@@ -388,10 +510,20 @@ corner runs at 85 C, so no derating applies. Cut counts and widths were read fro
      - 0.4 mA a cut
      - 10 mA
    * - vdd_core
-     - Metal1 rail
+     - Metal1 rail along the row
      - 2.0 um
      - 1 mA/um
      - 2.0 mA
+   * - vdd_core
+     - Via1 to Via3 arrays at the end of the row
+     - 20 cuts each
+     - 0.4 mA a cut
+     - 8 mA
+   * - vdd_core
+     - Metal4 strap from the row to the decap tab, over Rf2
+     - 2.5 um
+     - 2 mA/um
+     - 5 mA
    * - vss
      - pin and Metal1 rail
      - 2.0 um

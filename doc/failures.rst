@@ -151,3 +151,59 @@ Noise plots renamed by the rule's operating points
 Once every bench ran the rule first, the noise bench found no plot named noise1, because
 ngspice numbers its plots across all analyses of a run. The bench now takes the spectrum as
 the plot before the summary that the noise analysis leaves current.
+
+Knob switches load the summing node
+-----------------------------------
+
+The first knob put two rppd segments across Rf2 with the switch network of the single
+low-gain segment (10 um switches, the segment on the SBI2 output side). With both segments
+off, S21 at ss_cold on code 0 fell from 10.7 to 6.8 dB (scratch ac run, extracted core with
+its Rf2 edited), and one segment alone cost 2 dB, as the old segment did. The off switches
+hang their junctions and the rhigh holds on the summing node through the 1 pF couplings, and
+that node carries the Cherry-Hooper transimpedance. The segments now sit on the fb side so
+that each resistor isolates its switch, the switches are 1 and 2 um wide, and Rf2 is 14 um of
+0.5 um rppd (7.4 kohm) to win the rest back: 9.8 dB at ss_cold on code 0 in the same run.
+
+Rf2 reached the vdd_core rail
+-----------------------------
+
+Drawn as 14 um of rppd, Rf2 reached the Metal1 vdd_core rail, and LVS found out shorted to
+vdd_core. Its 0.5 um pads were also under the least Metal2 area (M2.d). The rail now ends at
+the transistor row and goes on to the decap tab in Metal4 through a Via1 to Via3 array, and
+both pads of Rf1 and Rf2 get a 0.4 um Metal2 square (signoff/lna_core.toml, DRC and LVS).
+
+The calibration sweep stopped on the old table
+----------------------------------------------
+
+The sweep deck includes the rule for its tester readings, and with the previous table a die
+whose code 16 current had moved with the new Rf2 read 373.97 uA against a training range
+that began at 377.8 uA, so the rule stopped the sweep. The sweep now reads
+calibration/open_table.inc, a table with no training range and no tester error, and takes
+the rule's exact readings.
+
+A small-signal stand-in did not predict compression
+---------------------------------------------------
+
+The first choice of the table bounded the SBI2 swing against its headroom and the follower's
+ac current against its bias. Nine runs of a stepped tone on corner dies compressed by 1 dB
+with the swing at 0.60 to 0.75 of the headroom and the follower at 1.01 to 1.89 of its bias,
+so no pair of bounds separated the settings. A tone check at -31.5 dBm judges compression
+instead (bench/tone.sp). Over its first 550 checks the loss was 0.381 f^2 + 0.923 code / 31 dB
+within 0.18 dB (f the follower's ac current over its bias), because the core's average current
+moves with the tone and the rail resistance turns that into a drop of vdd_core. That fit now
+picks the settings to try, and the tone decides.
+
+A transient reads below the ac analysis
+---------------------------------------
+
+At 5 ps steps a tone in a transient read 0.13 dB less gain than the ac analysis of the same
+setting at tt, code 20 (bench/tone.sp against an ac line in a scratch copy), which a
+comparison of the two would count as compression. The tone bench takes its small-signal gain
+from a -50 dBm tone in the same transient.
+
+A deck's parameter before the rule's include
+--------------------------------------------
+
+A sensor offset written before the include of bench/trim.inc did not move the cell, because
+ngspice keeps the last .param of a name and the rule sets its own default. Decks set the
+offsets and the tester error signs after the include (tests/test_rule.py).

@@ -104,37 +104,38 @@ reference. The planted fault tests/faults/short_feedback.patch writes Rf1 5 um l
 50 um in the schematic. On a copy of the tree with the patch applied, ``signoff sim`` of the
 model bench at tt gave 4.58 dB in model_nf, with SBI1 down from 11.7 to 2.9 dB of gain.
 
-Rail code
----------
+Rail code and knob
+------------------
 
-The rail resistance between vdd_sw and vdd_core is set by five trim pins, and a sixth pin
-switches the low-gain segment across Rf2. Benches share no results, so every deck that the
-model writes finds its own code. Each deck includes
-bench/calibration.inc and bench/trim.inc ahead of its own ``.control`` block, feeds the fixture
-from ``vsup`` on node supply and ``vpd`` on pd_drive, and wires the trim and low-gain drives of
-the fixture to the sources of the rule. The rule finds the process bin from the supply current
-at 27 C and 1.2 V, as the tester does, then reads the code for the corner's temperature and
-supply from the table and leaves the pins there. ngspice runs the ``.control`` blocks in file
-order, so the deck's own analyses see the chosen code.
+The rail resistance between vdd_sw and vdd_core is set by five trim pins, and two more pins
+set the Cherry-Hooper knob. Benches share no results, so every deck that the model writes
+finds its own setting. Each deck includes bench/calibration.inc and bench/trim.inc ahead of
+its own ``.control`` block, feeds the fixture from ``vsup`` on node supply and ``vpd`` on
+pd_drive, and wires the trim and knob drives of the fixture to the sources of the rule.
+ngspice runs the ``.control`` blocks in file order, so the rule runs on the circuit as parsed.
+Each block deck therefore starts whole: every cut tie is 1 mohm and every block source is
+off, so the rule takes its tester readings at codes 0 and 16 on the whole LNA. The deck's own
+block then opens the ties to 10 Mohm and turns its source on before its first analysis.
 
-The whole-LNA deck runs first, and its choice is printed as figures.
+The whole-LNA deck runs first, and its readings and choice are printed as figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Meaning
-   * - cal_bin
-     - process bin from the tester current
+   * - tester_i0_ua, tester_i16_ua
+     - tester readings at codes 0 and 16, with the rule's tester error
+   * - cal_class
+     - class of the two readings
    * - cal_code
      - rail code on trim0 to trim4, 0 to 31
-   * - cal_low_gain
-     - 1 where the low-gain segment is switched in
+   * - cal_knob
+     - knob setting on knob0 and knob1, 0 to 3
 
-Each block deck and compression deck must land on the same bin, code and low-gain pin. A block
-deck differs from the whole LNA in its cut ties and its schematic core, which can move the
-tester current across a bin edge. The bench then stops with an error instead of combining
-blocks measured at different codes.
+Each block deck and compression deck must print the same readings, to their printed digits,
+and the same class, code and knob. The bench stops with an error that names the deck and
+each differing value instead of combining blocks measured at different settings.
 
 Figures
 -------
@@ -262,9 +263,9 @@ Records
 ``make model_records`` runs the model across the band (2.40 to 2.48 GHz in 20 MHz steps) at
 each corner that the Makefile lists, with each compressing block (SBI1, Cherry-Hooper,
 follower) driven by a stepped tone in a transient and loaded by the blocks after it, and
-writes records/model.txt. The whole LNA is run once at 2.44 GHz to find the bin and code, and
-every block and compression deck must repeat them. It took 2 minutes 22 seconds at tt, which
-is too long for CI. The record holds the bin and code, then S21, noise figure, input 1 dB
+writes records/model.txt. The whole LNA is run once at 2.44 GHz to find the class, code and
+knob, and every block and compression deck must repeat them. It took 2 minutes 22 seconds at tt, which
+is too long for CI. The record holds the class, code and knob, then S21, noise figure, input 1 dB
 compression and input intercept at each frequency, and the output power against input power
 at 2.44 GHz.
 

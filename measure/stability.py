@@ -7,7 +7,7 @@ import skrf
 from measure.post import MeasureError, figure_lines, run_post
 
 SWEEP_HZ = (0.1e9, 20e9)
-KNOBS = (0, 1, 2, 3)
+KNOBS = tuple(range(8))
 TOUCHSTONE = "stability_knob{knob}.s2p"
 
 

@@ -27,7 +27,7 @@ SCHEMATIC = ["netlist/lna_core.spice", "netlist/lna_sbi.spice", "netlist/lna_inv
 WRAPPERS = ["netlist/bosinvlna.spice", "bench/fixture.inc"]
 RULE = ["bench/calibration.inc", "bench/trim.inc"]
 TRIM_BITS = 5
-KNOB_BITS = 2
+KNOB_BITS = 3
 FAILED_RUN = re.compile(r"(?im)^\s*error|transient op|timestep too small|singular matrix|simulation interrupted")
 
 # fixture nets, and the supply and pd sources by the names that bench/trim.inc alters

@@ -1,5 +1,5 @@
 .subckt lna_header pd vdd vdd_sw vss
-* 10 ohm on at tt and 12 ohm at ss_cold, 6.5 mV of drop at 0.63 mA
+* about 10 ohm on at tt and 12 ohm at ss_cold, so the drop stays under 8 mV up to 0.65 mA
 xmp vdd_sw pd vdd vdd sg13_lv_pmos w=200u l=0.13u ng=20
 
 * vdd_sw decap, 4.3 pF even at cap bcs (15 ohm at 2.44 GHz)

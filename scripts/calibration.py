@@ -6,6 +6,7 @@ usage: python3 scripts/calibration.py run      sweep every die and choose the ta
                                                and records/calibration.txt
 """
 import itertools
+import json
 import math
 import os
 import re
@@ -28,7 +29,7 @@ RECORD = Path("records/calibration.txt")
 COLUMNS = ["celsius", "vdd", "knob", "code", "supply_ua", "vdd_core_v", "sbi2_dc_v", "follower_dc_ua",
            "s21_low_db", "s21_center_db", "s21_high_db", "s11_max_db", "nf_max_db", "sbi2_gain", "follower_ac_ua"]
 CODES = 32
-KNOBS = 4
+KNOBS = 8
 
 # the kit's corner space: every mos corner with every resistor and capacitor corner
 MOS = ("tt", "ss", "ff", "sf", "fs")
@@ -54,26 +55,30 @@ VDD_WIDEN = MONITOR_ERROR_V + VDD_HYSTERESIS_V
 
 # margins on the rows: three sigma of the mismatch spread of s21 (ten seeds at the old
 # ss_cold gave a sigma of 0.15 dB), a decibel on s11 and 0.3 dB on the noise figure.
-# The main figure at tt keeps three sigma of its own spread (0.078 dB) above 10 dB.
+# The main figure at tt keeps three sigma of its own spread (0.078 dB) above 10 dB, and
+# the tt die's power 5% under the power row.
 S21_FLOOR_DB = 7.0 + 0.5
 S11_CEILING_DB = -7.0 - 1.0
 NF_CEILING_DB = 6.0 - 0.3
 MAIN_FLOOR_DB = 10.0 + 0.25
+MAIN_POWER_MW = 0.8 * 0.95
 MAIN_DIE = "tt_rtyp_ctyp"
 
 # compression is judged by a tone at the ip1db row's level plus 0.5 dB, which must lose
-# less than 1 dB against a small tone in the same transient. A small-signal stand-in
-# ranks the settings and the members: the sbi2 swing against its headroom to the
-# nearer rail, and the follower's ac current against its bias. Nine runs of a stepped
-# tone (corner dies, extracted core) compressed by 1 dB with the swing at 0.60 to 0.75
-# of the headroom and the follower at 1.01 to 1.89 of its bias, so a setting beyond the
-# largest of them is not tried, and the members nearest the least of them are tried.
+# less than 1 dB against a small tone in the same transient. A fit of the loss picks the
+# settings to try and the members to try them on. Over 352 such checks on the corner dies
+# (codes 0 to 24) the loss was 0.379 f^2 + 1.332 code / 31 dB within 0.29 dB, where f is
+# the follower's ac current over its bias at the tone's level; 550 checks at codes 4 to 31
+# had given 0.923 for the code, so the larger is kept. The rail code enters because the
+# core's average current moves with the tone and the rail resistance turns that into a
+# drop of vdd_core. Settings whose fitted loss stays FIT_MARGIN_DB under the row are tried
+# first, in order of current.
 STANDIN_DBM = -31.5
 SMALL_DBM = -50.0
-SWING_SHARE = 0.78
-FOLLOWER_SHARE = 1.9
-SWING_RANK = 0.60
-FOLLOWER_RANK = 1.01
+LOSS_FOLLOWER_DB = 0.379
+LOSS_CODE_DB = 1.332
+FIT_MARGIN_DB = 0.1
+FIT_STEP_DB = 0.1
 COMPRESSION_DB = 1.0
 CHECKED_MEMBERS = 2
 TRIED_SETTINGS = 6
@@ -297,44 +302,40 @@ def at(sweep, celsius, vdd):
     return {name: sweep[name][chosen][order].reshape(KNOBS, CODES) for name in COLUMNS}
 
 
+def fitted_loss(point):
+    """The fitted loss of the tone at the row's level, in dB, [knob, code]."""
+    follower = EMF_V * point["follower_ac_ua"] / np.maximum(point["follower_dc_ua"], 1e-6)
+    return LOSS_FOLLOWER_DB * follower ** 2 + LOSS_CODE_DB * point["code"] / (CODES - 1)
+
+
 def margins(point):
-    """Each row's margin in dB (or share) at one point, positive where held, [knob, code]."""
-    headroom = np.minimum(point["sbi2_dc_v"], point["vdd_core_v"] - point["sbi2_dc_v"])
-    swing = EMF_V * point["sbi2_gain"]
-    follower = EMF_V * point["follower_ac_ua"]
+    """Each row's margin in dB at one point, positive where held, [knob, code]."""
     return {
         "s21": np.minimum(point["s21_low_db"], point["s21_high_db"]) - S21_FLOOR_DB,
         "s11": S11_CEILING_DB - point["s11_max_db"],
         "nf": NF_CEILING_DB - point["nf_max_db"],
-        "swing": 1 - swing / (SWING_SHARE * np.maximum(headroom, 1e-6)),
-        "follower": 1 - follower / (FOLLOWER_SHARE * np.maximum(point["follower_dc_ua"], 1e-6)),
     }
 
 
-def stress(point):
-    """How near a setting lies to compression by the stand-in, 1 at the least share
-    that compressed, [knob, code]."""
-    headroom = np.maximum(np.minimum(point["sbi2_dc_v"], point["vdd_core_v"] - point["sbi2_dc_v"]), 1e-6)
-    swing = EMF_V * point["sbi2_gain"] / headroom
-    follower = EMF_V * point["follower_ac_ua"] / np.maximum(point["follower_dc_ua"], 1e-6)
-    return np.maximum(swing / SWING_RANK, follower / FOLLOWER_RANK)
-
-
 def choose(points, main=None):
-    """(settings, worst row, its margin) for one cell. points holds the rows of every
-    member at every point of the widened cell; main, if given, the rows of the main die
-    at the nominal point. A setting is good where every row holds its margin at every
-    point; the good settings come in order of their supply current, the least first.
-    Where none is good the one setting whose worst margin is largest comes alone, with
-    that margin."""
+    """(settings, worst row, its margin, fitted loss) for one cell. points holds the rows of
+    every member at every point of the widened cell; main, if given, the rows of the main
+    die at the nominal point. A setting holds the cell where every row but compression
+    holds its margin at every point. The settings that hold it come in order of their
+    supply current, with the cheapest whose fitted loss keeps FIT_MARGIN_DB under the row
+    moved first (or, where none does, the one of least fitted loss); the fitted loss, the
+    largest over the points, comes with them for the tone checks. Where none holds, the one setting whose worst margin is largest comes
+    alone, with that row and margin."""
     if not points:
         raise CalibrationError("a cell of the table has no die")
     worst = np.full((KNOBS, CODES), np.inf)
     which = np.full((KNOBS, CODES), "", dtype=object)
+    loss = np.full((KNOBS, CODES), -np.inf)
     current = np.zeros((KNOBS, CODES))
     checks = [margins(point) for point in points]
     if main is not None:
-        checks.append({"main": main["s21_center_db"] - MAIN_FLOOR_DB})
+        checks.append({"main": main["s21_center_db"] - MAIN_FLOOR_DB,
+                       "power": MAIN_POWER_MW / NOMINAL[1] * 1e3 - main["supply_ua"]})
     for check in checks:
         for row, margin in check.items():
             lower = margin < worst
@@ -342,20 +343,34 @@ def choose(points, main=None):
             which = np.where(lower, row, which)
     for point in points:
         current = np.maximum(current, point["supply_ua"])
+        loss = np.maximum(loss, fitted_loss(point))
 
-    good = worst >= 0
-    if good.any():
-        order = np.argsort(np.where(good, current, np.inf), axis=None, kind="stable")[:np.count_nonzero(good)]
-        settings = [tuple(int(value) for value in np.unravel_index(index, good.shape)) for index in order]
-        return settings, "", float(worst[settings[0]])
+    held = worst >= 0
+    if held.any():
+        order = np.argsort(np.where(held, current, np.inf), axis=None, kind="stable")[:np.count_nonzero(held)]
+        settings = [tuple(int(value) for value in np.unravel_index(index, held.shape)) for index in order]
+        first = next((setting for setting in settings if loss[setting] <= COMPRESSION_DB - FIT_MARGIN_DB),
+                     min(settings, key=lambda setting: loss[setting]))
+        settings.remove(first)
+        settings.insert(0, first)
+        return settings, "", float(COMPRESSION_DB - loss[first]), loss
     best = tuple(int(value) for value in np.unravel_index(np.argmax(worst), worst.shape))
-    return [best], str(which[best]), float(worst[best])
+    return [best], str(which[best]), float(worst[best]), loss
+
+
+def next_setting(settings, tried, loss):
+    """The cheapest untried setting whose fitted loss lies FIT_STEP_DB under that of the
+    last one tried, or None."""
+    for setting in settings:
+        if setting not in tried and loss[setting] <= loss[tried[-1]] - FIT_STEP_DB:
+            return setting
+    return None
 
 
 def weakest(located, setting, count=CHECKED_MEMBERS):
     """The members and points of a cell nearest compression at one setting, by the
-    stand-in, one point a die. located holds (die, celsius, vdd, rows)."""
-    ranked = sorted(located, key=lambda item: -stress(item[3])[setting])
+    fitted loss, one point a die. located holds (die, celsius, vdd, rows)."""
+    ranked = sorted(located, key=lambda item: -fitted_loss(item[3])[setting])
     found, dies_seen = [], set()
     for die, celsius, vdd, _ in ranked:
         if die not in dies_seen:
@@ -395,32 +410,35 @@ def build(sweeps, testers, checker=None):
                 main = None
                 if number == main_class and t_low <= NOMINAL[0] <= t_high and v_low <= NOMINAL[1] <= v_high:
                     main = at(sweeps[MAIN_DIE], *NOMINAL)
-                settings, row, margin = choose([item[3] for item in located], main)
-                cell.update(settings=settings[:TRIED_SETTINGS], row=row, margin=margin, located=located)
+                settings, row, margin, loss = choose([item[3] for item in located], main)
+                cell.update(settings=settings, row=row, margin=margin, located=located, loss=loss)
 
-    # compression, cell by cell: the cheapest good setting whose weakest members keep
-    # the tone within the row, tried in rounds so that the checks of every cell share
-    # the workers
+    # compression, cell by cell: the cheapest setting whose weakest members keep the tone
+    # within the row, tried in rounds so that the checks of every cell share the workers
     for cell in cells:
         cell["chosen"] = cell["settings"][0]
     pending = [cell for cell in cells if cell["members"] and checker is not None and not cell["row"]]
+    for cell in pending:
+        cell["next"] = cell["settings"][0]
     tried = {}
     while pending:
         wanted = []
         for cell in pending:
-            setting = cell["settings"][len(cell["checks"])]
-            cell["points"] = weakest(cell["located"], setting)
-            wanted += [(die, celsius, vdd, *setting) for die, celsius, vdd in cell["points"]]
+            cell["points"] = weakest(cell["located"], cell["next"])
+            wanted += [(die, celsius, vdd, *cell["next"]) for die, celsius, vdd in cell["points"]]
         fresh = sorted(set(wanted) - set(tried))
         tried.update(zip(fresh, checker(fresh)))
         still = []
         for cell in pending:
-            setting = cell["settings"][len(cell["checks"])]
+            setting = cell["next"]
             drops = [tried[(die, celsius, vdd, *setting)] for die, celsius, vdd in cell["points"]]
             cell["checks"].append((setting, list(zip(cell["points"], drops))))
+            following = next_setting(cell["settings"], [check[0] for check in cell["checks"]], cell["loss"])
             if max(drops) < COMPRESSION_DB:
                 cell["chosen"] = setting
-            elif len(cell["checks"]) < len(cell["settings"]):
+                cell["margin"] = COMPRESSION_DB - max(drops)
+            elif following is not None and len(cell["checks"]) < TRIED_SETTINGS:
+                cell["next"] = following
                 still.append(cell)
             else:
                 best = min(cell["checks"], key=lambda check: max(drop for _, drop in check[1]))
@@ -430,7 +448,8 @@ def build(sweeps, testers, checker=None):
         pending = still
 
     for cell in cells:
-        cell.pop("located", None)
+        for key in ("located", "loss", "next", "points"):
+            cell.pop(key, None)
     return {"classes": classes, "homes": home, "cells": cells,
             "codes": [cell["chosen"][1] for cell in cells], "knobs": [cell["chosen"][0] for cell in cells],
             "temp_steps": temp_steps, "vdd_steps": vdd_steps}
@@ -502,6 +521,12 @@ def numbers(values):
     return " ".join(f"{value:.6g}" for value in values)
 
 
+def outward(values):
+    """The least and most of the training readings, rounded outward to 0.01 uA, so that a
+    training die read with its whole error stays inside."""
+    return f"{math.floor(min(values) * 100) / 100:.2f} {math.ceil(max(values) * 100) / 100:.2f}"
+
+
 def include_text(table, testers):
     """The table as ngspice vectors. compose reads "-30 -10" as one difference, so the
     temperature edges are written in kelvin."""
@@ -513,8 +538,8 @@ def include_text(table, testers):
         "* corner dies on the extracted core; not edited by hand",
         ".control",
         f"compose cal_tester_error values {TESTER_ERROR:g}",
-        f"compose cal_train_i0_ua values {min(i0):.6g} {max(i0):.6g}",
-        f"compose cal_train_i16_ua values {min(i16):.6g} {max(i16):.6g}",
+        f"compose cal_train_i0_ua values {outward(i0)}",
+        f"compose cal_train_i16_ua values {outward(i16)}",
         f"compose cal_i0_edges_ua values {numbers(classes.i0_edges) or '1e9'}",
         f"compose cal_ratio_edge_count values {classes.members_per_group - 1}",
         f"compose cal_ratio_edges values {numbers(sum(classes.padded_ratio_edges(), [])) or '1e9'}",
@@ -537,9 +562,10 @@ def record_text(table, testers):
         f"(sensor {SENSOR_ERROR_C:g} C, hysteresis {TEMP_HYSTERESIS_C:g} C)",
         f"and supply steps by {VDD_WIDEN * 1e3:g} mV (monitor {MONITOR_ERROR_V * 1e3:g} mV, hysteresis {VDD_HYSTERESIS_V * 1e3:g} mV)",
         f"a setting is good where S21 >= {S21_FLOOR_DB:g} dB, S11 <= {S11_CEILING_DB:g} dB and NF <= {NF_CEILING_DB:g} dB at every member",
-        f"and point of the widened cell, and the sbi2 swing at {STANDIN_DBM:g} dBm stays under {SWING_SHARE:g} of its headroom and",
-        f"the follower's ac current under {FOLLOWER_SHARE:g} of its bias; at the nominal point the tt die keeps S21 at 2.44 GHz",
-        f">= {MAIN_FLOOR_DB:g} dB. Good settings are tried in order of supply current: a tone at {STANDIN_DBM:g} dBm must lose",
+        f"and point of the widened cell, and the fitted loss of a tone at {STANDIN_DBM:g} dBm ({LOSS_FOLLOWER_DB:g} f^2 + "
+        f"{LOSS_CODE_DB:g} code / 31 dB) stays {FIT_MARGIN_DB:g} dB under {COMPRESSION_DB:g} dB;",
+        f"at the nominal point the tt die keeps S21 at 2.44 GHz >= {MAIN_FLOOR_DB:g} dB. Good settings are tried in order of",
+        f"supply current: a tone at {STANDIN_DBM:g} dBm must lose",
         f"less than {COMPRESSION_DB:g} dB against one at {SMALL_DBM:g} dBm (bench/tone.sp) at the {CHECKED_MEMBERS} members",
         f"nearest compression, else the next of at most {TRIED_SETTINGS} is tried.",
         "",
@@ -583,6 +609,15 @@ def read_dies():
             {die: read_tester(RUNS / die / "tester.txt") for die in names})
 
 
+def choice_data(table):
+    """The cells with their settings and tone checks, for the crossing record."""
+    return {"temp_steps": table["temp_steps"], "vdd_steps": table["vdd_steps"],
+            "cells": [{"class": cell["class"], "temp_step": cell["temp_step"], "vdd_step": cell["vdd_step"],
+                       "members": cell["members"], "chosen": list(cell["chosen"]), "row": cell["row"],
+                       "checks": [[list(setting), [[die, celsius, vdd, drop] for (die, celsius, vdd), drop in found]]
+                                  for setting, found in cell["checks"]]} for cell in table["cells"]]}
+
+
 def choose_table():
     """The command bench that chooses every cell, with its tone checks, and writes the
     table and its record."""
@@ -603,6 +638,7 @@ def choose_table():
     built = build(sweeps, testers, checker)
     INCLUDE.write_text(include_text(built, testers))
     RECORD.write_text(record_text(built, testers))
+    CHOICE.write_text(json.dumps(choice_data(built), indent=1) + "\n")
     print(f"cells = {len(built['cells'])}")
     print(f"short_cells = {sum(1 for cell in built['cells'] if cell['members'] and cell['row'])}")
 

@@ -1,11 +1,13 @@
 """Run the calibration rule on every corner die at the table's step edges, beyond each by
 the reading errors, and write records/crossings.txt.
 
-usage: python3 scripts/crossings.py run       signoff sim calibration/sweep.toml edges
-       python3 scripts/crossings.py edges     the command bench itself, run by signoff
-       python3 scripts/crossings.py record    write records/crossings.txt from the runs
+usage: python3 scripts/crossings.py run          signoff sim calibration/sweep.toml edges and weakest
+       python3 scripts/crossings.py edges        the command bench of the step edges
+       python3 scripts/crossings.py weakest      the command bench of the compression runs
+       python3 scripts/crossings.py record       write records/crossings.txt from the runs
 """
 import itertools
+import json
 import os
 import re
 import shutil
@@ -17,6 +19,9 @@ from pathlib import Path
 import calibration as table
 
 DECK = Path("bench/point.sp")
+COMPRESSION_DECK = Path("bench/compression.sp")
+COMPRESSION_FIGURES = ("cal_class", "cal_code", "cal_knob", "ip1db_dbm", "small_signal_gain_db", "sbi2_swing_mv", "follower_min_ua")
+WEAKEST_COUNT = 10
 RUNS = Path("build/crossings")
 RECORD = Path("records/crossings.txt")
 FIGURES = ("tester_i0_ua", "tester_i16_ua", "cal_class", "cal_code", "cal_knob",
@@ -53,8 +58,8 @@ def point_name(die, celsius, sensor, vdd, monitor):
     return f"{die}_{celsius:g}C{sensor:+.3g}_{vdd:g}V{monitor:+.3g}"
 
 
-def deck_text(root, header, netlist, celsius, sensor, vdd, monitor):
-    lines = (root / DECK).read_text().splitlines()
+def deck_text(root, header, netlist, celsius, sensor, vdd, monitor, deck=DECK):
+    lines = (root / deck).read_text().splitlines()
     header = header.replace(".temp 27", f".temp {celsius:g}").replace(".param vdd=1.2", f".param vdd={vdd:g}")
     text = [lines[0], header.rstrip(), f".include {netlist}"]
     for line in lines[1:]:
@@ -126,6 +131,99 @@ def edges():
     print(f"points = {len(results)}")
 
 
+def within(value, low, high, margin):
+    """Offset that puts a reading of value inside [low, high] by margin, or none."""
+    return min(max(value, low + margin), high - margin) - value
+
+
+def weakest_runs(choice, count=WEAKEST_COUNT):
+    """(die, celsius, vdd, sensor offset, monitor offset, loss) of the members that lost
+    most in the table's tone checks at each cell's chosen setting, the worst first, with
+    the readings put inside the cell's own step."""
+    bounds_t = [table.TEMP_RANGE[0], *table.TEMP_EDGES, table.TEMP_RANGE[1]]
+    bounds_v = [table.VDD_RANGE[0], *table.VDD_EDGES, table.VDD_RANGE[1]]
+    found = []
+    for cell in choice["cells"]:
+        for setting, checks in cell["checks"]:
+            if setting != cell["chosen"]:
+                continue
+            for die, celsius, vdd, loss in checks:
+                step_t, step_v = cell["temp_step"], cell["vdd_step"]
+                sensor = within(celsius, bounds_t[step_t], bounds_t[step_t + 1], 0.5)
+                monitor = within(vdd, bounds_v[step_v], bounds_v[step_v + 1], 0.001)
+                found.append((die, celsius, vdd, round(sensor, 6), round(monitor, 6), loss))
+    unique = {}
+    for run in sorted(found, key=lambda run: -run[5]):
+        unique.setdefault(run[:5], run)
+    return list(unique.values())[:count]
+
+
+def run_compression(root, header, netlist, run):
+    die, celsius, vdd, sensor, monitor, _ = run
+    folder = RUNS / "compression" / point_name(die, celsius, sensor, vdd, monitor)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "compression.sp").write_text(
+        deck_text(root, table.die_header(header, die), netlist, celsius, sensor, vdd, monitor, COMPRESSION_DECK))
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    result = subprocess.run(["ngspice", "-b", "compression.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or FAILED.search(log):
+        raise table.CalibrationError(f"{folder}: the compression run failed")
+    post = subprocess.run([sys.executable, "-m", "measure.compression", str(folder)], cwd=root, capture_output=True, text=True)
+    if post.returncode != 0:
+        raise table.CalibrationError(f"{folder}: the compression post failed: {post.stderr.strip()}")
+    figures = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", log + "\n" + post.stdout):
+        if name in COMPRESSION_FIGURES:
+            figures[name] = float(value)
+    missing = [name for name in COMPRESSION_FIGURES if name not in figures]
+    if missing:
+        raise table.CalibrationError(f"{folder}: no {', '.join(missing)}")
+    return run, figures
+
+
+def weakest():
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(variable):
+            raise table.CalibrationError(f"{variable} is not set: run through signoff sim {table.CONFIG} weakest")
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    if not table.CHOICE.is_file():
+        raise table.CalibrationError(f"{table.CHOICE}: missing, make calibration writes it")
+    runs = weakest_runs(json.loads(table.CHOICE.read_text()))
+    root = Path.cwd()
+    shutil.rmtree(RUNS / "compression", ignore_errors=True)
+    workers = int(os.environ.get("CALIBRATION_WORKERS", "8"))
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(lambda run: run_compression(root, header, netlist, run), runs))
+    lines = [" ".join(("die", "celsius", "sensor_offset_c", "vdd", "monitor_offset_v", "tone_loss_db", *COMPRESSION_FIGURES))]
+    for (die, celsius, vdd, sensor, monitor, loss), figures in results:
+        lines.append(" ".join((die, f"{celsius:g}", f"{sensor:.6g}", f"{vdd:g}", f"{monitor:.6g}", f"{loss:.4g}",
+                               *(f"{figures[name]:.6g}" for name in COMPRESSION_FIGURES))))
+    (RUNS / "compression.txt").write_text("\n".join(lines) + "\n")
+    print(f"runs = {len(results)}")
+
+
+def read_compression(path):
+    path = Path(path)
+    if not path.is_file():
+        raise table.CalibrationError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    columns = ["die", "celsius", "sensor_offset_c", "vdd", "monitor_offset_v", "tone_loss_db", *COMPRESSION_FIGURES]
+    if not lines or lines[0] != columns or len(lines) < 2:
+        raise table.CalibrationError(f"{path}: the header is not {' '.join(columns)}, or no run follows")
+    rows = []
+    for fields in lines[1:]:
+        if len(fields) != len(columns):
+            raise table.CalibrationError(f"{path}: a row of {len(fields)} fields")
+        try:
+            rows.append({"die": fields[0], **{name: float(value) for name, value in zip(columns[1:], fields[1:])}})
+        except ValueError:
+            raise table.CalibrationError(f"{path}: a value is not a number") from None
+    return rows
+
+
 def read_points(path):
     path = Path(path)
     if not path.is_file():
@@ -173,7 +271,22 @@ def worst(rows, name, sign):
     return min(measured, key=lambda row: sign * row[name])
 
 
-def record_text(rows):
+def compression_text(rows):
+    lines = ["", f"compression bench (bench/compression.sp) at the {len(rows)} members that lost most in the table's tone checks,",
+             "with the reading inside the cell that chose the setting; ip1db must be at least -32 dBm", "",
+             "die             celsius  read_c  vdd    read_v  class code knob  tone_loss  ip1db_dbm  gain_db  sbi2_mv  follower_min_ua"]
+    for row in rows:
+        lines.append(f"{row['die']:<15} {row['celsius']:7g} {row['celsius'] + row['sensor_offset_c']:7.4g}  {row['vdd']:<6g} "
+                     f"{row['vdd'] + row['monitor_offset_v']:6.4g}  {row['cal_class']:5g} {row['cal_code']:4g} {row['cal_knob']:4g}  "
+                     f"{row['tone_loss_db']:9.2f}  {row['ip1db_dbm']:9.2f}  {row['small_signal_gain_db']:7.2f}  "
+                     f"{row['sbi2_swing_mv']:7.0f}  {row['follower_min_ua']:15.1f}")
+    missed = [row for row in rows if row["ip1db_dbm"] < -32.0]
+    lines += ["", f"ip1db misses: {len(missed)}"]
+    lines += [f"{row['die']} {row['celsius']:g} C {row['vdd']:g} V: {row['ip1db_dbm']:.2f} dBm" for row in missed]
+    return lines
+
+
+def record_text(rows, compression=()):
     def where(row):
         return (f"{row['die']} at {row['celsius']:g} C (read {row['celsius'] + row['sensor_offset_c']:.4g} C), "
                 f"{row['vdd']:g} V (read {row['vdd'] + row['monitor_offset_v']:.4g} V), class {row['cal_class']:g}, "
@@ -196,10 +309,12 @@ def record_text(rows):
         "",
     ]
     found = misses(rows)
-    lines.append(f"misses: {len(found)}")
+    lines.append(f"misses of S21, S11 and NF: {len(found)}")
     for die, celsius, sensor, vdd, monitor, row, figure in found:
         text = "the rule stopped" if figure is None else f"{figure:.2f}"
         lines.append(f"{die} {celsius:g} C{sensor:+.3g} {vdd:g} V{monitor:+.3g}: {row} {text}")
+    if compression:
+        lines += compression_text(compression)
     lines += ["", "die             celsius  read_c  vdd    read_v  class code knob  s21_min s21_2g44  s11_max  nf_max  power_mw"]
     for row in rows:
         if row["s21_min_db"] is None:
@@ -213,19 +328,20 @@ def record_text(rows):
 
 
 def run():
-    result = subprocess.run(["signoff", "sim", str(table.CONFIG), "edges", "--corner", "tt"], capture_output=True, text=True)
-    print(result.stdout, end="")
-    if result.returncode != 0 or not re.search(r"\bpoints=\d+", result.stdout):
-        raise table.CalibrationError(f"signoff sim {table.CONFIG} edges gave no points: {result.stderr.strip()}")
+    for bench, figure in (("edges", "points"), ("weakest", "runs")):
+        result = subprocess.run(["signoff", "sim", str(table.CONFIG), bench, "--corner", "tt"], capture_output=True, text=True)
+        print(result.stdout, end="")
+        if result.returncode != 0 or not re.search(rf"\b{figure}=\d+", result.stdout):
+            raise table.CalibrationError(f"signoff sim {table.CONFIG} {bench} failed: {result.stderr.strip()}")
 
 
 def record():
-    RECORD.write_text(record_text(read_points(RUNS / "points.txt")))
+    RECORD.write_text(record_text(read_points(RUNS / "points.txt"), read_compression(RUNS / "compression.txt")))
     print(RECORD.read_text(), end="")
 
 
 def main(argv):
-    commands = {"run": run, "edges": edges, "record": record}
+    commands = {"run": run, "edges": edges, "weakest": weakest, "record": record}
     if len(argv) != 1 or argv[0] not in commands:
         print(__doc__, file=sys.stderr)
         return 2

@@ -14,7 +14,7 @@ README = Path("README.md")
 RST = Path("doc/results.rst")
 START = "<!-- rows: written by make results from the last signoff run -->"
 END = "<!-- end of rows -->"
-RULE = ["tester_ua", "cal_bin", "cal_code", "cal_low_gain"]
+RULE = ["tester_i0_ua", "tester_i16_ua", "cal_class", "cal_code", "cal_knob"]
 
 # datasheet sections, in the order of the rows under each
 SECTIONS = {
@@ -126,8 +126,8 @@ def table_rows(folder):
 def markdown(folder):
     rules = {corner: rule_of(folder, corner) for corner in CORNERS}
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Status |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
-    lines.append("| bin, code, low gain (rule) | | " + " | ".join(
-        f"{rules[c]['cal_bin']:.0f}, {rules[c]['cal_code']:.0f}, {rules[c]['cal_low_gain']:.0f}" for c in CORNERS) + " | |")
+    lines.append("| class, code, knob (rule) | | " + " | ".join(
+        f"{rules[c]['cal_class']:.0f}, {rules[c]['cal_code']:.0f}, {rules[c]['cal_knob']:.0f}" for c in CORNERS) + " | |")
     lines.append("| power at the rule's code (mW) | | " + " | ".join(f"{rules[c]['power_mw']:.3f}" for c in CORNERS) + " | |")
     for row, shown, state in [item for items in table_rows(folder).values() for item in items]:
         label = f"{row['name']}, {row.get('about', '')}"
@@ -146,9 +146,9 @@ def restructured(folder):
                 "   * - Figure", "     - Limit"] + [f"     - {corner}" for corner in CORNERS] + ["     - Status"]
 
     out += head("Rule and power")
-    for name, label, form in [("cal_bin", "bin", "{:.0f}"), ("cal_code", "rail code", "{:.0f}"),
-                              ("cal_low_gain", "low gain", "{:.0f}"), ("tester_ua", "tester current (uA)", "{:.1f}"),
-                              ("power_mw", "power (mW)", "{:.3f}")]:
+    for name, label, form in [("cal_class", "class", "{:.0f}"), ("cal_code", "rail code", "{:.0f}"),
+                              ("cal_knob", "knob", "{:.0f}"), ("tester_i0_ua", "tester current at code 0 (uA)", "{:.1f}"),
+                              ("tester_i16_ua", "tester current at code 16 (uA)", "{:.1f}"), ("power_mw", "power (mW)", "{:.3f}")]:
         out += [f"   * - {label}", "     -"] + [f"     - {form.format(rules[c][name])}" for c in CORNERS] + ["     -"]
     out.append("")
 

@@ -121,69 +121,94 @@ def point_of(**rows):
                  "nf_max_db": np.full_like(base["code"], 4.0), "vdd_core_v": np.full_like(base["code"], 1.1),
                  "sbi2_dc_v": np.full_like(base["code"], 0.5), "sbi2_gain": np.full_like(base["code"], 1.0),
                  "follower_dc_ua": np.full_like(base["code"], 200.0), "follower_ac_ua": np.full_like(base["code"], 100.0),
-                 "supply_ua": np.tile(900.0 - 10.0 * np.arange(calibration.CODES), (calibration.KNOBS, 1))})
+                 "supply_ua": np.tile(900.0 - 10.0 * np.arange(calibration.CODES), (calibration.KNOBS, 1)),
+                 "code": np.tile(np.arange(calibration.CODES, dtype=float), (calibration.KNOBS, 1)),
+                 "knob": np.repeat(np.arange(calibration.KNOBS, dtype=float)[:, None], calibration.CODES, axis=1)})
     base.update(rows)
     return base
 
 
 def test_margins_have_known_values():
-    emf = calibration.EMF_V
-    point = point_of(sbi2_gain=np.full((4, 32), 0.3 / emf), follower_ac_ua=np.full((4, 32), 110.0 / emf))
-    margin = calibration.margins(point)
-    stress = calibration.stress(point)
+    margin = calibration.margins(point_of())
     assert margin["s21"][0, 0] == pytest.approx(10.0 - calibration.S21_FLOOR_DB)
     assert margin["s11"][0, 0] == pytest.approx(calibration.S11_CEILING_DB + 12.0)
     assert margin["nf"][0, 0] == pytest.approx(calibration.NF_CEILING_DB - 4.0)
-    # 0.3 V of swing against 0.5 V of headroom, 110 uA against 200 uA of bias
-    assert margin["swing"][0, 0] == pytest.approx(1 - 0.6 / calibration.SWING_SHARE)
-    assert margin["follower"][0, 0] == pytest.approx(1 - 0.55 / calibration.FOLLOWER_SHARE)
-    assert stress[0, 0] == pytest.approx(max(0.6 / calibration.SWING_RANK, 0.55 / calibration.FOLLOWER_RANK))
+
+
+def test_fitted_loss_has_known_values():
+    # 220 uA of ac current against 200 uA of bias, at code 0 and code 31
+    loss = calibration.fitted_loss(point_of(follower_ac_ua=np.full((calibration.KNOBS, calibration.CODES), 220.0 / calibration.EMF_V)))
+    assert loss[0, 0] == pytest.approx(calibration.LOSS_FOLLOWER_DB * 1.1 ** 2)
+    assert loss[calibration.KNOBS - 1, 31] == pytest.approx(calibration.LOSS_FOLLOWER_DB * 1.1 ** 2 + calibration.LOSS_CODE_DB)
+
+
+def fitted_top_code():
+    """The highest code whose fitted loss, with a negligible follower, keeps the margin."""
+    return int((calibration.COMPRESSION_DB - calibration.FIT_MARGIN_DB) * (calibration.CODES - 1) / calibration.LOSS_CODE_DB)
 
 
 def test_least_current_wins_among_good_settings():
-    gain = 20.0 - 0.4 * np.arange(calibration.CODES)
-    point = point_of(s21_low_db=np.tile(gain, (4, 1)), s21_high_db=np.tile(gain, (4, 1)))
+    gain = 14.0 - 0.4 * np.arange(calibration.CODES)
+    point = point_of(s21_low_db=np.tile(gain, (calibration.KNOBS, 1)), s21_high_db=np.tile(gain, (calibration.KNOBS, 1)))
     # the highest code whose s21 still holds the floor draws the least current, and the
     # codes below it follow in order of current
     code = int(np.flatnonzero(gain >= calibration.S21_FLOOR_DB).max())
-    settings, row, _ = calibration.choose([point])
+    assert code < fitted_top_code()
+    settings, row, _, _ = calibration.choose([point])
     assert settings[:3] == [(0, code), (1, code), (2, code)] and row == ""
-    assert len(settings) == 4 * (code + 1)
+    assert len(settings) == calibration.KNOBS * (code + 1)
+
+
+def test_the_cheapest_setting_inside_the_fit_goes_first():
+    settings, row, margin, loss = calibration.choose([point_of()])
+    assert settings[0] == (0, fitted_top_code()) and row == ""
+    assert settings[1] == (0, 31) and margin >= calibration.FIT_MARGIN_DB
+    assert loss[settings[0]] <= calibration.COMPRESSION_DB - calibration.FIT_MARGIN_DB
 
 
 def test_the_worst_member_bounds_the_choice_in_either_order():
     codes = np.arange(calibration.CODES)
-    high = point_of(s21_low_db=np.tile(20.0 - 0.4 * codes, (4, 1)), s21_high_db=np.tile(20.0 - 0.4 * codes, (4, 1)))
-    low = point_of(s21_low_db=np.tile(18.0 - 0.4 * codes, (4, 1)), s21_high_db=np.tile(18.0 - 0.4 * codes, (4, 1)))
+    high = point_of(s21_low_db=np.tile(14.0 - 0.4 * codes, (calibration.KNOBS, 1)), s21_high_db=np.tile(14.0 - 0.4 * codes, (calibration.KNOBS, 1)))
+    low = point_of(s21_low_db=np.tile(12.0 - 0.4 * codes, (calibration.KNOBS, 1)), s21_high_db=np.tile(12.0 - 0.4 * codes, (calibration.KNOBS, 1)))
     first = calibration.choose([high, low])[0][0]
     assert first == calibration.choose([low, high])[0][0]
-    assert 18.0 - 0.4 * first[1] >= calibration.S21_FLOOR_DB
-    assert 18.0 - 0.4 * (first[1] + 1) < calibration.S21_FLOOR_DB
+    assert 12.0 - 0.4 * first[1] >= calibration.S21_FLOOR_DB
+    assert 12.0 - 0.4 * (first[1] + 1) < calibration.S21_FLOOR_DB
 
 
-def test_compression_stand_in_excludes_a_setting():
-    swing = np.zeros((4, 32))
-    swing[0, :] = 0.5 / calibration.EMF_V
-    point = point_of(sbi2_gain=swing)
-    settings, row, margin = calibration.choose([point])
-    assert all(knob != 0 for knob, _ in settings) and margin >= 0
+def test_a_setting_of_large_fitted_loss_goes_last():
+    follower = np.full((calibration.KNOBS, calibration.CODES), 1.0)
+    follower[1:, :] = 320.0 / calibration.EMF_V
+    settings, _, _, loss = calibration.choose([point_of(follower_ac_ua=follower)])
+    # knob 0 alone keeps its fitted loss under the margin, so its cheapest code leads
+    assert settings[0] == (0, fitted_top_code())
+    assert loss[1, 0] > calibration.COMPRESSION_DB - calibration.FIT_MARGIN_DB
 
 
 def test_no_good_setting_gives_the_largest_worst_margin():
     codes = np.arange(calibration.CODES)
-    point = point_of(s21_low_db=np.tile(5.0 - 0.1 * codes, (4, 1)), s21_high_db=np.tile(5.0 - 0.1 * codes, (4, 1)))
-    settings, row, margin = calibration.choose([point])
+    point = point_of(s21_low_db=np.tile(5.0 - 0.1 * codes, (calibration.KNOBS, 1)), s21_high_db=np.tile(5.0 - 0.1 * codes, (calibration.KNOBS, 1)))
+    settings, row, margin, _ = calibration.choose([point])
     assert (settings, row) == ([(0, 0)], "s21")
     assert margin == pytest.approx(5.0 - calibration.S21_FLOOR_DB)
 
 
 def test_the_main_die_keeps_the_main_floor():
     codes = np.arange(calibration.CODES)
-    gain = np.tile(14.0 - 0.25 * codes, (4, 1))
-    point = point_of(s21_low_db=gain, s21_high_db=gain, s21_center_db=gain)
+    gain = np.tile(14.0 - 0.25 * codes, (calibration.KNOBS, 1))
+    point = point_of(s21_low_db=gain, s21_high_db=gain, s21_center_db=gain,
+                     supply_ua=np.tile(600.0 - 5.0 * codes, (calibration.KNOBS, 1)))
     (knob, code), *_ = calibration.choose([point], main=point)[0]
     assert 14.0 - 0.25 * code >= calibration.MAIN_FLOOR_DB
     assert 14.0 - 0.25 * (code + 1) < calibration.MAIN_FLOOR_DB
+
+
+def test_the_main_die_keeps_the_power_row():
+    current = np.tile(900.0 - 10.0 * np.arange(calibration.CODES), (calibration.KNOBS, 1))
+    point = point_of(supply_ua=current, s21_center_db=np.full((calibration.KNOBS, calibration.CODES), 11.0))
+    settings, row, _, _ = calibration.choose([point], main=point)
+    limit = calibration.MAIN_POWER_MW / calibration.NOMINAL[1] * 1e3
+    assert row == "" and all(current[setting] <= limit for setting in settings)
 
 
 def test_empty_cell_fails():
@@ -309,8 +334,8 @@ def test_rule_reads_the_written_table(two_dies, tmp_path, die, celsius, vdd):
 
 def test_weakest_members_come_by_stress_one_point_a_die_in_either_order():
     calm = point_of()
-    tight = point_of(sbi2_gain=np.full((4, 32), 0.25 / calibration.EMF_V))
-    tighter = point_of(sbi2_gain=np.full((4, 32), 0.28 / calibration.EMF_V))
+    tight = point_of(follower_ac_ua=np.full((calibration.KNOBS, calibration.CODES), 250.0 / calibration.EMF_V))
+    tighter = point_of(follower_ac_ua=np.full((calibration.KNOBS, calibration.CODES), 280.0 / calibration.EMF_V))
     located = [("a", -40.0, 1.14, calm), ("a", 85.0, 1.26, tighter), ("b", 27.0, 1.2, tight), ("c", 27.0, 1.2, calm)]
     for order in (located, located[::-1]):
         assert calibration.weakest(order, (0, 3)) == [("a", 85.0, 1.26), ("b", 27.0, 1.2)]
@@ -341,7 +366,9 @@ def test_a_cell_whose_settings_all_compress_keeps_the_least_loss(two_dies, monke
     losses = iter(np.linspace(3.0, 1.2, 10000))
     table = calibration.build(sweeps, testers, lambda jobs: [next(losses) for _ in jobs])
     cell = table["cells"][0]
-    assert len(cell["checks"]) == 3 and cell["row"] == "ip1db"
+    assert 2 <= len(cell["checks"]) <= 3 and cell["row"] == "ip1db"
+    tried = [check[0] for check in cell["checks"]]
+    assert len(set(tried)) == len(tried)
     least = min(cell["checks"], key=lambda check: max(drop for _, drop in check[1]))
     assert cell["chosen"] == least[0] and cell["margin"] < 0
 
@@ -378,3 +405,7 @@ def test_damaged_tone_table_fails(tmp_path, damage):
         path.write_text("\n".join(lines) + "\n")
     with pytest.raises(calibration.CalibrationError):
         calibration.tone_compression(path)
+
+
+def test_training_range_is_rounded_outward():
+    assert calibration.outward([377.7515, 692.5012, 500.0]) == "377.75 692.51"

@@ -127,19 +127,19 @@ def test_positive_feedback_fails():
         loop.phase_margin(FREQUENCY, -gain)
 
 
-SOURCE = """.subckt bosinvlna rf_in rf_out pd knob0 knob1 vdd vss
+SOURCE = """.subckt bosinvlna rf_in rf_out pd knob0 knob1 knob2 vdd vss
 * comment
 xcin rf_in in cap_cmim w=20u l=20u
 xcore in n_out sum in sum vdd_core vss lna_core
-xstep n_out sum knob0 knob1 vss lna_gain_switch
+xstep n_out sum knob0 knob1 knob2 vss lna_gain_switch
 xwrf rf_in vss cparasitic c=10f
 .ends bosinvlna
 """
-COPY = """.subckt lna_open rf_in rf_out pd knob0 knob1 vdd vss in fb1 sum fb2
+COPY = """.subckt lna_open rf_in rf_out pd knob0 knob1 knob2 vdd vss in fb1 sum fb2
 xcin rf_in in cap_cmim w=20u l=20u
 xcore in n_out sum fb1 fb2 vdd_core vss lna_core
 
-xstep n_out fb2 knob0 knob1 vss lna_gain_switch
+xstep n_out fb2 knob0 knob1 knob2 vss lna_gain_switch
 xwrf rf_in vss cparasitic c=10f
 .ends lna_open
 """
@@ -157,8 +157,8 @@ def test_open_copy_matches():
         (SOURCE.replace("in sum vdd_core", "in sum vdd"), COPY),
         (SOURCE, COPY.replace("xstep n_out fb2", "xstep n_out sum")),
         (SOURCE, COPY.replace(".ends lna_open", "")),
-        (SOURCE.replace("knob0 knob1 vss", "low_gain vss"), COPY.replace("knob0 knob1 vss", "low_gain vss")),
-        (SOURCE, COPY.replace("knob0 knob1 vss", "knob1 knob0 vss")),
+        (SOURCE.replace("knob0 knob1 knob2 vss", "low_gain vss"), COPY.replace("knob0 knob1 knob2 vss", "low_gain vss")),
+        (SOURCE, COPY.replace("knob0 knob1 knob2 vss", "knob1 knob0 knob2 vss")),
     ],
 )
 def test_stale_open_copy_fails(source, copy):
@@ -219,7 +219,7 @@ def two_loop_run(directory, skip=None):
     return margins
 
 
-FIXTURE_DUT = "xdut rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 knob0 knob1 vdd vss"
+FIXTURE_DUT = "xdut rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 knob0 knob1 knob2 vdd vss"
 
 
 @pytest.fixture
@@ -242,8 +242,9 @@ def test_run_prints_every_setting(project, capsys):
     margins = two_loop_run(project)
     assert loop.main([str(project)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["pm_min_deg"]) == pytest.approx(margins[(3, "fb2")], abs=0.05)
-    assert float(printed["pm_min_knob"]) == 3
+    last = loop.KNOBS[-1]
+    assert float(printed["pm_min_deg"]) == pytest.approx(margins[(last, "fb2")], abs=0.05)
+    assert float(printed["pm_min_knob"]) == last
     for (knob, name), margin in margins.items():
         assert float(printed[f"pm_{name}_knob{knob}_deg"]) == pytest.approx(margin, abs=0.05)
 

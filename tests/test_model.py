@@ -118,7 +118,7 @@ def test_flatten_maps_ports_and_keeps_inner_nets():
 def test_rail_and_gain_switch_stay_whole_on_the_trim_nets():
     elements = by_name(core_elements())
     assert elements["xrail"][1:] == ["vdd_sw", "vdd_core", "trim0", "trim1", "trim2", "trim3", "trim4", "0", "lna_rail"]
-    assert elements["xstep"][1:] == ["n_out", "sum", "knob0", "knob1", "0", "lna_gain_switch"]
+    assert elements["xstep"][1:] == ["n_out", "sum", "knob0", "knob1", "knob2", "0", "lna_gain_switch"]
     assert elements["rtrim0"][1:3] == ["trim_drive0", "trim0"]
     assert elements["rknob0"][1:3] == ["knob_drive0", "knob0"]
     assert elements["rknob1"][1:3] == ["knob_drive1", "knob1"]

@@ -4,46 +4,52 @@ bosinvlna is a 2.4 GHz low-noise amplifier IP for IHP SG13G2, built from sg13_lv
 with no spiral inductor and no bias generator. Three CMOS inverters give the gain by
 complementary current reuse: a self-biased inverter (SBI1) with an rppd feedback resistor,
 then a Cherry-Hooper stage of an inverter (INV) and a second self-biased inverter (SBI2) with
-an rhigh feedback resistor. Each inverter biases itself at VG = VD near half of its rail. The
+an rppd feedback resistor. Each inverter biases itself at VG = VD near half of its rail. The
 three draw from a core rail (vdd_core) held by a cap_cmim decap and fed through lna_rail, a
 binary ladder of rsil segments with PMOS bypass switches. Its code (trim0 to trim4) comes from
-a calibration table, so the rail drop rather than the thresholds sets the core current at
-every process, supply and temperature. A switched rhigh segment across Rf2 (lna_gain_switch,
-pin low_gain) is the table's second field and lowers the Cherry-Hooper gain at the fast
-corners without starving the rail. A PMOS header gates the supply on power-down, cap_cmim
-capacitors couple the signal in and out, and an NMOS source follower drives the mixer input
-through an output network of about 1 kohm. The input and output transformers are lumped models
-(Q = 10) outside the core.
+a calibration table, so the rail drop rather than the thresholds sets the core current. The
+table's second field is the Cherry-Hooper knob (lna_gain_switch, pins knob0 and knob1): two
+binary-weighted rppd segments across Rf2, each through its own AC-coupled NMOS switch, which
+lower the Cherry-Hooper gain where a fast die would otherwise starve its rail. A PMOS header
+gates the supply on power-down, cap_cmim capacitors couple the signal in and out, and an NMOS
+source follower drives the mixer input through an output network of about 1 kohm. The input
+and output transformers are lumped models (Q = 10) outside the core.
 
 The core (lna_core) is drawn in Magic from the kit's device generators, DRC clean and LVS
-matched, and every whole-LNA bench simulates its extracted netlist. The rail, the gain switch,
-the header, the follower and the networks are schematic. The LNA meets every binding row of the
-locked limits at their five corners, each bench on the code that the calibration rule gives.
-The two stretch rows (nf_typical, iip3) and the project's own sbi2_swing budget miss, and stand
-in signoff/pending. A
-Python cascade model of the five blocks (doc/model.rst) agrees with the extracted transistors in
-noise figure within 0.34 dB at every corner. The IP holds no logic, so it has no logic
-testbench and no OpenROAD flow. The datasheet (doc/datasheet.rst) gives every figure with its
-limit, status, tag and run.
+matched, and every whole-LNA bench simulates its extracted netlist. The rail, the knob, the
+header, the follower and the networks are schematic. A Python cascade model of the five blocks
+(doc/model.rst) is compared with the extracted transistors in noise figure at every corner.
+The IP holds no logic, so it has no logic testbench and no OpenROAD flow. The datasheet
+(doc/datasheet.rst) gives every figure with its limit, status, tag and run, and
+signoff/pending lists what is not met.
 
 ## Calibration
 
-The chip sets the rail code from a table that it reads by three things it can measure. At
-production test (27 C, 1.2 V) the tester reads the LNA supply current at code 16, pd low less
-pd high, and the chip keeps that reading as its process bin. In operation the chip reads the
-table by the bin, the step of its temperature sensor and the step of its supply monitor, and
-sets trim0 to trim4 and low_gain. No rule needs S21 or NF.
+The chip sets the rail code and the knob from a table that it reads by what it can measure.
+At production test (27 C, 1.2 V) the tester reads the LNA supply current at code 0 and at
+code 16, pd low less pd high, and the chip keeps the class that the two readings give: the
+code 0 current separates the MOS corner and the ratio of the two separates the rail
+resistor. In operation the chip reads the table by the class, the step of its temperature
+sensor and the step of its supply monitor, and sets trim0 to trim4, knob0 and knob1. No
+reading sees the gain or the capacitors, so their spread is carried by every cell of the
+table.
 
 Every whole-LNA bench and the model bench apply the rule inside their own deck
-(bench/trim.inc): an operating point at 27 C and 1.2 V at code 16 with pd low and one with pd
-high give the bin, the table gives the code for the bench's own temperature and supply, and the
-pins are moved with alter and op only, so that a mismatch sample stays one die. Each bench
-prints tester_ua, cal_bin, cal_code and cal_low_gain. `make calibration` writes the table
-(bench/calibration.inc, a generated file) from a code sweep of six dies (calibration/dies.toml)
-over six temperatures and five supplies on the extracted core, and records it in
-records/calibration.txt. Each die lands in its own bin. In each cell of the table the
-low-gain segment goes in where it leaves at least 8 dB of S21 at code 0, and the code is the
-one that puts S21 at 2.44 GHz deepest into the window of 10.2 to 10.8 dB, or closest to it.
+(bench/trim.inc): with pd driven low, operating points at 27 C and 1.2 V at codes 0 and 16
+give the readings, each with the stated tester error of 1%, and pd is restored. A reading
+outside the training dies by more than that error stops the bench with a line that starts
+with "calibration:". The table then gives the code and the knob for the bench's own
+temperature and supply, and the pins are moved with alter and op only, so that a mismatch
+sample stays one die. Each bench prints tester_i0_ua, tester_i16_ua, cal_class, cal_code and
+cal_knob.
+
+`make calibration` writes the table (bench/calibration.inc, a generated file) and records it
+in records/calibration.txt. It sweeps the 45 dies of the kit's corner space (every MOS corner
+with every resistor and capacitor corner) over the 32 codes and 4 knob settings at the edges
+of every table step widened by the sensor or monitor error and the hysteresis, on the
+extracted core, and then chooses each cell as the datasheet describes in its section
+"Calibration". `make crossings` runs the rule on the 45 dies at every step edge passed by those
+errors, and `make statistics` on 30 dies drawn from the kit's statistical sections.
 
 ## Results
 
@@ -54,8 +60,9 @@ ss_hot (ss, 1.14 V, 85 C, bcs, wcs), ff_cold (ff, 1.26 V, -40 C, wcs, bcs) and s
 the other blocks are schematic, so every row below is on the extracted core. signoff words
 these rows as "on the schematic", because the other blocks have no layout. model_nf compares
 the cascade model with the whole LNA on the extracted core, both run by the model bench. The
-first two lines give the rule's choice and the power at each corner from the sparam and wake
-benches. `make results` writes this table and doc/results.rst from the last run.
+first two lines give the rule's class, code and knob and the power at each corner from the
+sparam and wake benches. `make results` writes this table and doc/results.rst from the last
+run.
 
 <!-- rows: written by make results from the last signoff run -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_cold_hv | Status |
@@ -112,9 +119,9 @@ draws it dashed over the runs.
           lna_input_network         lna_core (drawn)                   lna_follower          lna_output_network
 50 ohm --[Lp 1.92n : Ls 50.3n]--Cin--+--SBI1--+--INV--+--SBI2--+--Cc--M_sf (source)--Cout--+--[27.7n : 1.33n]-- 50 ohm
                                      |__Rf1___|       |__Rf2___|       |        |          |
-                                        rppd          |  rhigh |     rhigh    rppd     mixer gate
-                                                      |_switch_|    divider   load    (bench load)
-                                                    lna_gain_switch (low_gain)
+                                        rppd          |  rppd  |     rhigh    rppd     mixer gate
+                                                      |_knob___|    divider   load    (bench load)
+                                                 lna_gain_switch (knob0, knob1)
 vdd --[lna_header: PMOS, gate = pd]-- vdd_sw (4.8 pF) --[lna_rail: rsil ladder, trim0 to trim4]-- vdd_core (4.5 pF) feeds SBI1, INV and SBI2
                                       vdd_sw feeds the follower and its divider
 ```
@@ -127,7 +134,7 @@ vdd --[lna_header: PMOS, gate = pd]-- vdd_sw (4.8 pF) --[lna_rail: rsil ladder, 
 | rf_out | output | mixer gate, AC-coupled; the mixer keeps its own DC bias |
 | pd | input | power-down, active high (pd at vdd turns the header off) |
 | trim0 to trim4 | input | static rail code from a register, at vss or vdd; a high pin keeps its segment (10, 20, 40, 80 and 160 um of rsil) in the rail |
-| low_gain | input | static, high puts the rhigh segment across Rf2 |
+| knob0, knob1 | input | static Cherry-Hooper knob at vss or vdd; a high pin switches its rppd segment across Rf2 (knob0 10 um, knob1 5 um, both 0.5 um wide) |
 | vdd | supply | 1.14 to 1.26 V |
 | vss | ground | |
 
@@ -148,8 +155,9 @@ make typical
 Figures are named BENCH.NAME, as the rows name them, so sparam.mixer_gate_v and
 wake.mixer_gate_v stay apart. The command stops with a non-zero exit when a bench run fails, a
 measure or a post gives no value, or a figure that a row names is missing. A missed row does not
-stop it, because signoff judges the rows, and it is shown in the table of rows. `make sbichar`
-and `make crossings` stop on the same failures.
+stop it, because signoff judges the rows, and it is shown in the table of rows. `make sbichar`,
+`make calibration`, `make crossings` and `make statistics` stop on the same failures, and a
+die that the rule stops is recorded as a miss.
 
 The second runs the unit tests and `signoff run` on every configuration in signoff/. This is
 what CI runs (.ci/run installs any missing tool first):
@@ -163,7 +171,10 @@ of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is lis
 signoff/pending, which .ci/run prints. Other targets: `make layout` (the core's GDS in build/,
 which typical and check make first), `make layout_plot`, `make calibration` (the table),
 `make results` (the table of rows from the last signoff run), `make sbichar` (inverter and rail
-resistor record), `make crossings` (crossing record), `make mismatch` (ten seeds at ss_cold),
+resistor record), `make crossings` (the rule at the table's step edges), `make statistics`
+(statistical dies), `make corner_crossings` (each block's shortest bench at the crossings of
+the ranges), `make knob` (where each off knob switch starts to conduct), `make mismatch` (ten
+seeds at ss_cold),
 `make model_records` (the cascade model across the band and in compression at the five
 corners, records/model.txt), `make plots` and `make plot_runs`.
 
@@ -173,14 +184,15 @@ corners, records/model.txt), `make plots` and `make plot_runs`.
 |---|---|
 | netlist/ | one SPICE subcircuit a block: lna_sbi, lna_inv, lna_core, lna_rail, lna_gain_switch, lna_follower, lna_header, lna_input_network, lna_output_network, bosinvlna |
 | layout/ | lna_core.tcl, the Magic script that draws the core |
-| bench/ | ngspice testbenches, the shared fixture (ports, mixer input load, supply grid, pd and static pin drivers), the calibration rule (trim.inc) and its table (calibration.inc, written by `make calibration`), the table's code sweep, the core bench and the characterisation benches |
+| bench/ | ngspice testbenches, the shared fixture (ports, mixer input load, supply grid, pd and static pin drivers), the calibration rule (trim.inc) and its table (calibration.inc, written by `make calibration`), the table's sweep (calibration.sp) and tone check (tone.sp), the crossing point deck (point.sp), the knob bench, the core bench and the characterisation benches |
 | model/ | the cascade model: Friis and intercept equations (cascade.py), block benches cut from the flattened LNA (benches.py, netlist.py), the model bench (`python3 -m model`) and its records (records.py, records.toml) |
 | measure/ | Python measurement code: noise shares, Touchstone reduction (k, mu), tone phasors, compression, intercept, loop gain, wake-up, and the shared run-folder reader (post.py) |
-| scripts/ | figure tables for make, the calibration table generator, the results tables of README and datasheet, and the datasheet and layout plots |
+| scripts/ | figure tables for make, the calibration sweep and table generator, the crossing and statistical-die records, the results tables of README and datasheet, and the datasheet and layout plots |
 | tests/ | unit tests of the measurement code, the model and the scripts, and the planted faults |
 | signoff/ | configurations (bosinvlna, kind models, and lna_core, kind analog), the locked limits and the pending list |
 | crossing/ | configuration of the crossing corners, run outside CI |
-| calibration/ | the dies of the calibration table, swept outside CI |
+| calibration/ | configurations of the calibration sweep, its choice, the crossing and knob records, and the sweep's open table, run outside CI |
+| statistics/ | configuration and draw deck of the statistical dies, run outside CI |
 | records/ | recorded runs outside CI |
 | doc/ | datasheet, model, design review, failures and attempts |
 

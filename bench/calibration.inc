@@ -4,7 +4,7 @@
 compose cal_tester_error values 0.01
 compose cal_train_i0_ua values 609.75 1345.90
 compose cal_train_i16_ua values 377.75 692.49
-compose cal_i0_edges_ua values 761.725 1110.66
+compose cal_i0_edges_ua values 842.744 1223.75
 compose cal_ratio_edge_count values 2
 compose cal_ratio_edges values 1.50168 1.57654 1.73644 1e+09 2.01261 2.15205
 compose cal_temp_edges_k values 243.15 263.15 286.65 311.65 340.65

@@ -179,7 +179,7 @@ Every figure carries one of these tags.
      - Meaning
    * - extracted
      - whole LNA in ngspice, lna_core as the netlist extracted from its layout (capacitance
-       only), the rail, gain switch, header, follower and networks as schematic because they
+       only), the rail, knob, header, follower and networks as schematic because they
        have no layout
    * - model
      - the cascade model of doc/model.rst, from block benches at the same corner
@@ -201,18 +201,20 @@ is judged at tt only, and no row limits the power elsewhere.
 .. include:: results.rst
 
 Noise figure follows the IEEE definition with the source at T0 = 290 K, from noiseless port
-resistors. At tt SBI1 gives 32% of the output noise, INV 20%, Rf1 12%, SBI2 10% and Rf2 3%
-(noise bench, extracted). The low-gain step of the sparam bench is 16.5 dB at tt and 10.7 dB at
-ff_cold at the rule's code (``signoff sim``, extracted).
+resistors. At tt SBI1 gives 31% of the output noise, INV 16%, Rf1 13%, SBI2 8% and Rf2 2%
+(noise bench, signoff run, extracted). At tt the knob settings 0 to 7 give S21 at 2.44 GHz
+of 13.76, 12.07, 10.33, 7.83, 6.58, 4.22, 2.47 and 0.19 dB at the rule's code 11 (sparam
+bench, ``signoff sim`` at tt, extracted), so the fine step is 1.7 dB there and the whole knob
+13.6 dB.
 
 Operation
 ---------
 
-With pd low the PMOS header connects vdd to vdd_sw. At tt the table's code 18 leaves vdd_core
-at 0.999 V and the core draws 297 uA, the same on the schematic and on the extraction (core
-bench, ``signoff sim signoff/lna_core.toml core --corner tt`` with and without
-``--schematic``). The three inverters bias themselves near half of vdd_core. The follower
-carries 195 uA at tt into an output network of about 1 kohm.
+With pd low the PMOS header connects vdd to vdd_sw. At tt the rule reads 929.8 uA at code 0
+and 509.9 uA at code 16 (with the tester error), takes class 4 and sets code 11 and knob 2,
+and the LNA draws 0.692 mW (wake bench, signoff run). The three inverters bias themselves near
+half of vdd_core, and the follower carries about 195 uA at tt into an output network of about
+1 kohm.
 
 Mismatch
 --------
@@ -224,113 +226,136 @@ Mismatch
      - tt, ten seeds
      - ss_cold, ten seeds
    * - Least S21 in band (dB)
-     - 9.89 to 10.13
-     - 8.11 to 8.61
+     - 9.85 to 10.12
+     - 7.35 to 7.88
    * - SBI2 output offset (mV)
-     - -47.7 to 6.5, sigma 18.4
-     - -39.5 to 3.7, sigma 15.0
-   * - Tester current (uA)
-     - 510.0 to 516.4
-     - 434.4 to 440.8
+     - -88.7 to 9.1, sigma 33.0
+     - -58.6 to 4.8, sigma 21.6
+   * - Tester current at code 0 (uA)
+     - 918.4 to 937.6
+     - 640.9 to 656.1
+   * - Tester current at code 16 (uA)
+     - 504.9 to 512.4
+     - 430.0 to 437.6
 
-Both are tagged extracted. Every seed lands in the bin and on the code of the die without
-mismatch. The tt figures are from the ten fixed seeds of the sparam bench (``signoff sim
+Both are tagged extracted. Every seed lands in the class and on the code and knob of the die
+without mismatch. The tt figures are from the ten fixed seeds of the sparam bench (``signoff sim
 signoff/bosinvlna.toml sparam --corner tt``, the same seeds as the s21_mismatch row), and the
-ss_cold figures from ``make mismatch`` (records/mismatch.txt).
+ss_cold figures from ``make mismatch`` (records/mismatch.txt). The offset sigma grew from
+18.4 mV with the 4.5 kohm rhigh Rf2 to 33.0 mV with the 7.4 kohm rppd Rf2 at tt, and the
+sbi2_swing budget carries three times the new figure.
 
-Crossings
----------
+Knob
+----
+
+The off switches of the knob conduct once their coupled channel nodes swing below vss by about
+a threshold. The input levels (available, dBm) at which the first off switch of a setting
+starts to conduct (replica channel current over 1 uA) are below, from ``make knob``
+(records/knob.txt, extracted core, each corner on the rule's code). The rule's own setting at
+each corner is starred. Setting 7 has no off switch.
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - bin, code, low gain
-     - least S21 (dB)
-     - most NF (dB)
-     - ip1db (dBm)
-     - power (mW)
-   * - ss_cold_hv_rbcs_cwcs (ss, 1.26 V, -40 C, bcs, wcs)
-     - 1, 19, 0
-     - 10.12
-     - 4.06
-     - -31.80
-     - 0.58
-   * - ss_hot_hv (ss, 1.26 V, 85 C, bcs, wcs)
-     - 1, 10, 0
-     - 10.31
-     - 5.02
-     - -30.51
-     - 0.79
-   * - ss_cold_rwcs_cbcs (ss, 1.14 V, -40 C, wcs, bcs)
-     - 0, 0, 0
-     - 9.89
-     - 3.94
-     - -29.23
-     - 0.42
-   * - ss_hot_hv_rwcs_cbcs (ss, 1.26 V, 85 C, wcs, bcs)
-     - 0, 11, 0
-     - 10.33
-     - 4.98
-     - -31.16
-     - 0.66
-   * - ff_cold_lv (ff, 1.14 V, -40 C, wcs, bcs)
-     - 5, 3, 1
-     - 10.17
-     - 2.89
-     - -30.90
-     - 0.86
-   * - ff_hot (ff, 1.26 V, 85 C, wcs, bcs)
-     - 5, 2, 1
-     - 10.24
-     - 3.58
-     - -31.05
-     - 1.66
-   * - tt_cold_rwcs_cbcs (tt, 1.2 V, -40 C, wcs, bcs)
-     - 2, 0, 1
-     - 10.42
-     - 2.87
-     - -29.91
-     - 0.92
-   * - tt_cold_rbcs_cwcs (tt, 1.2 V, -40 C, bcs, wcs)
-     - 4, 24, 0
-     - 9.98
-     - 4.02
-     - -32.13
-     - 0.56
-   * - tt_hot_rwcs_cbcs (tt, 1.2 V, 85 C, wcs, bcs)
-     - 2, 14, 0
-     - 9.99
-     - 5.00
-     - -31.50
-     - 0.64
-   * - tt_hot_rbcs_cwcs (tt, 1.2 V, 85 C, bcs, wcs)
-     - 4, 13, 0
-     - 10.21
-     - 4.98
-     - -31.18
-     - 0.76
+   * - Setting
+     - tt (code 11)
+     - ss_cold (code 3)
+     - ss_hot (code 6)
+     - ff_cold (code 9)
+     - ss_cold_hv (code 6)
+   * - 0
+     - -32.6
+     - -25.3 *
+     - -27.2 *
+     - -40.1
+     - -32.1
+   * - 1
+     - -30.3
+     - -22.5
+     - -24.3
+     - -38.4
+     - -29.7
+   * - 2
+     - -28.0 *
+     - -19.6
+     - -21.4
+     - -36.6
+     - -27.3
+   * - 3
+     - -24.0
+     - -17.2
+     - -19.4
+     - -34.1
+     - -23.4 *
+   * - 4
+     - -19.0
+     - -6.9
+     - -15.4
+     - -30.7
+     - -17.4
+   * - 5
+     - -18.1
+     - -3.2
+     - -13.6
+     - -27.2
+     - -16.3
+   * - 6
+     - -14.0
+     - above 0
+     - above 0
+     - -22.5
+     - -0.7
 
-All are tagged extracted, from ``make crossings`` (records/crossings.txt), each crossing on the
-code that the rule gives there. Every stage settles within 61 ns after the release and the
-gain of the wake tone is at least 10.06 dB. ip1db misses at tt_cold_rbcs_cwcs, and the
-sbi2_swing budget at every crossing. Both are listed in signoff/pending.
+At ff_cold the rule takes setting 7 (every segment in). At the rule's setting no off switch
+conducts below -28.0 dBm, 4 dB above the ip1db row, while settings 0 to 3 at ff_cold and 0
+at tt and ss_cold_hv conduct at or below -32 dBm.
+
+Power over the corner space
+---------------------------
+
+No row limits the power outside tt, so the table takes the least supply current among the
+settings that hold the rows. The largest supply power is 1.389 mW over the 45 corner dies at
+the table's step edges (sf transistors, bcs resistors, typical capacitors, 71.5 C, 1.225 V,
+code 0 and knob 6, ``make crossings``). At the five corners it is 0.430 to 1.015 mW (signoff
+run, first table above). Over the 30 statistical dies the largest is 1.435 mW (seed 13, 53 C, 1.2 V, ``make
+statistics``).
+
+Records outside CI
+------------------
+
+``make crossings`` runs the rule on the 45 corner dies at every step edge passed by the
+sensor or monitor error and the hysteresis, with the reading on the far side of the edge, and
+at the range ends (5400 points, records/crossings.txt). No point misses S21, S11 or NF: the
+least S21 is 7.50 dB, the most S11 -9.51 dB and the most NF 5.63 dB. At the 10 members that
+lost most in the table's tone checks the compression bench gives ip1db of -32.62 to
+-31.90 dBm, so 7 miss, all in the 16 cells of the table that stand in signoff/pending.
+
+``make statistics`` draws 30 dies from the kit's statistical sections with their mismatch
+(seeds 1 to 30), calibrates each by the rule and runs it at the middle of every step and at
+the range ends (records/statistics.txt). S21 misses at 2 of the 1680 points, both on seed 11
+at 1.14 V (6.78 dB at -40 C and 6.83 dB at -35 C), and no point misses S11 (most -11.30 dB) or NF (most
+5.16 dB). The record does not judge compression. The tester readings of the dies span 658.8
+to 1255.5 uA at code 0, inside the training range, and the rule took classes 2, 4 and 7.
 
 Not measured
 ------------
 
-The supply current with pd high and the isolation with pd high are not measured yet, nor the
-runs at the neighbouring steps of the table, the code step during a tone and the same-sample
-search from code 0 and from code 31.
+The supply current and the isolation with pd high are not measured, nor the code step across
+the 01111 to 10000 carry during a tone and the same-sample run from code 0 and from code 31.
+records/corner_crossings.txt (each block's shortest bench at ten crossings of the ranges),
+records/sbichar.txt and records/model.txt are from the design before the knob and were not
+run again.
 
 Layout
 ------
 
 lna_core is drawn by layout/lna_core.tcl from the kit's device generators. It measures
-89.5 x 56.2 um (5031 um2), most of it the 55 x 55 um vdd_core decap, with 60.6 fF of wiring
-capacitance. DRC is clean in the kit's KLayout deck and LVS matches the schematic
-(``signoff run signoff/lna_core.toml``, SIGNOFF PASS). The vdd_core entry is a TopMetal1 tab
-over a via stack of 25 cuts a level, sized for 2 mA (doc/design_review.rst).
+89.5 x 56.2 um (5031 um2), most of it the 55 x 55 um vdd_core decap. Rf1 is 50 um of 1 um
+rppd and Rf2 14 um of 0.5 um rppd, beside their inverters. DRC is clean in the kit's KLayout
+deck and LVS matches the schematic (``signoff run signoff/lna_core.toml``, SIGNOFF PASS). Rf2
+reaches the height of the Metal1 vdd_core rail, so the rail ends at the transistor row and a
+Metal4 strap over Rf2 carries it to the decap tab, sized for 2 mA (doc/design_review.rst). The
+rail, the knob, the header, the follower and the networks are not drawn.
 
 .. image:: lna_core_layout.png
 

@@ -8,9 +8,12 @@ case was then run on the first-cut transistors. The revision for corner-robust g
 reviewed before it was built (R9 to R14), against the first cut's corner runs and a study on
 the kit. The revision for the calibrated core rail (R15 to R30) was reviewed against the
 drawn core's runs, studies on the kit and a reading of the layout and the model, and its
-findings were then built or left open as the third table says. Severity is blocker, serious
-or minor. The figures of the first three tables are from the runs of their time, before the
-rail was trimmed. Figures named "signoff run" are from the
+findings were then built or left open as the third table says. The revision for calibration
+on any die (R31 to R44) was reviewed against a study over the kit's corner space and by a
+fresh reader, and its fixes replace those of R25, R29 and R30 where they differ: the rule
+reads two currents into a class, and the single rhigh segment became a knob of three rppd
+segments. Severity is blocker, serious or minor. The figures of the first four tables are
+from the runs of their time. Figures named "signoff run" are from the
 ``signoff run`` of signoff/bosinvlna.toml with lna_core drawn and extracted and the other
 blocks schematic.
 
@@ -274,7 +277,10 @@ hand-set code, which is not a row.
      - serious
      - Cut arrays and 2 um rails on every path of vdd_core and vss, sized for 2 mA against
        the 1.56 mA that the core draws at code 0 with ff transistors, 1.26 V and 85 C
-       (schematic operating point). The hand check is below.
+       (schematic operating point of that design). With Rf2 in rppd the whole LNA draws at
+       most 1.745 mA at code 0 over the 45 corner dies (ff, bcs resistors, 85 C, 1.26 V,
+       calibration sweep), of which about 0.25 mA is the follower's. The hand check is
+       below.
      - hand check below; DRC and LVS in signoff/lna_core.toml
    * - R21
      - The input gate line has about 25 ohm before it splits and one-sided gate contacts,
@@ -375,7 +381,7 @@ widened step. "Sweep" figures are from the calibration sweep on the extracted co
      - The bin of one current held only on the six dies of the table, and the current does
        not see the capacitor corner.
      - blocker
-     - Two readings, at codes 0 and 16, give @@ classes: the code 0 current separates the MOS
+     - Two readings, at codes 0 and 16, give eight classes: the code 0 current separates the MOS
        corner and the ratio the rsil corner. The table is trained on all 45 dies, and each
        class holds every die that its readings reach within the tester error, so the three
        capacitor corners share every cell.
@@ -391,17 +397,22 @@ widened step. "Sweep" figures are from the calibration sweep on the extracted co
      - S21 did not stand for compression on slow dies cold at the high supply, and one coarse
        segment could not hold S21 and ip1db together there.
      - serious
-     - The knob has three binary segments with a fine step of about 2 dB at the slow corners
-       (@@), and compression is judged directly: a tone at -31.5 dBm must lose less than 1 dB
-       against a -50 dBm tone at each cell's two members nearest compression (bench/tone.sp).
-       @@
+     - The knob has three binary segments with a fine step of 2.0 dB at ss_cold on code 0
+       (scratch ac run, extracted core) and 1.7 dB at tt on the rule's code 11 (sparam
+       bench), and compression is judged directly: a tone at -31.5 dBm must lose less than
+       1 dB against a -50 dBm tone at each cell's two members nearest compression
+       (bench/tone.sp). 16 of the 240 reachable cells still lose 1.00 to 1.31 dB there and
+       stand in signoff/pending with three attempts (doc/attempts, table_ip1db 1 to 3). At
+       the five corners ip1db is -31.06 to -26.27 dBm (signoff run).
      - records/calibration.txt (tone checks); the compression bench at the weakest members
        in records/crossings.txt
    * - R34
      - With the one segment the fast dies drew up to 2 mW.
      - serious
      - The knob lowers the Cherry-Hooper gain, and the least supply current breaks the ties
-       among good settings. @@
+       among good settings. The largest supply power is 1.389 mW over the 45 corner dies at
+       the step edges (sf transistors, bcs resistors, 71.5 C, 1.225 V, code 0 and knob 6,
+       ``make crossings``) and 1.015 mW at ff_cold (signoff run).
      - largest power in records/crossings.txt and records/statistics.txt, doc/datasheet.rst
    * - R35
      - The 0.45 um rhigh segment was shorter than the kit's least salicide block.
@@ -422,19 +433,29 @@ widened step. "Sweep" figures are from the calibration sweep on the extracted co
      - The compression steps were too short to settle.
      - serious
      - Every step after the -60 dBm reference lasts 120 periods, and the post fails a step
-       whose gain moved by more than 0.01 dB between its last two 20-period windows. @@
+       whose gain moved by more than 0.01 dB between its last two 20-period windows. The
+       worst drift was 0.0035 dB at tt and 0.0033 dB at ff_cold, and ip1db at tt moved from
+       -31.53 to -31.58 dBm against 20-period steps (``signoff sim`` on the placeholder table
+       of that time, extracted).
      - bench compression (step_drift_db); tests/test_compression.py
    * - R38
      - The off gain switch conducts at large swing.
      - minor
-     - @@
+     - Measured for every setting at the five corners on the rule's code (replica channel
+       current over 1 uA under a stepped tone). At the rule's own setting every off switch
+       conducts only above -28.0 dBm. Settings 0 to 3 at ff_cold and 0 at tt and ss_cold_hv
+       conduct at or below -32 dBm, so the margin rests on the table not taking
+       them there, and that stands in signoff/pending.
      - ``make knob`` (records/knob.txt), doc/datasheet.rst
    * - R39
      - A cell good over its own step did not cover the sensor and monitor errors.
      - serious
      - Each cell holds over its step widened by the sensor error (2 C) and the hysteresis
        (2 C), or the monitor error (5 mV) and the hysteresis (5 mV). The supply steps stay at
-       30 mV. @@
+       30 mV. At every edge passed by the widening, the 45 dies miss no S21, S11 or NF point
+       of 5400 (least S21 7.50 dB, most S11 -9.51 dB, most NF 5.63 dB), and the compression
+       bench misses ip1db at 7 of the 10 weakest members, -32.02 to -32.62 dBm, all in the 16
+       cells that stand in signoff/pending.
      - ``make crossings``: each edge passed by the widening with the reading left on the far
        side
    * - R40
@@ -442,7 +463,11 @@ widened step. "Sweep" figures are from the calibration sweep on the extracted co
      - serious
      - Rf2 and the segments are rppd with Rf1, so the gain rests on one sheet. Thirty dies
        drawn from the kit's statistical sections with their mismatch are calibrated by the
-       rule and run at the middle of every step. @@
+       rule and run at the middle of every step. With the group edges at the geometric mean
+       of the corner dies, 8 dies read just above an edge took a faster group's setting and
+       missed S21 at 141 points; with the edges 0.8 of the way to the faster group, S21
+       misses at 2 of 1680 points (seed 11 at 1.14 V, 6.78 and 6.83 dB at -40 and -35 C), and S11 and NF hold.
+       Compression is not judged on these dies.
      - ``make statistics`` (records/statistics.txt)
    * - R41
      - No production test can read the IP's gain.
@@ -469,7 +494,10 @@ widened step. "Sweep" figures are from the calibration sweep on the extracted co
    * - R44
      - A partial step closes the die that no single segment could.
      - serious
-     - @@
+     - Confirmed with the three-segment knob. On the ss dies with bcs resistors and
+       capacitors at -40 C and 1.26 V the table takes knob 2 at code 11, whose tone loses
+       0.80 dB at -31.5 dBm (records/calibration.txt), and the cells of the ss classes at the
+       high supply hold. Rf2 is 14 um of 0.5 um rppd (7.4 kohm).
      - records/calibration.txt at the ss dies with bcs resistors, and records/crossings.txt
 
 Electromigration of the drawn core

@@ -207,3 +207,29 @@ A deck's parameter before the rule's include
 A sensor offset written before the include of bench/trim.inc did not move the cell, because
 ngspice keeps the last .param of a name and the rule sets its own default. Decks set the
 offsets and the tester error signs after the include (tests/test_rule.py).
+
+Fast dies starved with two knob segments
+----------------------------------------
+
+With two segments the largest knob step was about 6 dB at ff_cold, so the table brought the
+fast dies down to the S21 floor with codes 14 to 18, and their tone lost 1.03 to 1.42 dB at
+-31.5 dBm: 126 of the 240 reachable cells had no setting (``signoff sim calibration/sweep.toml
+choose``). A third binary segment (2.5 um of rppd) gives a step of 12.3 dB at ff_cold, and the
+fast classes now hold at codes 7 to 14 with knobs 4 to 7.
+
+The table's training range rounded inward
+-----------------------------------------
+
+The table printed the training readings to six digits, so the least code 16 reading, 377.7515
+uA, became 377.752, and that die read with its whole error of 1% fell 0.0001 uA under the
+bound and the rule stopped the knob record at ss_cold_hv. The training range is now rounded
+outward to 0.01 uA.
+
+Statistical dies between the groups
+-----------------------------------
+
+With the group edges at the geometric mean of the corner dies' code 0 currents (761.7 and
+1110.7 uA), eight of 30 statistical dies missed S21 at 141 points, down to 4.67 dB
+(``make statistics``). Each of them read just above an edge, so it took the setting of the
+faster group while being slower than every die of it. The edges now lie 0.8 of the way to
+the faster group in log current (842.7 and 1223.7 uA), which moves no corner die.

@@ -51,9 +51,9 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and writes every deck and result in its ow
 No result is shared with another bench and nothing is cached.
 
 Every block bench is the whole LNA with its fixture, flattened down to the core and cut at the
-two ends of the block under test. The rail (lna_rail) and the gain switch (lna_gain_switch)
+two ends of the block under test. The rail (lna_rail) and the knob (lna_gain_switch)
 stay whole and are taken from $SIGNOFF_NETLIST, like the header, the follower and both
-networks. The gain switch lies across Rf2 between n_out and sum, so it belongs to the
+networks. The knob lies across Rf2 between n_out and sum, so it belongs to the
 Cherry-Hooper block, and the rail feeds the core through vdd_core. The far side of a cut is
 renamed and keeps its DC level through a 10 Mohm noiseless resistor, so every device carries
 its own bias current. The block is driven at its input by a noiseless source of the impedance measured in the bench
@@ -140,8 +140,8 @@ each differing value instead of combining blocks measured at different settings.
 Figures
 -------
 
-From ``signoff run signoff/bosinvlna.toml`` at the five corners, each deck on the code that
-the rule gives. Gains are available gains and noise figures are at each block's own source
+From ``signoff run signoff/bosinvlna.toml`` at the five corners, each deck on the class,
+code and knob that the rule gives. Gains are available gains and noise figures are at each block's own source
 impedance.
 
 .. list-table::
@@ -154,12 +154,12 @@ impedance.
      - ff_cold
      - ss_cold_hv
      - Unit
-   * - Bin, code and low gain
-     - 3, 18, 0
-     - 1, 0, 0
-     - 1, 1, 0
-     - 5, 10, 1
-     - 0, 0, 1
+   * - Class, code and knob
+     - 4, 11, 2
+     - 0, 3, 0
+     - 0, 6, 0
+     - 8, 9, 7
+     - 2, 6, 3
      -
    * - Input network gain
      - -1.27
@@ -176,91 +176,93 @@ impedance.
      - 650
      - ohm
    * - SBI1 gain
-     - 9.17
-     - 8.56
-     - 9.34
-     - 11.80
-     - 11.82
+     - 9.89
+     - 8.27
+     - 8.58
+     - 11.94
+     - 10.85
      - dB
    * - SBI1 noise figure
-     - 2.12
-     - 1.95
-     - 2.46
-     - 1.19
-     - 1.27
+     - 1.94
+     - 2.02
+     - 2.70
+     - 1.17
+     - 1.44
      - dB
    * - Cherry-Hooper gain
-     - 3.56
-     - 2.70
-     - 3.63
-     - 1.74
-     - -0.13
+     - 2.52
+     - 2.86
+     - 3.41
+     - 1.41
+     - 1.41
      - dB
    * - Cherry-Hooper noise figure
-     - 7.50
-     - 6.93
-     - 7.78
-     - 6.32
-     - 7.35
+     - 7.42
+     - 7.03
+     - 8.22
+     - 6.34
+     - 7.09
      - dB
    * - Follower gain
-     - -0.05
-     - 0.01
-     - -0.02
-     - -0.09
-     - -0.09
+     - 0.50
+     - -0.65
+     - -1.06
+     - -1.05
+     - 0.64
      - dB
    * - Follower noise figure
-     - 3.10
-     - 2.58
-     - 3.48
-     - 2.27
-     - 2.31
+     - 2.68
+     - 2.90
+     - 4.15
+     - 2.67
+     - 2.10
      - dB
    * - Output network gain
-     - -1.63
+     - -1.66
      - -1.67
      - -1.66
-     - -1.71
-     - -1.63
+     - -1.72
+     - -1.59
      - dB
    * - S21 into 50 ohm at 2.44 GHz
-     - 8.80
-     - 7.28
-     - 8.98
-     - 9.35
-     - 7.69
+     - 8.93
+     - 6.50
+     - 7.00
+     - 8.20
+     - 9.05
      - dB
    * - Cascade noise figure
-     - 4.85
-     - 4.61
-     - 5.26
-     - 3.11
-     - 3.46
+     - 4.51
+     - 4.81
+     - 5.83
+     - 3.12
+     - 3.67
      - dB
    * - Whole LNA noise figure, extracted
-     - 4.51
-     - 4.27
-     - 4.95
-     - 2.88
-     - 3.23
+     - 4.20
+     - 4.45
+     - 5.48
+     - 2.89
+     - 3.43
      - dB
    * - nf_error_db (row model_nf, at most 0.5)
-     - 0.33
-     - 0.34
      - 0.31
+     - 0.36
+     - 0.36
      - 0.23
-     - 0.23
+     - 0.24
      - dB
 
-The model reads high at every corner, by 0.23 to 0.34 dB. The Cherry-Hooper block follows the
-low-gain segment: its available gain falls from 3.6 dB at tt to 1.7 dB at ff_cold and -0.1 dB
-at ss_cold_hv, where the segment is in, and SBI1 carries more of the gain there.
+The model reads high at every corner, by 0.23 to 0.36 dB. The Cherry-Hooper block follows the
+knob: its available gain is 2.5 dB at tt on knob 2 and 1.4 dB at ff_cold and ss_cold_hv on
+knobs 7 and 3, and SBI1 carries more of the gain there. The model's S21 at 2.44 GHz is
+8.93 dB at tt against 10.33 dB for the whole LNA (sparam bench, same run); no row judges it.
 
 Records
 -------
 
-``make model_records`` runs the model across the band (2.40 to 2.48 GHz in 20 MHz steps) at
+records/model.txt is from the design before the knob and was not made again. ``make
+model_records`` runs the model across the band (2.40 to 2.48 GHz in 20 MHz steps) at
 each corner that the Makefile lists, with each compressing block (SBI1, Cherry-Hooper,
 follower) driven by a stepped tone in a transient and loaded by the blocks after it, and
 writes records/model.txt. The whole LNA is run once at 2.44 GHz to find the class, code and

@@ -16,45 +16,53 @@ Rule and power
      - ff_cold
      - ss_cold_hv
      - Status
-   * - bin
+   * - class
      -
-     - 3
-     - 1
-     - 1
-     - 5
+     - 4
      - 0
+     - 0
+     - 8
+     - 2
      -
    * - rail code
      -
-     - 18
-     - 0
-     - 1
-     - 10
-     - 0
+     - 11
+     - 3
+     - 6
+     - 9
+     - 6
      -
-   * - low gain
+   * - knob
      -
+     - 2
      - 0
      - 0
-     - 0
-     - 1
-     - 1
+     - 7
+     - 3
      -
-   * - tester current (uA)
+   * - tester current at code 0 (uA)
      -
-     - 515.1
-     - 439.5
-     - 439.5
-     - 587.5
-     - 377.8
+     - 929.8
+     - 650.1
+     - 650.1
+     - 1318.5
+     - 615.9
+     -
+   * - tester current at code 16 (uA)
+     -
+     - 509.9
+     - 435.1
+     - 435.1
+     - 581.6
+     - 374.0
      -
    * - power (mW)
      -
-     - 0.597
-     - 0.453
-     - 0.673
-     - 0.978
-     - 0.820
+     - 0.692
+     - 0.430
+     - 0.574
+     - 1.015
+     - 0.645
      -
 
 Gain
@@ -74,7 +82,7 @@ Gain
      - Status
    * - S21 at 2.44 GHz, the main figure (gain_typical, extracted)
      - at least 10 dB
-     - 10.43
+     - 10.33
      -
      -
      -
@@ -82,23 +90,23 @@ Gain
      - met
    * - S21, least across 2.40 to 2.48 GHz (s21_band, extracted)
      - at least 7 dB
-     - 10.02
-     - 8.411
-     - 10.00
-     - 10.29
-     - 8.426
+     - 10.01
+     - 7.631
+     - 8.043
+     - 9.135
+     - 9.992
      - met
    * - transducer gain of a 2.44 GHz tone in a transient that starts at power-down release (gain_awake, extracted)
      - at least 7 dB
-     - 10.19
-     - 8.596
-     - 10.16
-     - 10.35
-     - 8.492
+     - 10.12
+     - 7.821
+     - 8.223
+     - 9.191
+     - 10.07
      - met
    * - S21 across the band, every mismatch sample at typical (s21_mismatch, extracted)
      - at least 7 dB
-     - 9.886 to 10.13
+     - 9.848 to 10.12
      -
      -
      -
@@ -122,20 +130,20 @@ Noise
      - Status
    * - noise figure from .noise, most across 2.40 to 2.48 GHz (nf_band, extracted)
      - at most 6 dB
-     - 4.576
-     - 4.348
-     - 5.019
-     - 2.909
-     - 3.256
+     - 4.254
+     - 4.533
+     - 5.564
+     - 2.910
+     - 3.464
      - met
    * - noise figure, most across the band, at typical (nf_typical, extracted)
      - at most 4.5 dB
-     - 4.576
+     - 4.254
      -
      -
      -
      -
-     - missed at tt (stretch)
+     - met (stretch)
 
 Input match
 -----------
@@ -154,11 +162,11 @@ Input match
      - Status
    * - S11, most across 2.40 to 2.48 GHz (s11_band, extracted)
      - at most -7 dB
-     - -11.79
-     - -10.16
-     - -10.68
-     - -22.19
-     - -20.71
+     - -12.51
+     - -10.04
+     - -10.22
+     - -22.49
+     - -14.74
      - met
 
 Compression
@@ -178,35 +186,35 @@ Compression
      - Status
    * - input 1 dB compression point at 2.44 GHz (ip1db, extracted)
      - at least -32 dBm
-     - -31.56
-     - -26.39
-     - -29.54
-     - -31.69
-     - -27.69
+     - -31.06
+     - -26.27
+     - -28.35
+     - -31.22
+     - -30.67
      - met
    * - least follower channel current over the cycle at -32 dBm input (follower_headroom, extracted)
      - at least 0 uA
-     - 47.70
-     - 30.90
-     - 31.37
-     - 52.26
-     - 42.54
+     - 48.26
+     - 41.05
+     - 54.43
+     - 69.24
+     - 30.28
      - met
    * - SBI2 output peak swing at -32 dBm input, with three sigma of its mismatch offset added (sbi2_swing, extracted)
      - at most 250 mV
-     - 295
-     - 270
-     - 310
      - 286
-     - 257
-     - missed at tt, ss_cold, ss_hot, ff_cold, ss_cold_hv (pending)
+     - 249
+     - 259
+     - 260
+     - 276
+     - missed at tt, ss_hot, ff_cold, ss_cold_hv (pending)
    * - gain from the SBI1 gate to the SBI2 output at 2.44 GHz, held so that the SBI2 output stays inside its swing at -32 dBm (core_gain_ceiling, extracted)
      - at most 19 dB
-     - 15.78
-     - 14.23
-     - 16.33
-     - 16.90
-     - 14.61
+     - 15.84
+     - 13.40
+     - 14.21
+     - 15.69
+     - 15.28
      - met
 
 Intercept
@@ -226,12 +234,12 @@ Intercept
      - Status
    * - input third-order intercept, tones at 2.435 and 2.445 GHz (iip3, extracted)
      - at least -22 dBm
-     - -22.45
+     - -21.78
      -
      -
      -
      -
-     - missed at tt (stretch)
+     - met (stretch)
 
 Power
 -----
@@ -250,7 +258,7 @@ Power
      - Status
    * - supply power once settled, taken from a transient (power, extracted)
      - at most 0.8 mW
-     - 0.597
+     - 0.692
      -
      -
      -
@@ -274,11 +282,11 @@ Wake-up
      - Status
    * - time from power-down release until every stage bias stays within 10% of its final value (wake_settle, extracted)
      - at most 500 ns
-     - 56.20
-     - 45.43
-     - 48.07
-     - 61.34
-     - 56.16
+     - 76.27
+     - 70.10
+     - 72.33
+     - 78.58
+     - 77.02
      - met
 
 Stability
@@ -298,11 +306,11 @@ Stability
      - Status
    * - Rollett k, least from 0.1 to 20 GHz (stability_k, extracted)
      - at least 1
-     - 174
-     - 136
-     - 256
-     - 232
-     - 150
+     - 160
+     - 291
+     - 296
+     - 86.06
+     - 122
      - met
    * - Edwards-Sinsky mu, least from 0.1 to 20 GHz (stability_mu, extracted)
      - at least 1
@@ -314,11 +322,11 @@ Stability
      - met
    * - least phase margin of the SBI feedback loops (both SBIs) (loop_margin, extracted)
      - at least 45 deg
-     - 88.02
-     - 74.65
-     - 80.77
-     - 81.85
-     - 80.50
+     - 78.47
+     - 71.73
+     - 76.77
+     - 78.09
+     - 74.87
      - met
 
 Model
@@ -338,9 +346,9 @@ Model
      - Status
    * - difference between the cascade model noise figure and the transistor noise figure at 2.44 GHz (model_nf, model)
      - at most 0.5 dB
-     - 0.332
-     - 0.341
-     - 0.309
-     - 0.230
-     - 0.230
+     - 0.306
+     - 0.357
+     - 0.356
+     - 0.234
+     - 0.238
      - met

@@ -20,9 +20,9 @@ DECK = Path("bench/compression.sp")
 FOLLOWER = Path("netlist/lna_follower.spice")
 
 # sigma of the sbi2 output offset over the ten mismatch seeds at tt (sparam bench,
-# signoff run); the swing budget carries three of it, because the compression bench
-# runs one die
-OFFSET_SIGMA_MV = 18.4
+# signoff sim at tt, the rule's code 11 and knob 2); the swing budget carries three of
+# it, because the compression bench runs one die
+OFFSET_SIGMA_MV = 33.0
 
 
 def plateaus(time, envelope):

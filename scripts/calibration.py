@@ -87,8 +87,12 @@ EMF_V = math.sqrt(8 * 50 * 1e-3 * 10 ** (STANDIN_DBM / 10))
 SMALL_EMF_V = math.sqrt(8 * 50 * 1e-3 * 10 ** (SMALL_DBM / 10))
 
 # readings whose code 0 currents lie this far apart start another group, and ratios
-# this far apart another member
+# this far apart another member. A die whose code 0 current lies between two groups is
+# slower than the faster group, and the S21 floor binds before compression there, so each
+# group edge sits near the faster group: 30 statistical dies at the geometric mean missed
+# S21 on every die read between the groups (records/statistics.txt of that run).
 GROUP_GAP = 0.10
+GROUP_EDGE_SHARE = 0.8
 RATIO_GAP = 0.03
 
 
@@ -127,6 +131,50 @@ def die_header(header, name):
     return "\n".join(lines) + "\n"
 
 
+def signoff_inputs(bench):
+    """The corner header and the simulated netlist that signoff gives a command bench."""
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(variable):
+            raise CalibrationError(f"{variable} is not set: run through signoff sim {CONFIG} {bench}")
+    return Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+
+
+def deck_text(root, deck, header, netlist, replaced=None):
+    """A project deck under its own title, after the given header and netlist, with its
+    includes made absolute and each line that starts with a key of replaced written as
+    that key's value."""
+    replaced = replaced or {}
+    lines = (root / deck).read_text().splitlines()
+    text = [lines[0], header.rstrip(), f".include {netlist}"]
+    for line in lines[1:]:
+        if line.startswith(".include "):
+            line = f".include {(root / line.split()[1]).resolve()}"
+        for start, replacement in replaced.items():
+            if line.startswith(start):
+                line = replacement
+        text.append(line)
+    return "\n".join(text) + "\n"
+
+
+def corner_header(header, die, celsius, vdd):
+    return die_header(header, die).replace(".temp 27", f".temp {celsius:g}").replace(".param vdd=1.2", f".param vdd={vdd:g}")
+
+
+def run_ngspice(folder, name, text, stale=()):
+    """One deck in its own folder with plain ngspice and the kit's .spiceinit, one thread;
+    gives the return code and the log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    for file in stale:
+        (folder / file).unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    return result.returncode, log
+
+
 def sweep_points():
     """Temperatures and supplies of the sweep: every edge of every widened step, the
     range ends and the nominal point."""
@@ -146,29 +194,14 @@ def steps(edges, span, widen):
 
 
 def run_deck(header, netlist, name, root):
-    """One die's sweep in its own folder with plain ngspice, one thread."""
-    folder = RUNS / name
-    folder.mkdir(parents=True, exist_ok=True)
+    """One die's sweep in its own folder."""
     temps, supplies = sweep_points()
-    deck = (root / DECK).read_text().splitlines()
-    text = [deck[0], die_header(header, name).rstrip(), f".include {netlist}"]
-    for line in deck[1:]:
-        if line.startswith(".include "):
-            line = f".include {(root / line.split()[1]).resolve()}"
-        elif line.startswith("set temps = "):
-            line = f"set temps = ( {' '.join(f'{value:g}' for value in temps)} )"
-        elif line.startswith("set supplies = "):
-            line = f"set supplies = ( {' '.join(f'{value:g}' for value in supplies)} )"
-        text.append(line)
-    (folder / "sweep.sp").write_text("\n".join(text) + "\n")
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    for stale in ("sweep.txt", "tester.txt"):
-        (folder / stale).unlink(missing_ok=True)
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    (folder / "sweep.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small|transient op", result.stdout + result.stderr):
+    points = {"set temps = ": f"set temps = ( {' '.join(f'{value:g}' for value in temps)} )",
+              "set supplies = ": f"set supplies = ( {' '.join(f'{value:g}' for value in supplies)} )"}
+    folder = RUNS / name
+    code, log = run_ngspice(folder, "sweep", deck_text(root, DECK, die_header(header, name), netlist, points),
+                            stale=("sweep.txt", "tester.txt"))
+    if code != 0 or re.search(r"(?im)^\s*error|timestep too small|transient op", log):
         raise CalibrationError(f"{folder}/sweep.log: the sweep of {name} failed")
     read_sweep(folder / "sweep.txt")
     read_tester(folder / "tester.txt")
@@ -177,11 +210,7 @@ def run_deck(header, netlist, name, root):
 
 def sweep():
     """The command bench: every die of the corner space, in parallel."""
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(variable):
-            raise CalibrationError(f"{variable} is not set: run through signoff sim {CONFIG} sweep")
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    header, netlist = signoff_inputs("sweep")
     workers = int(os.environ.get("CALIBRATION_WORKERS", "8"))
     chosen = os.environ.get("CALIBRATION_DIES", "").split() or dies()
     unknown = set(chosen) - set(dies())
@@ -235,10 +264,11 @@ def read_tester(path):
     return readings
 
 
-def split_edges(values, gap):
-    """Edges between neighbouring values more than gap apart, each at their geometric mean."""
+def split_edges(values, gap, share=0.5):
+    """Edges between neighbouring values more than gap apart, each at the given share of
+    the way from the lower to the higher in log, the geometric mean at one half."""
     ordered = sorted(values)
-    return [math.sqrt(low * high) for low, high in zip(ordered, ordered[1:]) if high > low * (1 + gap)]
+    return [low ** (1 - share) * high ** share for low, high in zip(ordered, ordered[1:]) if high > low * (1 + gap)]
 
 
 def position(value, edges):
@@ -285,7 +315,7 @@ class Classes:
 
 
 def build_classes(testers, error=TESTER_ERROR):
-    i0_edges = split_edges([i0 for i0, _ in testers.values()], GROUP_GAP)
+    i0_edges = split_edges([i0 for i0, _ in testers.values()], GROUP_GAP, GROUP_EDGE_SHARE)
     ratio_edges = []
     for group in range(len(i0_edges) + 1):
         ratios = [i0 / i16 for i0, i16 in testers.values() if position(i0, i0_edges) == group]
@@ -456,18 +486,9 @@ def build(sweeps, testers, checker=None):
 
 
 def tone_deck(root, header, netlist, die, celsius, vdd, knob, code):
-    lines = (root / TONE_DECK).read_text().splitlines()
-    header = die_header(header, die).replace(".temp 27", f".temp {celsius:g}").replace(".param vdd=1.2", f".param vdd={vdd:g}")
-    text = [lines[0], header.rstrip(), f".include {netlist}"]
-    for line in lines[1:]:
-        if line.startswith(".include "):
-            line = f".include {(root / line.split()[1]).resolve()}"
-        elif line.startswith(".param code = "):
-            line = f".param code = {code} knob = {knob}"
-        elif line.startswith(".param small_emf = "):
-            line = f".param small_emf = {SMALL_EMF_V:.6g} tone_emf = {EMF_V:.6g}"
-        text.append(line)
-    return "\n".join(text) + "\n"
+    setting = {".param code = ": f".param code = {code} knob = {knob}",
+               ".param small_emf = ": f".param small_emf = {SMALL_EMF_V:.6g} tone_emf = {EMF_V:.6g}"}
+    return deck_text(root, TONE_DECK, corner_header(header, die, celsius, vdd), netlist, setting)
 
 
 def tone_phasor(time, signal, start, stop):
@@ -505,14 +526,8 @@ def tone_compression(path):
 def run_tone(root, header, netlist, job):
     die, celsius, vdd, knob, code = job
     folder = RUNS / "tone" / f"{die}_{celsius:g}_{vdd:g}_{knob}_{code}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "tone.sp").write_text(tone_deck(root, header, netlist, *job))
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    (folder / "tone.dat").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "tone.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-    (folder / "tone.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|timestep too small", result.stdout + result.stderr):
+    status, log = run_ngspice(folder, "tone", tone_deck(root, header, netlist, *job), stale=("tone.dat",))
+    if status != 0 or re.search(r"(?im)^\s*error|timestep too small", log):
         raise CalibrationError(f"{folder}/tone.log: the tone run failed")
     return tone_compression(folder / "tone.dat")
 
@@ -621,11 +636,7 @@ def choice_data(table):
 def choose_table():
     """The command bench that chooses every cell, with its tone checks, and writes the
     table and its record."""
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(variable):
-            raise CalibrationError(f"{variable} is not set: run through signoff sim {CONFIG} choose")
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    header, netlist = signoff_inputs("choose")
     workers = int(os.environ.get("CALIBRATION_WORKERS", "8"))
     root = Path.cwd()
     shutil.rmtree(RUNS / "tone", ignore_errors=True)

@@ -58,17 +58,14 @@ def point_name(die, celsius, sensor, vdd, monitor):
     return f"{die}_{celsius:g}C{sensor:+.3g}_{vdd:g}V{monitor:+.3g}"
 
 
-def deck_text(root, header, netlist, celsius, sensor, vdd, monitor, deck=DECK):
-    lines = (root / deck).read_text().splitlines()
-    header = header.replace(".temp 27", f".temp {celsius:g}").replace(".param vdd=1.2", f".param vdd={vdd:g}")
-    text = [lines[0], header.rstrip(), f".include {netlist}"]
-    for line in lines[1:]:
-        if line.startswith(".include "):
-            line = f".include {(root / line.split()[1]).resolve()}"
-        text.append(line)
-        if line.endswith("bench/trim.inc"):
-            text.append(f".param sensor_offset_c = {sensor:.6g} monitor_offset_v = {monitor:.6g}")
-    return "\n".join(text) + "\n"
+def point_deck(root, header, netlist, die, celsius, sensor, vdd, monitor, deck=DECK):
+    """A deck at one point, with the sensor and monitor offsets after the rule's include,
+    because the last .param of a name wins."""
+    text = table.deck_text(root, deck, table.corner_header(header, die, celsius, vdd), netlist)
+    rule = f".include {(root / 'bench/trim.inc').resolve()}"
+    if rule not in text:
+        raise table.CalibrationError(f"{deck} includes no bench/trim.inc")
+    return text.replace(rule, f"{rule}\n.param sensor_offset_c = {sensor:.6g} monitor_offset_v = {monitor:.6g}", 1)
 
 
 def read_log(text, path="log"):
@@ -98,25 +95,15 @@ def read_log(text, path="log"):
 def run_point(root, header, netlist, die, point):
     (celsius, sensor), (vdd, monitor) = point
     folder = RUNS / point_name(die, celsius, sensor, vdd, monitor)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "point.sp").write_text(deck_text(root, table.die_header(header, die), netlist, celsius, sensor, vdd, monitor))
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-    log = result.stdout + result.stderr
-    (folder / "point.log").write_text(log)
+    code, log = table.run_ngspice(folder, "point", point_deck(root, header, netlist, die, celsius, sensor, vdd, monitor))
     figures = read_log(log, folder / "point.log")
-    if "stop" not in figures and result.returncode != 0:
-        raise table.CalibrationError(f"{folder}/point.log: ngspice exited with {result.returncode}")
+    if "stop" not in figures and code != 0:
+        raise table.CalibrationError(f"{folder}/point.log: ngspice exited with {code}")
     return die, point, figures
 
 
 def edges():
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(variable):
-            raise table.CalibrationError(f"{variable} is not set: run through signoff sim {table.CONFIG} edges")
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    header, netlist = table.signoff_inputs("edges")
     root = Path.cwd()
     jobs = list(itertools.product(table.dies(), points()))
     workers = int(os.environ.get("CALIBRATION_WORKERS", "8"))
@@ -161,14 +148,9 @@ def weakest_runs(choice, count=WEAKEST_COUNT):
 def run_compression(root, header, netlist, run):
     die, celsius, vdd, sensor, monitor, _ = run
     folder = RUNS / "compression" / point_name(die, celsius, sensor, vdd, monitor)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "compression.sp").write_text(
-        deck_text(root, table.die_header(header, die), netlist, celsius, sensor, vdd, monitor, COMPRESSION_DECK))
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    result = subprocess.run(["ngspice", "-b", "compression.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or FAILED.search(log):
+    code, log = table.run_ngspice(folder, "compression",
+                                  point_deck(root, header, netlist, die, celsius, sensor, vdd, monitor, COMPRESSION_DECK))
+    if code != 0 or FAILED.search(log):
         raise table.CalibrationError(f"{folder}: the compression run failed")
     post = subprocess.run([sys.executable, "-m", "measure.compression", str(folder)], cwd=root, capture_output=True, text=True)
     if post.returncode != 0:
@@ -184,11 +166,7 @@ def run_compression(root, header, netlist, run):
 
 
 def weakest():
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(variable):
-            raise table.CalibrationError(f"{variable} is not set: run through signoff sim {table.CONFIG} weakest")
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    header, netlist = table.signoff_inputs("weakest")
     if not table.CHOICE.is_file():
         raise table.CalibrationError(f"{table.CHOICE}: missing, make calibration writes it")
     runs = weakest_runs(json.loads(table.CHOICE.read_text()))

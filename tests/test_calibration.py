@@ -93,6 +93,7 @@ def test_split_edges_take_only_wide_gaps_in_either_order():
     edges = calibration.split_edges([500.0, 400.0, 505.0], 0.05)
     assert edges == pytest.approx([math.sqrt(400.0 * 500.0)])
     assert calibration.split_edges([505.0, 500.0, 400.0], 0.05) == pytest.approx(edges)
+    assert calibration.split_edges([500.0, 400.0], 0.05, 0.8) == pytest.approx([400.0 ** 0.2 * 500.0 ** 0.8])
 
 
 def test_classes_group_by_the_code_0_reading_and_split_by_the_ratio():

@@ -17,8 +17,13 @@ and output transformers are lumped models (Q = 10) outside the core.
 
 The core (lna_core) is drawn in Magic from the kit's device generators, DRC clean and LVS
 matched, and every whole-LNA bench simulates its extracted netlist. The rail, the knob, the
-header, the follower and the networks are schematic. A Python cascade model of the five blocks
-(doc/model.rst) is compared with the extracted transistors in noise figure at every corner.
+header, the follower and the networks are schematic. The LNA meets every locked row at the
+five corners, each bench on the setting that the calibration rule gives, and both stretch rows
+(nf_typical 4.25 dB, iip3 -21.78 dBm) at tt (`signoff run`, core extracted). The project's own
+sbi2_swing budget misses, and 16 cells of the table, some statistical dies and some step edges
+miss rows outside the corners; all stand in signoff/pending. A Python cascade model of the
+five blocks (doc/model.rst) agrees with the extracted transistors in noise figure within
+0.36 dB at every corner.
 The IP holds no logic, so it has no logic testbench and no OpenROAD flow. The datasheet
 (doc/datasheet.rst) gives every figure with its limit, status, tag and run, and
 signoff/pending lists what is not met.
@@ -67,35 +72,40 @@ run.
 <!-- rows: written by make results from the last signoff run -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_cold_hv | Status |
 |---|---|---|---|---|---|---|---|
-| bin, code, low gain (rule) | | 3, 18, 0 | 1, 0, 0 | 1, 1, 0 | 5, 10, 1 | 0, 0, 1 | |
-| power at the rule's code (mW) | | 0.597 | 0.453 | 0.673 | 0.978 | 0.820 | |
-| gain_typical, S21 at 2.44 GHz, the main figure | at least 10 dB | 10.43 |  |  |  |  | met |
-| s21_band, S21, least across 2.40 to 2.48 GHz | at least 7 dB | 10.02 | 8.411 | 10.00 | 10.29 | 8.426 | met |
-| gain_awake, transducer gain of a 2.44 GHz tone in a transient that starts at power-down release | at least 7 dB | 10.19 | 8.596 | 10.16 | 10.35 | 8.492 | met |
-| s21_mismatch, S21 across the band, every mismatch sample at typical | at least 7 dB | 9.886 to 10.13 |  |  |  |  | met |
-| nf_band, noise figure from .noise, most across 2.40 to 2.48 GHz | at most 6 dB | 4.576 | 4.348 | 5.019 | 2.909 | 3.256 | met |
-| nf_typical, noise figure, most across the band, at typical | at most 4.5 dB | 4.576 |  |  |  |  | missed at tt (stretch) |
-| s11_band, S11, most across 2.40 to 2.48 GHz | at most -7 dB | -11.79 | -10.16 | -10.68 | -22.19 | -20.71 | met |
-| ip1db, input 1 dB compression point at 2.44 GHz | at least -32 dBm | -31.56 | -26.39 | -29.54 | -31.69 | -27.69 | met |
-| follower_headroom, least follower channel current over the cycle at -32 dBm input | at least 0 uA | 47.70 | 30.90 | 31.37 | 52.26 | 42.54 | met |
-| sbi2_swing, SBI2 output peak swing at -32 dBm input, with three sigma of its mismatch offset added | at most 250 mV | 295 | 270 | 310 | 286 | 257 | missed at tt, ss_cold, ss_hot, ff_cold, ss_cold_hv (pending) |
-| core_gain_ceiling, gain from the SBI1 gate to the SBI2 output at 2.44 GHz, held so that the SBI2 output stays inside its swing at -32 dBm | at most 19 dB | 15.78 | 14.23 | 16.33 | 16.90 | 14.61 | met |
-| iip3, input third-order intercept, tones at 2.435 and 2.445 GHz | at least -22 dBm | -22.45 |  |  |  |  | missed at tt (stretch) |
-| power, supply power once settled, taken from a transient | at most 0.8 mW | 0.597 |  |  |  |  | met |
-| wake_settle, time from power-down release until every stage bias stays within 10% of its final value | at most 500 ns | 56.20 | 45.43 | 48.07 | 61.34 | 56.16 | met |
-| stability_k, Rollett k, least from 0.1 to 20 GHz | at least 1 | 174 | 136 | 256 | 232 | 150 | met |
+| class, code, knob (rule) | | 4, 11, 2 | 0, 3, 0 | 0, 6, 0 | 8, 9, 7 | 2, 6, 3 | |
+| power at the rule's code (mW) | | 0.692 | 0.430 | 0.574 | 1.015 | 0.645 | |
+| gain_typical, S21 at 2.44 GHz, the main figure | at least 10 dB | 10.33 |  |  |  |  | met |
+| s21_band, S21, least across 2.40 to 2.48 GHz | at least 7 dB | 10.01 | 7.631 | 8.043 | 9.135 | 9.992 | met |
+| gain_awake, transducer gain of a 2.44 GHz tone in a transient that starts at power-down release | at least 7 dB | 10.12 | 7.821 | 8.223 | 9.191 | 10.07 | met |
+| s21_mismatch, S21 across the band, every mismatch sample at typical | at least 7 dB | 9.848 to 10.12 |  |  |  |  | met |
+| nf_band, noise figure from .noise, most across 2.40 to 2.48 GHz | at most 6 dB | 4.254 | 4.533 | 5.564 | 2.910 | 3.464 | met |
+| nf_typical, noise figure, most across the band, at typical | at most 4.5 dB | 4.254 |  |  |  |  | met (stretch) |
+| s11_band, S11, most across 2.40 to 2.48 GHz | at most -7 dB | -12.51 | -10.04 | -10.22 | -22.49 | -14.74 | met |
+| ip1db, input 1 dB compression point at 2.44 GHz | at least -32 dBm | -31.06 | -26.27 | -28.35 | -31.22 | -30.67 | met |
+| follower_headroom, least follower channel current over the cycle at -32 dBm input | at least 0 uA | 48.26 | 41.05 | 54.43 | 69.24 | 30.28 | met |
+| sbi2_swing, SBI2 output peak swing at -32 dBm input, with three sigma of its mismatch offset added | at most 250 mV | 286 | 249 | 259 | 260 | 276 | missed at tt, ss_hot, ff_cold, ss_cold_hv (pending) |
+| core_gain_ceiling, gain from the SBI1 gate to the SBI2 output at 2.44 GHz, held so that the SBI2 output stays inside its swing at -32 dBm | at most 19 dB | 15.84 | 13.40 | 14.21 | 15.69 | 15.28 | met |
+| iip3, input third-order intercept, tones at 2.435 and 2.445 GHz | at least -22 dBm | -21.78 |  |  |  |  | met (stretch) |
+| power, supply power once settled, taken from a transient | at most 0.8 mW | 0.692 |  |  |  |  | met |
+| wake_settle, time from power-down release until every stage bias stays within 10% of its final value | at most 500 ns | 76.27 | 70.10 | 72.33 | 78.58 | 77.02 | met |
+| stability_k, Rollett k, least from 0.1 to 20 GHz | at least 1 | 160 | 291 | 296 | 86.06 | 122 | met |
 | stability_mu, Edwards-Sinsky mu, least from 0.1 to 20 GHz | at least 1 | 1.009 | 1.007 | 1.007 | 1.010 | 1.010 | met |
-| loop_margin, least phase margin of the SBI feedback loops (both SBIs) | at least 45 deg | 88.02 | 74.65 | 80.77 | 81.85 | 80.50 | met |
-| model_nf, difference between the cascade model noise figure and the transistor noise figure at 2.44 GHz | at most 0.5 dB | 0.332 | 0.341 | 0.309 | 0.230 | 0.230 | met |
+| loop_margin, least phase margin of the SBI feedback loops (both SBIs) | at least 45 deg | 78.47 | 71.73 | 76.77 | 78.09 | 74.87 | met |
+| model_nf, difference between the cascade model noise figure and the transistor noise figure at 2.44 GHz | at most 0.5 dB | 0.306 | 0.357 | 0.356 | 0.234 | 0.238 | met |
 <!-- end of rows -->
 
-The sbi2_swing budget adds three sigma of the SBI2 offset (18.4 mV over the ten seeds at tt)
-to the swing at -32 dBm, and misses at every corner. Every code that keeps gain_typical at tt
-swings 240 mV or more, and three attempts on the trimmed design are in doc/attempts. The row
+The sbi2_swing budget adds three sigma of the SBI2 offset (33.0 mV over the ten seeds at tt)
+to the swing at -32 dBm, and misses, because the offset grew with the 7.4 kohm Rf2. The row
 stands in for compression, and the ip1db row is met at every corner. The core alone is signed
 off in signoff/lna_core.toml at the same five corners (SIGNOFF PASS): DRC, LVS, and its supply
-current at tt on the rule's code (row core_current, 280 to 420 uA). `make crossings` records
-the runs at ten crossings of the ranges in records/crossings.txt, each on the rule's code.
+current at tt on the rule's code (row core_current, 280 to 420 uA).
+
+Outside CI, records/calibration.txt holds the table with every cell's tone checks,
+records/crossings.txt the rule on the 45 corner dies at every step edge passed by the reading
+errors, records/statistics.txt the rule on 30 statistical dies, records/knob.txt where each
+off knob switch starts to conduct, and records/mismatch.txt ten seeds at ss_cold. Their misses
+stand in signoff/pending. records/corner_crossings.txt and records/sbichar.txt are from the
+design before the knob and were not run again.
 
 ![S21, S11 and noise figure at the five corners](doc/sparam.png)
 

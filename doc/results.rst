@@ -202,12 +202,12 @@ Compression
      - met
    * - SBI2 output peak swing at -32 dBm input, with three sigma of its mismatch offset added (sbi2_swing, extracted)
      - at most 250 mV
-     - 286
-     - 249
-     - 259
-     - 260
-     - 276
-     - missed at tt, ss_hot, ff_cold, ss_cold_hv (pending)
+     - 330
+     - 293
+     - 303
+     - 303
+     - 320
+     - missed at tt, ss_cold, ss_hot, ff_cold, ss_cold_hv (pending)
    * - gain from the SBI1 gate to the SBI2 output at 2.44 GHz, held so that the SBI2 output stays inside its swing at -32 dBm (core_gain_ceiling, extracted)
      - at most 19 dB
      - 15.84

@@ -83,7 +83,7 @@ run.
 | s11_band, S11, most across 2.40 to 2.48 GHz | at most -7 dB | -12.51 | -10.04 | -10.22 | -22.49 | -14.74 | met |
 | ip1db, input 1 dB compression point at 2.44 GHz | at least -32 dBm | -31.06 | -26.27 | -28.35 | -31.22 | -30.67 | met |
 | follower_headroom, least follower channel current over the cycle at -32 dBm input | at least 0 uA | 48.26 | 41.05 | 54.43 | 69.24 | 30.28 | met |
-| sbi2_swing, SBI2 output peak swing at -32 dBm input, with three sigma of its mismatch offset added | at most 250 mV | 286 | 249 | 259 | 260 | 276 | missed at tt, ss_hot, ff_cold, ss_cold_hv (pending) |
+| sbi2_swing, SBI2 output peak swing at -32 dBm input, with three sigma of its mismatch offset added | at most 250 mV | 330 | 293 | 303 | 303 | 320 | missed at tt, ss_cold, ss_hot, ff_cold, ss_cold_hv (pending) |
 | core_gain_ceiling, gain from the SBI1 gate to the SBI2 output at 2.44 GHz, held so that the SBI2 output stays inside its swing at -32 dBm | at most 19 dB | 15.84 | 13.40 | 14.21 | 15.69 | 15.28 | met |
 | iip3, input third-order intercept, tones at 2.435 and 2.445 GHz | at least -22 dBm | -21.78 |  |  |  |  | met (stretch) |
 | power, supply power once settled, taken from a transient | at most 0.8 mW | 0.692 |  |  |  |  | met |

@@ -81,7 +81,7 @@ Compression point not bracketed at ss_cold
 ------------------------------------------
 
 The compression sweep first stopped at -20 dBm. With -5.6 dB of gain at ss_cold the 1 dB point
-lies higher, and the measurement failed, as it must. The sweep now runs from -60 to 0 dBm.
+lies higher, and the measurement failed, as it must. The sweep was then run from -60 to 0 dBm, and it now runs from -60 dBm, then -45 to -10 dBm in 120-period steps.
 
 SBI2 output loaded by the follower gate
 ---------------------------------------

@@ -30,6 +30,7 @@ COLUMNS = ["celsius", "vdd", "knob", "code", "supply_ua", "vdd_core_v", "sbi2_dc
            "s21_low_db", "s21_center_db", "s21_high_db", "s11_max_db", "nf_max_db", "sbi2_gain", "follower_ac_ua"]
 CODES = 32
 KNOBS = 8
+FAILED_RUN = re.compile(r"(?im)^\s*error|timestep too small|transient op|singular matrix")
 
 # the kit's corner space: every mos corner with every resistor and capacitor corner
 MOS = ("tt", "ss", "ff", "sf", "fs")
@@ -201,7 +202,7 @@ def run_deck(header, netlist, name, root):
     folder = RUNS / name
     code, log = run_ngspice(folder, "sweep", deck_text(root, DECK, die_header(header, name), netlist, points),
                             stale=("sweep.txt", "tester.txt"))
-    if code != 0 or re.search(r"(?im)^\s*error|timestep too small|transient op", log):
+    if code != 0 or FAILED_RUN.search(log):
         raise CalibrationError(f"{folder}/sweep.log: the sweep of {name} failed")
     read_sweep(folder / "sweep.txt")
     read_tester(folder / "tester.txt")
@@ -527,7 +528,7 @@ def run_tone(root, header, netlist, job):
     die, celsius, vdd, knob, code = job
     folder = RUNS / "tone" / f"{die}_{celsius:g}_{vdd:g}_{knob}_{code}"
     status, log = run_ngspice(folder, "tone", tone_deck(root, header, netlist, *job), stale=("tone.dat",))
-    if status != 0 or re.search(r"(?im)^\s*error|timestep too small", log):
+    if status != 0 or FAILED_RUN.search(log):
         raise CalibrationError(f"{folder}/tone.log: the tone run failed")
     return tone_compression(folder / "tone.dat")
 

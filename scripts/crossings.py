@@ -26,7 +26,6 @@ RUNS = Path("build/crossings")
 RECORD = Path("records/crossings.txt")
 FIGURES = ("tester_i0_ua", "tester_i16_ua", "cal_class", "cal_code", "cal_knob",
            "supply_ua", "power_mw", "s21_min_db", "s21_center_db", "s11_max_db", "nf_max_db")
-FAILED = re.compile(r"(?im)^\s*error|timestep too small|transient op|singular matrix")
 
 # the rows, without margins
 S21_MIN_DB = 7.0
@@ -73,7 +72,7 @@ def read_log(text, path="log"):
     stop = re.search(r"(?m)^calibration: .*$", text)
     if stop:
         return {"stop": stop.group(0)}
-    if FAILED.search(text):
+    if table.FAILED_RUN.search(text):
         raise table.CalibrationError(f"{path}: the run failed")
     found = {}
     for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text):
@@ -150,7 +149,7 @@ def run_compression(root, header, netlist, run):
     folder = RUNS / "compression" / point_name(die, celsius, sensor, vdd, monitor)
     code, log = table.run_ngspice(folder, "compression",
                                   point_deck(root, header, netlist, die, celsius, sensor, vdd, monitor, COMPRESSION_DECK))
-    if code != 0 or FAILED.search(log):
+    if code != 0 or table.FAILED_RUN.search(log):
         raise table.CalibrationError(f"{folder}: the compression run failed")
     post = subprocess.run([sys.executable, "-m", "measure.compression", str(folder)], cwd=root, capture_output=True, text=True)
     if post.returncode != 0:

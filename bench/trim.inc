@@ -1,9 +1,11 @@
-* static pins of the rail code and the cherry-hooper knob, register outputs at vss or vdd
-vtrim0 trim_drive0 0 0
-vtrim1 trim_drive1 0 0
-vtrim2 trim_drive2 0 0
-vtrim3 trim_drive3 0 0
-vtrim4 trim_drive4 0 0
+* static pins of the rail code and the cherry-hooper knob, register outputs at vss or vdd;
+* the rail register powers up at cal_start_code, which the same-sample record moves
+.param cal_start_code = 0
+vtrim0 trim_drive0 0 {vdd * (floor(cal_start_code / 1) - 2 * floor(cal_start_code / 2))}
+vtrim1 trim_drive1 0 {vdd * (floor(cal_start_code / 2) - 2 * floor(cal_start_code / 4))}
+vtrim2 trim_drive2 0 {vdd * (floor(cal_start_code / 4) - 2 * floor(cal_start_code / 8))}
+vtrim3 trim_drive3 0 {vdd * (floor(cal_start_code / 8) - 2 * floor(cal_start_code / 16))}
+vtrim4 trim_drive4 0 {vdd * (floor(cal_start_code / 16) - 2 * floor(cal_start_code / 32))}
 vknob0 knob_drive0 0 0
 vknob1 knob_drive1 0 0
 vknob2 knob_drive2 0 0

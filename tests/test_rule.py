@@ -11,6 +11,7 @@ TABLE = ROOT / "tests/cases/rule_table.inc"
 
 # a load in place of the LNA: 900 uA at code 0, 2% less a code, nothing with pd high
 LOAD = """rule test
+.param vdd = {supply}
 vsup supply 0 {supply}
 vpd pd_drive 0 {pd}
 bload supply 0 i = {i0}u * (1 - v(pd_drive) / v(supply)) * (1 - 0.02 * (v(trim_drive0) + 2 * v(trim_drive1) + 4 * v(trim_drive2) + 8 * v(trim_drive3) + 16 * v(trim_drive4)) / v(supply))
@@ -27,11 +28,14 @@ echo "pd_v = $&v(pd_drive)"
 """
 
 
-def run(tmp_path, supply=1.2, pd=0.0, i0=900.0, celsius=27.0):
+def run(tmp_path, supply=1.2, pd=0.0, i0=900.0, celsius=27.0, start=None):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     deck = tmp_path / "rule.sp"
-    deck.write_text(LOAD.format(supply=supply, pd=pd, i0=i0, celsius=celsius, table=TABLE, rule=RULE))
+    text = LOAD.format(supply=supply, pd=pd, i0=i0, celsius=celsius, table=TABLE, rule=RULE)
+    if start is not None:
+        text = text.replace(f".include {RULE}", f".include {RULE}\n.param cal_start_code = {start}")
+    deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout)}
     return result, figures
@@ -69,6 +73,29 @@ def test_a_deck_that_starts_powered_down_reads_the_same(tmp_path):
     for name in ("tester_i0_ua", "tester_i16_ua", "cal_class", "cal_code", "cal_knob"):
         assert asleep[name] == awake[name]
     assert asleep["pd_v"] == pytest.approx(1.2)
+
+
+def test_a_register_that_powers_up_at_code_31_reads_the_same(tmp_path):
+    for folder in ("zero", "top"):
+        (tmp_path / folder).mkdir()
+    _, zero = run(tmp_path / "zero")
+    result, top = run(tmp_path / "top", start=31)
+    assert result.returncode == 0, result.stdout
+    for name in ("tester_i0_ua", "tester_i16_ua", "cal_class", "cal_code", "cal_knob", "trim4_v"):
+        assert top[name] == zero[name]
+
+
+def test_the_register_powers_up_at_its_start_code(tmp_path):
+    deck = LOAD.format(supply=1.2, pd=0.0, i0=900.0, celsius=27.0, table=TABLE, rule=RULE)
+    deck = deck.replace(f".include {RULE}", f".include {RULE}\n.param cal_start_code = 18")
+    # only the netlist, so that the pins keep their power-up levels
+    deck = deck[: deck.index(".control")] + ".control\nop\necho \"trim1_v = $&v(trim_drive1)\"\necho \"trim4_v = $&v(trim_drive4)\"\necho \"trim0_v = $&v(trim_drive0)\"\n.endc\n.end\n"
+    rule = (tmp_path / "netlist_only.inc")
+    rule.write_text(RULE.read_text().split(".control")[0])
+    (tmp_path / "rule.sp").write_text(deck.replace(str(RULE), str(rule)))
+    result = subprocess.run(["ngspice", "-b", "rule.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout)}
+    assert (figures["trim0_v"], figures["trim1_v"], figures["trim4_v"]) == (0, pytest.approx(1.2), pytest.approx(1.2))
 
 
 def test_a_reading_outside_the_training_dies_stops_the_deck(tmp_path):

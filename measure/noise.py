@@ -2,23 +2,15 @@ import re
 import sys
 from pathlib import Path
 
+from measure import netlist
 from measure.post import MeasureError, figure_lines, run_post
-from model import netlist
 
 SUMMARY = "noise_summary.raw"
 
 NETLISTS = ("run.sp", "cells.spice")
 CORE = "lna_core"
 CORE_PATH = "xcore"
-
-# a device's group by the core nets on its terminals, so that the schematic
-# and the extracted core, whose devices are renumbered, are read alike
-GATES = {"in": "sbi1", "n1": "inv", "sum": "sbi2"}
-FEEDBACK = {frozenset(("n1", "fb1")): "rf1", frozenset(("out", "fb2")): "rf2"}
 GROUP_NAMES = ("rf1", "sbi1", "inv", "rf2", "sbi2")
-MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
-RESISTORS = {"rppd": "nr1", "rhigh": "nr1"}
-
 
 # one error for the reader and the measurement
 NoiseError = MeasureError
@@ -88,12 +80,9 @@ def core_groups(subcircuits):
     ports = subcircuits[CORE][0]
     groups = {name: [] for name in GROUP_NAMES}
     for path, model, terminals in leaf_devices(subcircuits, CORE, ports):
-        group = None
-        if model in MOS and len(terminals) == 4:
-            group, inner = GATES.get(terminals[1]), MOS[model]
-        elif model in RESISTORS and len(terminals) == 3:
-            group, inner = FEEDBACK.get(frozenset(terminals[:2])), RESISTORS[model]
+        group = netlist.core_group(model, terminals)
         if group:
+            inner = {**netlist.MOS, **netlist.RESISTORS}[model]
             groups[group].append(".".join(path) + "." + inner)
     for name, members in groups.items():
         if not members:

@@ -1,50 +1,11 @@
 from pathlib import Path
 
+from measure.netlist import Subcircuit, read_subcircuits  # noqa: F401
 from measure.post import MeasureError
 
 # nets that carry no signal, so a wiring capacitance to one of them stays
 # on the near side of a cut
 QUIET = {"0", "vss", "vdd", "vdd_sw", "vdd_core", "supply"}
-
-
-class Subcircuit:
-    def __init__(self, name, ports, elements):
-        self.name = name
-        self.ports = ports
-        self.elements = elements
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def read_subcircuits(paths):
-    """Every .subckt of the files by lower-case name, each element as its list of fields."""
-    found = {}
-    for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise MeasureError(f"{path}: missing")
-        current = None
-        for line in logical_lines(path.read_text()):
-            fields = line.lower().split()
-            if fields[0] == ".subckt":
-                ports = [field for field in fields[2:] if "=" not in field]
-                current = found[fields[1]] = Subcircuit(fields[1], ports, [])
-            elif fields[0] == ".ends":
-                current = None
-            elif current is not None:
-                current.elements.append(fields)
-    return found
 
 
 def nodes(fields):

@@ -1,6 +1,6 @@
 CONFIG := signoff/bosinvlna.toml
 CROSSINGS := crossing/crossings.toml
-BENCHES := sparam noise stability loop wake compression twotone follower model
+BENCHES := sparam noise stability loop wake powerdown compression twotone follower model
 CORNERS := tt ss_cold ss_hot ff_cold ss_cold_hv
 CROSSING_CORNERS := ss_cold_hv_rbcs_cwcs ss_hot_hv ss_cold_rwcs_cbcs ss_hot_hv_rwcs_cbcs ff_cold_lv ff_hot \
 	tt_cold_rwcs_cbcs tt_cold_rbcs_cwcs tt_hot_rwcs_cbcs tt_hot_rbcs_cwcs
@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MISMATCH_TAG := lna_core extracted, the other blocks schematic
 
-.PHONY: setup typical check test signoff layout layout_plot calibration results sbichar crossings corner_crossings statistics knob mismatch model_records plots plot_runs clean
+.PHONY: setup typical check test signoff layout layout_plot calibration results sbichar crossings corner_crossings statistics knob mismatch model_records plots plot_runs same_sample clean
 
 # signoff runs the posts with the python3 on the PATH, so the packages go there
 setup:
@@ -151,7 +151,7 @@ knob: setup layout
 # ten mismatch seeds at ss_cold, where the sbi2 headroom is least, outside CI
 mismatch: setup layout
 	mkdir -p build/records
-	signoff sim $(CONFIG) sparam --corner ss_cold --samples 10 > build/records/mismatch.log; \
+	signoff sim $(CONFIG) sparam --corner ss_cold --samples 10 > build/records/mismatch.log || { cat build/records/mismatch.log; exit 1; }; \
 	  grep -q '^sparam ss_cold mismatch: ' build/records/mismatch.log || { cat build/records/mismatch.log; exit 1; }
 	@if grep '^sparam ss_cold mismatch: ' build/records/mismatch.log | grep -q '=none'; then \
 	  echo "mismatch: a sample gave no figure"; exit 1; fi
@@ -201,6 +201,28 @@ plot_runs: setup layout
 	    cp -r build/signoff/$(basename $(notdir $(CONFIG))).sim.$$bench/spec/$$bench/$$corner build/plot_runs/$$bench/; \
 	  done; \
 	done
+
+# mismatch samples at tt and ss_cold, each calibrated by the rule from start code 0
+# and from code 31, beside the nominal run, outside CI. signoff sim takes two samples
+# at least and keeps only its last run, so each run's folders are copied at once.
+SAME_SAMPLE_CORNERS := tt ss_cold
+SAME_SAMPLE_RUN := build/signoff/same_sample.sim.same_sample/spec/same_sample
+
+same_sample: setup layout
+	rm -rf build/records/same_sample
+	mkdir -p build/records/same_sample
+	@for corner in $(SAME_SAMPLE_CORNERS); do \
+	  log=build/records/same_sample/$$corner.log; \
+	  signoff sim calibration/same_sample.toml same_sample --corner $$corner > $$log 2>&1 || { cat $$log; exit 1; }; \
+	  cp -r $(SAME_SAMPLE_RUN)/$$corner build/records/same_sample/ || exit 1; \
+	  log=build/records/same_sample/$${corner}_samples.log; \
+	  signoff sim calibration/same_sample.toml same_sample --corner $$corner --samples 2 > $$log 2>&1 || { cat $$log; exit 1; }; \
+	  for sample in 1 2; do \
+	    cp -r $(SAME_SAMPLE_RUN)/$${corner}_sample_$$sample build/records/same_sample/ || exit 1; \
+	  done; \
+	done
+	$(PYTHON) -m scripts.same_sample record build/records/same_sample records/same_sample.txt $(SAME_SAMPLE_CORNERS)
+	cat records/same_sample.txt
 
 clean:
 	rm -rf build

@@ -6,6 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.netlist import MOS, RESISTORS
+from measure.netlist import core_group as device_group
+from measure.noise import read_summary
 from measure.post import MeasureError, read_table
 from measure.spectrum import tone_phasor
 from model import netlist
@@ -23,7 +26,6 @@ TIME_STEP = 5e-12
 TOP = "lna_fixture"
 CORE = "lna_core"
 FLATTENED = {TOP, "bosinvlna", CORE}
-SCHEMATIC = ["netlist/lna_core.spice", "netlist/lna_sbi.spice", "netlist/lna_inv.spice"]
 WRAPPERS = ["netlist/bosinvlna.spice", "bench/fixture.inc"]
 RULE = ["bench/calibration.inc", "bench/trim.inc"]
 TRIM_BITS = 5
@@ -42,23 +44,41 @@ FIXTURE_NETS = [
 ]
 SUPPLY = ["vsup supply 0 {vdd}", "vpd pd_drive 0 0"]
 
+# the stages whose current every deck prints, each on its own meter: the core groups
+# on vdd_core, the follower with its divider on vdd_sw
+CORE_STAGES = ("sbi1", "inv", "sbi2")
+FOLLOWER = "xsf"
+KIT_DEVICES = {*MOS, *RESISTORS, "cap_cmim"}
+STAGE_SUPPLY = {"sbi1": "vdd_core", "inv": "vdd_core", "sbi2": "vdd_core", "follower": "vdd_sw"}
+OPERATING = ("vdd_core_v", *(f"{stage}_ua" for stage in STAGE_SUPPLY))
+VDD_CORE_MATCH_V = 2e-3
+CURRENT_MATCH = 0.01
+SUMMED_NOISE_MATCH = 0.01
+
 
 @dataclass
 class Block:
+    """One block of the cascade. far and far_groups name the elements that start the
+    next block (top-level names and core groups), own and own_groups the noise
+    generators that belong to this one."""
+
     name: str
     passive: bool
     output: str
     far: tuple = ()
+    far_groups: tuple = ()
+    own: tuple = ()
+    own_groups: tuple = ()
 
 
 # the LNA in signal order, each block ending at a cut whose far
 # elements start the next block
 BLOCKS = [
-    Block("input", True, "in", ("xsbi1",)),
-    Block("sbi1", False, "n1", ("xinv",)),
-    Block("cherry_hooper", False, "n_out", ("xcc",)),
-    Block("follower", False, "sf_out", ("xcout",)),
-    Block("output", True, "port_out"),
+    Block("input", True, "in", far_groups=("sbi1", "rf1"), own=("xin", "xcin")),
+    Block("sbi1", False, "n1", far_groups=("inv",), own_groups=("sbi1", "rf1")),
+    Block("cherry_hooper", False, "n_out", far=("xcc",), own=("xstep",), own_groups=("inv", "sbi2", "rf2")),
+    Block("follower", False, "sf_out", far=("xcout",), own=("xcc", "xsf")),
+    Block("output", True, "port_out", own=("xcout", "xout", "xmix", "xrmix")),
 ]
 
 
@@ -80,12 +100,14 @@ CHOICES = ("cal_class", "cal_code", "cal_knob")
 
 @dataclass
 class Measured:
-    """A block's Thevenin output and input-referred noise at its source impedance."""
+    """A block's Thevenin output and input-referred noise at its source impedance, and
+    the share of that noise power that comes from generators outside the block."""
 
     source: complex
     voc: complex
     output: complex
     inoise: float
+    others: float = 0.0
 
     @property
     def gain(self):
@@ -99,11 +121,17 @@ class Measured:
         """Noise factor at the source impedance, F = 1 + vn^2 / (4 k T0 Re(Zs))."""
         return 1 + self.inoise ** 2 / (4 * BOLTZMANN * T0 * self.source.real)
 
+    @property
+    def own_noise(self):
+        """Noise factor with the generators outside the block silenced."""
+        return 1 + (1 - self.others) * self.inoise ** 2 / (4 * BOLTZMANN * T0 * self.source.real)
+
 
 class Circuit:
-    """The whole LNA, flattened down to the leaf blocks: the schematic core, with the
-    wiring capacitance of its extraction, between the wrappers of the benches. The rail
-    and the gain switch stay whole, as the cells of the simulated netlist."""
+    """The whole LNA flattened down to the leaf blocks, with the devices and wiring
+    capacitance of the extracted core that the simulated netlist holds, so that the block
+    decks and the whole LNA run the same devices. The rail, the gain switch, the follower
+    and the networks stay whole, as the cells of the simulated netlist."""
 
     def __init__(self, root, cells):
         root = Path(root)
@@ -112,30 +140,61 @@ class Circuit:
         for path in RULE:
             if not (root / path).is_file():
                 raise MeasureError(f"{root / path}: missing")
-        schematic = netlist.read_subcircuits(root / path for path in SCHEMATIC)
-        extracted = netlist.read_subcircuits([self.cells])
+        simulated = netlist.read_subcircuits([self.cells])
         wrappers = netlist.read_subcircuits(root / path for path in WRAPPERS)
-        if CORE not in extracted or CORE not in schematic:
-            raise MeasureError(f"{CORE} is missing from {self.cells} or the schematic")
-
-        core = schematic[CORE]
-        nets = set(core.ports)
+        if CORE not in simulated:
+            raise MeasureError(f"{self.cells}: no {CORE}")
+        core = simulated[CORE]
         for fields in core.elements:
-            nets.update(netlist.nodes(fields))
-        core = netlist.Subcircuit(CORE, core.ports, core.elements + netlist.wiring(extracted[CORE], CORE, nets))
-        subcircuits = {**wrappers, CORE: core}
+            cell = fields[len(netlist.nodes(fields)) + 1] if fields[0][0] == "x" else None
+            if cell is not None and cell not in KIT_DEVICES:
+                raise MeasureError(f"{self.cells}: {CORE} calls {cell}, so it is not the drawn core")
+        self.groups = core_groups(core)
+        subcircuits = {**wrappers, CORE: netlist.marked_wiring(core)}
         if TOP not in subcircuits:
             raise MeasureError(f"no {TOP} in {' '.join(WRAPPERS)}")
-        self.elements = netlist.flatten([["xfix", *FIXTURE_NETS, TOP]], subcircuits, FLATTENED)
+        elements = netlist.flatten([["xfix", *FIXTURE_NETS, TOP]], subcircuits, FLATTENED)
+        stages = {stage: self.groups[stage] for stage in CORE_STAGES}
+        stages["follower"] = [FOLLOWER]
+        self.elements = netlist.metered(elements, stages, STAGE_SUPPLY)
+
+    def far(self, block):
+        return tuple(block.far) + tuple(name for group in block.far_groups for name in self.groups[group])
+
+    def own(self, block):
+        return set(block.own) | {name for group in block.own_groups for name in self.groups[group]}
 
     def project(self, paths):
         return [f".include {(self.root / path).resolve()}" for path in paths]
 
     def includes(self, header):
-        """The netlists of the block decks, then the calibration rule, whose .control
-        blocks run ahead of the deck's own and leave the pins at the chosen code and knob."""
-        lines = [f".include {header}", f".include {self.cells.resolve()}"]
-        return lines + self.project(SCHEMATIC[1:]) + self.project(RULE)
+        """The simulated cells, then the calibration rule, whose .control blocks run
+        ahead of the deck's own and leave the pins at the chosen code and knob."""
+        return [f".include {header}", f".include {self.cells.resolve()}"] + self.project(RULE)
+
+
+def core_groups(core):
+    """The names of the core's elements in each group, by the nets on their terminals."""
+    groups = {name: [] for name in (*CORE_STAGES, "rf1", "rf2")}
+    for fields in core.elements:
+        if fields[0][0] != "x":
+            continue
+        terminals = netlist.nodes(fields)
+        group = device_group(fields[len(terminals) + 1], terminals)
+        if group:
+            groups[group].append(fields[0])
+    for name, members in groups.items():
+        if not members:
+            raise MeasureError(f"no device of group {name} in {core.name}")
+    return groups
+
+
+def operating_lines():
+    """Control lines that print vdd_core and each stage's current at the operating point."""
+    lines = ['echo "op_vdd_core_v = $&v(vdd_core)"']
+    for stage in STAGE_SUPPLY:
+        lines += [f"let op_{stage} = i({netlist.METER}{stage}) * 1e6", f'echo "op_{stage}_ua = $&op_{stage}"']
+    return lines
 
 
 def source_lines(node, impedance, frequency):
@@ -171,12 +230,12 @@ def block_deck(circuit, number, source, frequency, header):
         lines += ["vsig sig 0 dc 0 ac 0", f"rsig sig port_in {PORT_OHM} noisy=0"]
     else:
         before = BLOCKS[number - 1]
-        elements, far_net = netlist.cut(elements, before.output, before.far)
+        elements, far_net = netlist.cut(elements, before.output, circuit.far(before))
         ties.append((before.output, far_net))
         lines.append(f"rport port_in 0 {PORT_OHM} noisy=0")
         lines += source_lines(far_net, source, frequency)
-    if block.far:
-        elements, far_net = netlist.cut(elements, block.output, block.far)
+    if block.far or block.far_groups:
+        elements, far_net = netlist.cut(elements, block.output, circuit.far(block))
         ties.append((block.output, far_net))
     if block.output != "port_out":
         lines.append(f"rload port_out 0 {PORT_OHM} noisy=0")
@@ -195,6 +254,7 @@ def block_deck(circuit, number, source, frequency, header):
         *opening_lines(ties),
         "alter @vsig[acmag] = 1",
         "op",
+        *operating_lines(),
         f"ac {sweep}",
         f"wrdata signal.dat {out}",
         "alter @vsig[acmag] = 0",
@@ -203,8 +263,10 @@ def block_deck(circuit, number, source, frequency, header):
         f"wrdata output.dat {out}",
         "alter @vsig[acmag] = 1",
         "alter @iout[acmag] = 0",
-        f"noise {out} vsig {sweep}",
+        f"noise {out} vsig {sweep} 1",
         "wrdata noise.dat inoise_spectrum",
+        "set filetype=ascii",
+        "write contributions.raw",
         ".endc",
         ".end",
     ]
@@ -217,7 +279,7 @@ def compression_deck(circuit, number, source, frequency, levels, header):
     count), every later block in place as its load."""
     block, before = BLOCKS[number], BLOCKS[number - 1]
     first, step, count = levels
-    elements, far_net = netlist.cut(circuit.elements, before.output, before.far)
+    elements, far_net = netlist.cut(circuit.elements, before.output, circuit.far(before))
     ties = [(before.output, far_net)]
     emf = math.sqrt(8 * source.real * 1e-3 * 10 ** (first / 10))
     periods = SETTLE_PERIODS + STEP_PERIODS * (count - 1) + 1
@@ -242,6 +304,8 @@ def compression_deck(circuit, number, source, frequency, levels, header):
         "set wr_vecnames",
         *opening_lines(ties),
         "alter vdrive dc = 1",
+        "op",
+        *operating_lines(),
         f"save env sig {block.output}",
         f"tran {TIME_STEP:.6g} {periods / frequency:.6g} 0 {TIME_STEP:.6g}",
         "let envelope = v(env)",
@@ -255,35 +319,35 @@ def compression_deck(circuit, number, source, frequency, levels, header):
 
 
 def lna_deck(circuit, frequency, header):
-    """The whole LNA on the simulated netlist, extracted core included, as the noise bench has it."""
-    lines = ["bosinvlna model, whole lna", f".include {header}", f".include {circuit.cells.resolve()}"]
-    lines += circuit.project(WRAPPERS) + circuit.project(RULE)
+    """The whole LNA, flattened from the same cells as the block decks and not cut,
+    with the noise of every generator."""
+    lines = ["bosinvlna model, whole lna", *circuit.includes(header), ".options sparse", *SUPPLY]
+    lines += ["vsig sig 0 dc 0 ac 1", f"rsig sig port_in {PORT_OHM} noisy=0", f"rload port_out 0 {PORT_OHM} noisy=0"]
+    lines += [" ".join(fields) for fields in circuit.elements]
     lines += [
-        ".options sparse",
-        *SUPPLY,
-        "vsig sig 0 dc 0 ac 1",
-        f"rsig sig port_in {PORT_OHM} noisy=0",
-        f"rload port_out 0 {PORT_OHM} noisy=0",
-        " ".join(["xfix", *FIXTURE_NETS, TOP]),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "op",
-        f"noise v(port_out) vsig lin 1 {frequency:.6g} {frequency:.6g}",
+        *operating_lines(),
+        f"noise v(port_out) vsig lin 1 {frequency:.6g} {frequency:.6g} 1",
         "wrdata noise.dat inoise_spectrum",
+        "set filetype=ascii",
+        "write contributions.raw",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, deck, reference=None):
-    """Runs one deck in its own folder. Returns the folder and what the rule read and
-    chose there, which must be the reference's where one is given."""
+def simulate(folder, deck, reference=None, operating=None):
+    """Runs one deck in its own folder. Returns the folder, what the rule read and chose
+    there and the deck's operating point, which must be the reference's and the whole
+    LNA's where they are given."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*.dat"):
+    for stale in [*folder.glob("*.dat"), *folder.glob("*.raw")]:
         stale.unlink()
     (folder / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
@@ -298,7 +362,44 @@ def simulate(folder, deck, reference=None):
     rule = read_rule(folder / "run.log")
     if reference is not None:
         check_rule(folder, rule, reference)
-    return folder, rule
+    point = read_operating(folder / "run.log")
+    if operating is not None:
+        check_operating(folder, point, operating)
+    return folder, rule, point
+
+
+def read_operating(path):
+    """vdd_core in volts and each stage's current in uA, as the deck printed them once."""
+    text = Path(path).read_text()
+    found = {}
+    for name in OPERATING:
+        printed = re.findall(rf"(?m)^\s*op_{name}\s*=\s*(\S+)\s*$", text)
+        if len(printed) != 1:
+            raise MeasureError(f"{path}: {len(printed)} lines of op_{name}, expected one")
+        try:
+            value = float(printed[0])
+        except ValueError:
+            raise MeasureError(f"{path}: op_{name} is {printed[0]}") from None
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{path}: op_{name} is {printed[0]}, not a positive figure")
+        found[name] = value
+    return found
+
+
+def check_operating(folder, point, reference):
+    """Stops where a deck's vdd_core is more than 2 mV or a stage's current more than 1%
+    from the whole LNA's, since its block would then be measured at another bias."""
+    differences = []
+    for name in OPERATING:
+        value, expected = point[name], reference[name]
+        if name == "vdd_core_v":
+            wrong = abs(value - expected) > VDD_CORE_MATCH_V
+        else:
+            wrong = abs(value - expected) > CURRENT_MATCH * abs(expected)
+        if wrong:
+            differences.append(f"{name} {value:.6g} against {expected:.6g}")
+    if differences:
+        raise MeasureError(f"{folder}: bias differs from the whole LNA's (this deck against the whole LNA): {', '.join(differences)}")
 
 
 def check_rule(folder, rule, reference):
@@ -357,20 +458,49 @@ def read_noise(path):
     return float(value)
 
 
-def measure_block(circuit, number, source, frequency, header, folder, reference):
-    folder, _ = simulate(folder, block_deck(circuit, number, source, frequency, header), reference)
-    out = f"v({BLOCKS[number].output})"
-    return Measured(
+def contribution_totals(vectors):
+    """Each generator's output noise density by the top-level element that holds it.
+    A device's total is the vector that its generators' names extend."""
+    densities = {name[len("onoise_"):]: value for name, value in vectors.items() if name.startswith("onoise_") and name != "onoise_spectrum"}
+    if "onoise_spectrum" not in vectors or not vectors["onoise_spectrum"] > 0:
+        raise MeasureError("no positive onoise_spectrum")
+    totals = {}
+    for name, value in densities.items():
+        if any(name.startswith(other + "_") for other in densities if other != name):
+            continue
+        element = name.split(".")[1] if "." in name else name
+        totals[element] = totals.get(element, 0.0) + value ** 2
+    summed = sum(totals.values())
+    if abs(summed / vectors["onoise_spectrum"] ** 2 - 1) > SUMMED_NOISE_MATCH:
+        raise MeasureError(f"device contributions add up to {summed:.4g} V^2/Hz against {vectors['onoise_spectrum'] ** 2:.4g}")
+    return totals, summed
+
+
+def others_share(path, own):
+    """Share of a deck's output noise power from generators outside the named elements."""
+    totals, summed = contribution_totals(read_summary(path))
+    if not any(name in totals for name in own):
+        raise MeasureError(f"{path}: no contribution of {' '.join(sorted(own))}")
+    return sum(value for name, value in totals.items() if name not in own) / summed
+
+
+def measure_block(circuit, number, source, frequency, header, folder, reference, operating):
+    folder, _, point = simulate(folder, block_deck(circuit, number, source, frequency, header), reference, operating)
+    block = BLOCKS[number]
+    out = f"v({block.output})"
+    measured = Measured(
         source=source,
         voc=complex(read_point(folder / "signal.dat", out)),
         output=complex(read_point(folder / "output.dat", out)),
         inoise=read_noise(folder / "noise.dat"),
+        others=others_share(folder / "contributions.raw", circuit.own(block)),
     )
+    return measured, point
 
 
-def measure_compression(circuit, number, source, frequency, levels, header, folder, reference):
+def measure_compression(circuit, number, source, frequency, levels, header, folder, reference, operating):
     """Available input power in dBm at each level, and the gain there against the first, in dB."""
-    folder, _ = simulate(folder, compression_deck(circuit, number, source, frequency, levels, header), reference)
+    folder, _, _ = simulate(folder, compression_deck(circuit, number, source, frequency, levels, header), reference, operating)
     table = read_table(folder / "compression.dat", ["time", "envelope", "source", "output"])
     first, step, count = levels
     power, gain = [], []
@@ -390,6 +520,6 @@ def measure_compression(circuit, number, source, frequency, levels, header, fold
 
 def measure_lna(circuit, frequency, header, folder):
     """Noise factor of the whole LNA from a 50 ohm port, and the rule's readings and
-    choice that every other deck must repeat."""
-    folder, rule = simulate(folder, lna_deck(circuit, frequency, header))
-    return 1 + read_noise(folder / "noise.dat") ** 2 / (4 * BOLTZMANN * T0 * PORT_OHM), rule
+    choice and the operating point that every other deck must repeat."""
+    folder, rule, point = simulate(folder, lna_deck(circuit, frequency, header))
+    return 1 + read_noise(folder / "noise.dat") ** 2 / (4 * BOLTZMANN * T0 * PORT_OHM), rule, point

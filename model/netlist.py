@@ -1,11 +1,14 @@
-from pathlib import Path
-
 from measure.netlist import Subcircuit, read_subcircuits  # noqa: F401
 from measure.post import MeasureError
 
 # nets that carry no signal, so a wiring capacitance to one of them stays
-# on the near side of a cut
+# on the near side of a cut; a stage's meter node is a supply net too
 QUIET = {"0", "vss", "vdd", "vdd_sw", "vdd_core", "supply"}
+METER = "vmeter_"
+
+
+def quiet(net):
+    return net in QUIET or any(net.startswith(supply + "_") for supply in ("vdd_sw", "vdd_core"))
 
 
 def nodes(fields):
@@ -51,20 +54,35 @@ def flatten(elements, subcircuits, names):
     return result
 
 
-def wiring(extracted, core, schematic_nets):
-    """Capacitors of the extracted core on the schematic's nets. A net that the schematic
-    lacks (an inner piece of a resistor, a floating shape) is taken as vss."""
-    capacitors = []
-    for fields in extracted.elements:
-        if fields[0][0] != "c":
-            continue
-        ends = [net if net in schematic_nets else "vss" for net in nodes(fields)]
-        if ends[0] == ends[1]:
-            continue
-        capacitors.append(["cw_" + fields[0][1:], *ends, fields[3]])
-    if not capacitors:
-        raise MeasureError(f"no wiring capacitance in the extracted {core}")
-    return capacitors
+def marked_wiring(core):
+    """The extracted core with its capacitors named as wiring, so that a cut can tell
+    them from devices."""
+    elements = [["cw_" + fields[0][1:], *fields[1:]] if fields[0][0] == "c" else fields for fields in core.elements]
+    if not any(fields[0].startswith("cw_") for fields in elements):
+        raise MeasureError(f"no wiring capacitance in the extracted {core.name}")
+    return Subcircuit(core.name, core.ports, elements)
+
+
+def metered(elements, stages, supply):
+    """Each stage's elements on the supply net fed through the stage's own zero-volt
+    meter, so that a deck can print the stage's current."""
+    result = [list(fields) for fields in elements]
+    where = {fields[0]: number for number, fields in enumerate(result)}
+    for stage, names in stages.items():
+        node = f"{supply[stage]}_{stage}"
+        fed = 0
+        for name in names:
+            if name not in where:
+                raise MeasureError(f"meter of {stage}: no element {name}")
+            fields = result[where[name]]
+            terminals = nodes(fields)
+            if supply[stage] in terminals:
+                result[where[name]] = with_nodes(fields, [node if net == supply[stage] else net for net in terminals])
+                fed += 1
+        if not fed:
+            raise MeasureError(f"meter of {stage}: no element on {supply[stage]}")
+        result.append([METER + stage, supply[stage], node, "0"])
+    return result
 
 
 def cut(elements, net, far):
@@ -75,7 +93,7 @@ def cut(elements, net, far):
     for fields in elements:
         if fields[0] in far:
             far_nets.update(nodes(fields))
-    far_nets -= QUIET | {net}
+    far_nets = {other for other in far_nets if other != net and not quiet(other)}
     missing = set(far) - {fields[0] for fields in elements}
     if missing:
         raise MeasureError(f"cut at {net}: no element {' '.join(sorted(missing))}")

@@ -18,20 +18,20 @@ EXTRA_STEPS = 3
 COMPRESSING = ("sbi1", "cherry_hooper", "follower")
 
 
-def at_frequency(circuit, frequency, header, folder, temperature, reference):
-    chain = stages(circuit, frequency, header, folder, temperature, reference)
+def at_frequency(circuit, frequency, header, folder, temperature, reference, operating):
+    chain = stages(circuit, frequency, header, folder, temperature, reference, operating)
     curves, before = {}, 0.0
-    for number, (stage, measured) in enumerate(chain):
+    for number, (stage, measured, _) in enumerate(chain):
         if stage.name in COMPRESSING:
             levels = (LEVELS[0] + before, LEVELS[1], LEVELS[2] + EXTRA_STEPS)
             power, compression = benches.measure_compression(
-                circuit, number, measured.source, frequency, levels, header, folder / f"{stage.name}_compression", reference
+                circuit, number, measured.source, frequency, levels, header, folder / f"{stage.name}_compression", reference, operating
             )
             curves[stage.name] = (power, compression)
             stage.iip3_w = cascade.intercept_from_compression(power, compression)
         before += cascade.db(stage.gain)
 
-    only = [stage for stage, _ in chain]
+    only = [stage for stage, _, _ in chain]
     pin = LEVELS[0] + LEVELS[1] * np.arange(LEVELS[2])
     gain = np.array([cascade.compressed_gain_db(only, curves, level) for level in pin])
     load = mismatch_db(chain[-1][1].output)
@@ -53,7 +53,7 @@ def sweep(folder, header, cells, temperature, frequencies):
     circuit = benches.Circuit(Path.cwd(), cells)
 
     # the whole lna sets the readings, class, code and knob that every block deck must repeat
-    _, rule = benches.measure_lna(circuit, CENTER, header, folder / "lna")
+    _, rule, operating = benches.measure_lna(circuit, CENTER, header, folder / "lna")
     figures, curve = rule_figures(rule), []
     lines = [
         f"tester readings {rule.tester_i0_ua} and {rule.tester_i16_ua} uA, class {rule.cal_class},"
@@ -63,7 +63,7 @@ def sweep(folder, header, cells, temperature, frequencies):
     lines.append(f"{'frequency_ghz':>14} {'s21_db':>8} {'nf_db':>8} {'ip1db_dbm':>10} {'iip3_dbm':>9}")
     for frequency in frequencies:
         tag = f"f{frequency / 1e6:.0f}"
-        values, pin, gain = at_frequency(circuit, frequency, header, folder / tag, temperature, rule)
+        values, pin, gain = at_frequency(circuit, frequency, header, folder / tag, temperature, rule, operating)
         figures.update({f"{tag}_{name}": value for name, value in values.items()})
         lines.append(f"{frequency / 1e9:>14.2f} {values['s21_db']:>8.2f} {values['nf_db']:>8.2f} {values['ip1db_dbm']:>10.2f} {values['iip3_dbm']:>9.2f}")
         if frequency == CENTER:

@@ -92,11 +92,9 @@ def test_command_without_its_run_fails():
 # netlist
 
 def core_elements():
-    subcircuits = netlist.read_subcircuits([CASES / "model_wrappers.spice", CASES / "model_core.spice"])
-    extracted = netlist.read_subcircuits([CASES / "model_core_extracted.spice"])["lna_core"]
-    core = subcircuits["lna_core"]
-    nets = set(core.ports) | {"n1"}
-    core.elements += netlist.wiring(extracted, "lna_core", nets)
+    subcircuits = netlist.read_subcircuits([CASES / "model_wrappers.spice"])
+    core = netlist.read_subcircuits([CASES / "model_core_extracted.spice"])["lna_core"]
+    subcircuits["lna_core"] = netlist.marked_wiring(core)
     top = [["xfix", *benches.FIXTURE_NETS, "lna_fixture"]]
     return netlist.flatten(top, subcircuits, {"lna_fixture", "bosinvlna", "lna_core"})
 
@@ -107,12 +105,12 @@ def by_name(elements):
 
 def test_flatten_maps_ports_and_keeps_inner_nets():
     elements = by_name(core_elements())
-    assert elements["xsbi1"][1:4] == ["in", "n1", "in"]
-    assert elements["xrf2"][1:3] == ["n_out", "sum"]
+    assert elements["x6"][1:4] == ["n1", "in", "0"]
+    assert elements["x7"][1:3] == ["n_out", "sum"]
     assert elements["xin"][1:4] == ["port_in", "rf_in", "0"]
-    # fb1 is tied to in, so that capacitance vanishes, and a net of the extraction only goes to vss
+    # fb1 is tied to in, so that capacitance vanishes, and a net of the extraction keeps its name
     assert "cw_w0" not in elements
-    assert elements["cw_w4"][1:3] == ["n1", "0"]
+    assert elements["cw_w4"][1:3] == ["n1", "net_0_7"]
 
 
 def test_rail_and_gain_switch_stay_whole_on_the_trim_nets():
@@ -131,11 +129,11 @@ def test_fixture_nets_follow_the_fixture_ports():
 
 
 def test_cut_moves_far_elements_and_their_wiring():
-    elements, far = netlist.cut(core_elements(), "n1", ("xinv",))
+    elements, far = netlist.cut(core_elements(), "n1", ("x2", "x3"))
     elements = by_name(elements)
     assert far == "n1_far"
-    assert elements["xinv"][1] == "n1_far"
-    assert elements["xsbi1"][2] == "n1"
+    assert elements["x2"][2] == "n1_far" and elements["x3"][2] == "n1_far"
+    assert elements["x0"][1] == "n1" and elements["x6"][1] == "n1"
     assert elements["cw_w2"][1:3] == ["n1_far", "sum"]
     assert elements["cw_w1"][1:3] == ["in", "n1"]
     assert elements["cw_w3"][1:3] == ["n1", "vdd_core"]
@@ -146,16 +144,46 @@ def test_cut_at_an_unknown_element_fails():
         netlist.cut(core_elements(), "n1", ("xnothing",))
 
 
-def test_circuit_takes_schematic_devices_and_extracted_wiring():
+def test_circuit_takes_the_devices_and_wiring_of_the_extracted_core():
     circuit = benches.Circuit(ROOT, CASES / "model_core_extracted.spice")
     elements = by_name(circuit.elements)
-    assert "xsbi1" in elements and "x0" not in elements
+    assert "xsbi1" not in elements and "x0" in elements
     assert elements["cw_w5"][1:3] == ["in", "sum"]
+    assert circuit.groups == {"sbi1": ["x0", "x1"], "inv": ["x2", "x3"], "sbi2": ["x4", "x5"], "rf1": ["x6"], "rf2": ["x7"]}
+
+
+def test_each_stage_is_fed_through_its_own_meter():
+    elements = by_name(benches.Circuit(ROOT, CASES / "model_core_extracted.spice").elements)
+    assert elements["x0"][1:5] == ["n1", "in", "vdd_core_sbi1", "vdd_core_sbi1"]
+    assert elements["x1"][1:5] == ["0", "in", "n1", "0"]
+    assert elements["x2"][1:5] == ["vdd_core_inv", "n1", "sum", "vdd_core_inv"]
+    assert elements["x4"][3] == "vdd_core_sbi2"
+    assert elements["x8"][1:3] == ["vdd_core", "0"]
+    assert elements["xsf"][3] == "vdd_sw_follower"
+    for stage, supply in benches.STAGE_SUPPLY.items():
+        assert elements[f"vmeter_{stage}"][1:] == [supply, f"{supply}_{stage}", "0"]
+
+
+def test_cut_at_the_core_input_takes_sbi1_and_rf1():
+    circuit = benches.Circuit(ROOT, CASES / "model_core_extracted.spice")
+    assert circuit.far(benches.BLOCKS[0]) == ("x0", "x1", "x6")
+    elements, far = netlist.cut(circuit.elements, "in", circuit.far(benches.BLOCKS[0]))
+    elements = by_name(elements)
+    assert elements["x6"][1:3] == ["n1", "in_far"]
+    assert elements["x0"][2] == "in_far" and elements["x1"][2] == "in_far"
+    assert elements["cw_w1"][1:3] == ["in_far", "n1"]
+    assert elements["cw_w5"][1:3] == ["in", "sum"]
+    assert elements["xcin"][1:3] == ["rf_in", "in"]
+
+
+def test_schematic_core_fails():
+    with pytest.raises(MeasureError, match="not the drawn core"):
+        benches.Circuit(ROOT, CASES / "model_core.spice")
 
 
 def test_circuit_without_extracted_capacitance_fails():
-    with pytest.raises(MeasureError):
-        benches.Circuit(ROOT, CASES / "model_core.spice")
+    with pytest.raises(MeasureError, match="wiring"):
+        benches.Circuit(ROOT, CASES / "model_core_no_wiring.spice")
 
 
 def test_fixture_without_its_trim_pins_fails():
@@ -254,8 +282,11 @@ def test_every_deck_carries_the_rule():
         assert "vsup supply 0 {vdd}" in deck.splitlines() and "vpd pd_drive 0 0" in deck.splitlines()
         assert "vsupply" not in deck
         assert "set num_threads=1" in deck.splitlines()
-    call = [line.split() for line in decks[-1].splitlines() if line.startswith("xfix ")]
-    assert len(call) == 1 and len(call[0]) == len(fixture.ports) + 2
+    # the whole lna runs the block decks' elements, uncut
+    lines = decks[-1].splitlines()
+    assert not any(line.startswith("xfix ") for line in lines)
+    assert all(" ".join(fields) in lines for fields in circuit.elements)
+    assert not any(line.startswith("rtie_") for line in lines)
 
 
 def test_block_decks_cut_and_drive_only_after_the_rule():
@@ -299,6 +330,8 @@ def rule_deck():
         "op",
         "let supply_ua = -i(vsup) * 1e6",
         f"wrdata pins.dat {pins} supply_ua",
+        # a stand-in operating point, as the model's decks print theirs
+        *(f'echo "op_{name} = 1"' for name in benches.OPERATING),
         ".endc",
         ".end",
     ]
@@ -306,7 +339,7 @@ def rule_deck():
 
 
 def test_deck_reads_the_whole_load_and_runs_at_the_code_of_the_rule(tmp_path):
-    folder, rule = benches.simulate(tmp_path, rule_deck())
+    folder, rule, _ = benches.simulate(tmp_path, rule_deck())
     assert rule.tester_i0_ua == pytest.approx(606, abs=0.01)
     assert rule.tester_i16_ua == pytest.approx(396, abs=0.01)
     assert (rule.cal_class, rule.cal_code, rule.cal_knob) == (3, 22, 2)
@@ -317,8 +350,73 @@ def test_deck_reads_the_whole_load_and_runs_at_the_code_of_the_rule(tmp_path):
 
 
 def test_deck_with_the_same_rule_runs_and_another_stops(tmp_path):
-    _, rule = benches.simulate(tmp_path / "first", rule_deck())
+    _, rule, _ = benches.simulate(tmp_path / "first", rule_deck())
     benches.simulate(tmp_path / "same", rule_deck(), reference=rule)
     other = benches.Rule(rule.tester_i0_ua, rule.tester_i16_ua, rule.cal_class, rule.cal_code, 1)
     with pytest.raises(MeasureError, match="cal_knob"):
         benches.simulate(tmp_path / "other", rule_deck(), reference=other)
+
+
+# operating point of each deck
+
+OPERATING = {"vdd_core_v": 1.03696, "sbi1_ua": 148.669, "inv_ua": 128.659, "sbi2_ua": 99.6537, "follower_ua": 199.943}
+
+
+def test_operating_point_is_read():
+    assert benches.read_operating(CASES / "model_operating.log") == OPERATING
+
+
+@pytest.mark.parametrize("name", ["model_operating_missing.log", "model_operating_twice.log", "model_operating_nan.log", "model_rule.log"])
+def test_missing_or_garbled_operating_point_fails(name):
+    with pytest.raises(MeasureError):
+        benches.read_operating(CASES / name)
+
+
+def test_bias_within_2_mv_and_1_percent_passes():
+    near = {**OPERATING, "vdd_core_v": OPERATING["vdd_core_v"] + 1.9e-3, "inv_ua": OPERATING["inv_ua"] * 1.009}
+    benches.check_operating("deck", near, OPERATING)
+    benches.check_operating("deck", OPERATING, near)
+
+
+@pytest.mark.parametrize(
+    "name, value",
+    [("vdd_core_v", 1.03696 + 2.1e-3), ("vdd_core_v", 1.03696 - 2.1e-3), ("sbi1_ua", 148.669 * 1.011), ("follower_ua", 199.943 * 0.989)],
+)
+def test_bias_that_differs_in_either_order_stops(name, value):
+    other = {**OPERATING, name: value}
+    for deck, reference in ((other, OPERATING), (OPERATING, other)):
+        with pytest.raises(MeasureError, match=name):
+            benches.check_operating("deck", deck, reference)
+
+
+# noise of the other blocks
+
+def test_each_element_counts_its_own_total_once():
+    from measure.noise import read_summary
+
+    totals, summed = benches.contribution_totals(read_summary(CASES / "model_contributions.raw"))
+    assert totals == pytest.approx({"x0": 25e-18, "xin": 9e-18, "rgrid": 1e-18})
+    assert summed == pytest.approx(35e-18)
+
+
+def test_share_of_the_other_blocks():
+    assert benches.others_share(CASES / "model_contributions.raw", {"x0"}) == pytest.approx(10 / 35)
+    assert benches.others_share(CASES / "model_contributions.raw", {"xin", "rgrid"}) == pytest.approx(25 / 35)
+
+
+@pytest.mark.parametrize("name", ["model_contributions_unsummed.raw", "model_noise.dat", "model_noise_missing.dat"])
+def test_contributions_that_do_not_add_up_or_are_missing_fail(name):
+    with pytest.raises(MeasureError):
+        benches.others_share(CASES / name, {"x0"})
+
+
+def test_block_without_a_contribution_fails():
+    with pytest.raises(MeasureError):
+        benches.others_share(CASES / "model_contributions.raw", {"xsf"})
+
+
+def test_silencing_the_others_lowers_the_noise_factor_by_their_share():
+    measured = benches.Measured(source=complex(1000), voc=complex(1), output=complex(400), inoise=2e-9, others=0.25)
+    excess = 4e-18 / (4 * benches.BOLTZMANN * 290 * 1000)
+    assert measured.noise == pytest.approx(1 + excess)
+    assert measured.own_noise == pytest.approx(1 + 0.75 * excess)

@@ -197,7 +197,7 @@ Revision for corner-robust gain
      - serious
      - The input resistance was raised to about 1.4 kohm, not 2 kohm, and the network was
        fitted at tt. S11 is -25.2, -14.5 and -14.6 dB at tt, ss_cold and ff_hot (signoff
-       run), and -17.0 dB or better at every crossing.
+       run), and -16.97 dB or better at every crossing (ss_cold_pbcs the highest).
      - row s11_band; ``make crossings`` at cap bcs and wcs
    * - R14
      - The passive means may still leave ss_cold short, because the current near two stacked
@@ -269,8 +269,11 @@ hand-set code, which is not a row.
      - serious
      - Rs has left the core. The rail ladder is schematic and each of its segments is one
        device, so a drawing of lna_rail must keep one piece a segment or write its pieces
-       in the schematic.
-     - LVS of lna_core (9 devices, signoff/lna_core.toml); the core current on the
+       in the schematic. The model's block benches now take the devices of the extracted
+       core from the simulated netlist, so they and every other bench run the drawn
+       devices, and a schematic that differs from the drawing is left to LVS (planted fault
+       tests/faults/short_feedback.patch, Rf1 written 5 um long, fails LVS of lna_core).
+     - LVS of lna_core and its two faults (signoff/lna_core.toml); the core current on the
        schematic and on the extraction in doc/datasheet.rst
    * - R20
      - One Via1 cut carried the whole core current, 104% of its limit at tt.
@@ -300,16 +303,24 @@ hand-set code, which is not a row.
      - model_nf agrees by construction, because the Friis cascade with available gains at
        the true source impedances is exact for linear blocks.
      - serious
-     - Open. The model bench runs at the five corners on the rule's code; describing the
-       row as a decomposition check and silencing the other blocks' noise follow.
-     - row model_nf at the five corners
+     - Confirmed and kept as a decomposition check. doc/model.rst and the README describe
+       the row so. The block benches run the devices of the extracted core (R19), and each
+       prints the share of its output noise from generators outside its block, at most
+       0.17% at the five corners (``signoff sim`` of the model bench), beside a cascade with
+       that share silenced. nf_error_db is 0.000 to 0.019 dB there, against 0.23 to 0.36 dB
+       when the block benches ran the schematic devices. The planted fault
+       tests/faults/noiseless_transformer.patch writes the input transformer's windings
+       noiseless and moves nf_error_db to 0.63 dB at tt, which no other row sees.
+     - row model_nf at the five corners; fault noiseless_transformer
    * - R24
      - A code set once goes stale when the temperature or the supply moves.
      - serious
-     - The rule reads the table by temperature and supply step. The runs at the
-       neighbouring steps and the transient across the 01111 to 10000 carry are not made
-       yet.
-     - listed in signoff/pending
+     - The rule reads the table by temperature and supply step. ``make crossings`` runs the
+       rule on the 45 corner dies at every step edge passed by the reading errors, so each
+       point runs the code of the neighbouring step (records/crossings.txt), and ``make
+       codestep`` steps the code across the 01111 to 10000 carry during a tone at the five
+       corners (records/codestep.txt).
+     - ``make crossings``; ``make codestep``
    * - R25
      - A search on the exact operating condition is an oracle that no chip has.
      - blocker
@@ -331,17 +342,24 @@ hand-set code, which is not a row.
      - A search that re-parses the deck could draw a new mismatch sample at each step.
      - serious
      - The pins are driven by voltage sources and moved with alter and op, and temperature
-       with option temp, with no reset. The same-sample run from code 0 and from code 31 is
-       not made yet.
-     - listed in signoff/pending
+       with option temp, with no reset. The rail register powers up at cal_start_code.
+       ``make same_sample`` runs the sparam bench on mismatch seeds 1 and 2 at tt and
+       ss_cold, once from code 0 and once from code 31. All 23 printed figures agree to the
+       digit for every seed, and 19 of them differ from the run without mismatch, so each
+       seed is one die through the rule (records/same_sample.txt).
+     - ``make same_sample``; tests/test_rule.py
    * - R28
      - One block alone on lna_rail carries only its own current, so its block bench sits at
        another vdd_core and may land on another code.
      - serious
-     - Partly. Every deck of the model bench applies the rule and the bench stops when any
-       deck lands on another bin or code than the whole LNA. The block benches carrying the
-       whole core on the rail follow.
-     - bench model
+     - Every deck of the model bench is the whole LNA with its core and follower on lna_rail,
+       cut only at the signal ports, and applies the rule on the whole LNA before it cuts.
+       Each stage takes its supply through its own 0 V source, and the bench prints
+       vdd_core and the SBI1, INV, SBI2 and follower currents of every deck beside the whole
+       LNA's. It stops when a deck lands on another reading, class, code or knob, or lies
+       more than 2 mV or 1% away. The largest differences at the five corners are 0.01 mV
+       and 0.30% (INV at ff_cold, ``signoff sim`` of the model bench).
+     - bench model; tests/test_model.py
    * - R29
      - A switch at a self-biased node has too little overdrive at ss, 1.14 V and -40 C.
      - serious

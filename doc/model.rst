@@ -2,12 +2,20 @@ Cascade model
 =============
 
 The model (model/) describes bosinvlna as five blocks in signal order: the input network,
-SBI1, the Cherry-Hooper stage (INV and SBI2 with Rf2), the follower and the output network.
-Each block is characterised at the output impedance of the block before it, and the blocks
-are combined by the Friis formula. The model bench holds the cascade noise figure at 2.44 GHz
-to the noise figure of the whole LNA on the extracted core, at every corner (row model_nf,
-at most 0.5 dB). Every deck of the model runs at the rail code that the calibration rule
-gives at its corner, as the transistor benches do.
+SBI1, the Cherry-Hooper stage (INV and SBI2 with Rf2 and the knob), the follower and the
+output network. Each block is characterised at the output impedance of the block before it,
+and the blocks are combined by the Friis formula. The model bench holds the cascade noise
+figure at 2.44 GHz to the noise figure of the whole LNA on the extracted core, at every corner
+(row model_nf, at most 0.5 dB). Every deck of the model runs at the rail code and knob that
+the calibration rule gives at its corner, as the transistor benches do.
+
+The Friis formula with available gains at the true source impedances is exact for linear
+two-ports that meet only at their ports, and the block benches are cut from the same circuit
+as the whole LNA. Row model_nf is therefore a check of the decomposition into blocks, not an
+independent prediction of the noise figure. It fails when a block deck measures other devices,
+another bias or another setting than the whole LNA, when a path joins two blocks other than at
+a cut, or when a network is not the passive attenuator that the model takes it for. The
+noise figure itself is judged by the noise bench.
 
 Equations
 ---------
@@ -36,6 +44,10 @@ Zs_k, which is the output impedance of block k - 1 (50 ohm for the input network
      - amplitude gain 1 - P / IIP3_k, fitted where the block compresses by 0.02 to 0.6 dB
    * - Cascade compression
      - each block adds its gain and its compression at the power that reaches it
+   * - Noise of the other blocks
+     - share = sum of vo_j^2 over generators j outside the block / vo^2, from ``.noise``
+   * - Noise factor with the other blocks silenced
+     - F_k = 1 + (1 - share) vn^2 / (4 k T0 Re(Zs_k))
 
 Both transformers, their tuning capacitors, the coupling capacitors and the mixer load are
 passive at the corner temperature, so the networks take their noise from their loss alone.
@@ -50,17 +62,24 @@ blocks it simulates in ``cell``. It runs at the corner that signoff gives it, th
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and writes every deck and result in its own run folder.
 No result is shared with another bench and nothing is cached.
 
-Every block bench is the whole LNA with its fixture, flattened down to the core and cut at the
-two ends of the block under test. The rail (lna_rail) and the knob (lna_gain_switch)
-stay whole and are taken from $SIGNOFF_NETLIST, like the header, the follower and both
-networks. The knob lies across Rf2 between n_out and sum, so it belongs to the
-Cherry-Hooper block, and the rail feeds the core through vdd_core. The far side of a cut is
-renamed and keeps its DC level through a 10 Mohm noiseless resistor, so every device carries
-its own bias current. The block is driven at its input by a noiseless source of the impedance measured in the bench
+Every deck of the model is the whole LNA with its fixture, flattened down to the devices of
+the extracted core that $SIGNOFF_NETLIST holds, with every wiring capacitance and floating
+net of the extraction. The block decks and the whole-LNA deck therefore run the same devices
+as every other bench, and a schematic core that no longer matches the drawing is left to LVS.
+The model stops when lna_core in $SIGNOFF_NETLIST calls a cell other than a kit device,
+because it is then not the drawn core. The rail (lna_rail), the knob (lna_gain_switch), the
+header, the follower and both networks stay whole. The core's devices are put in groups by
+the nets on their terminals, as in the noise bench: SBI1, INV and SBI2 by the net on the gate
+(in, n1 and sum), Rf1 and Rf2 by their ends.
+
+A block deck cuts the LNA at the two ends of the block under test. The far side of a cut is
+renamed and keeps its DC level through a 10 Mohm noiseless resistor. A wiring capacitance
+from a cut net goes to the far side when its other net is a signal net of a far element. The
+block is driven at its input by a noiseless source of the impedance measured in the deck
 before it, realised at the one frequency by a resistor and an inductor or capacitor. Its
 output is left open. One AC run gives Voc, a second with an AC current into the output gives
-Zout, and ``.noise`` gives vn. The blocks are measured in order because each source is the
-output impedance of the bench before.
+Zout, and ``.noise`` gives vn with the contribution of every generator. The blocks are measured
+in order because each source is the output impedance of the deck before.
 
 .. list-table::
    :header-rows: 1
@@ -68,15 +87,15 @@ output impedance of the bench before.
    * - Block
      - From
      - To
-     - Cut before the far elements
+     - Far elements of the cut at its output
    * - Input network
      - 50 ohm port
      - in (SBI1 gate)
-     - xsbi1
+     - SBI1 and Rf1
    * - SBI1
      - in
      - n1 (SBI1 output)
-     - xinv
+     - INV
    * - Cherry-Hooper
      - n1
      - n_out (SBI2 output)
@@ -90,24 +109,46 @@ output impedance of the bench before.
      - 50 ohm port, open
      -
 
-The core's devices in the block benches are those of its schematic (netlist/lna_core.spice,
-lna_sbi and lna_inv), because the extracted core cannot be cut between SBI1 and INV. The core
-holds no rail resistor of its own, and its supply pin is vdd_core. Every wiring capacitance of
-the extracted core is added to it from $SIGNOFF_NETLIST. A capacitance to a net that the
-schematic lacks (a piece of a resistor or a floating shape) is taken to vss, and a capacitance
-from a cut net goes to the far side when its other net is a signal net of a far element. The
-reference is the whole LNA with the extracted core, run by the model bench itself as the
-noise bench runs it.
+Bias
+----
 
-A schematic that no longer matches the drawn core therefore moves the model and not the
-reference. The planted fault tests/faults/short_feedback.patch writes Rf1 5 um long instead of
-50 um in the schematic. On a copy of the tree with the patch applied, ``signoff sim`` of the
-model bench at tt gave 4.58 dB in model_nf, with SBI1 down from 11.7 to 2.9 dB of gain.
+Each of SBI1, INV and SBI2 takes vdd_core through its own 0 V source, and the follower with its
+divider takes vdd_sw through another, so that every deck prints vdd_core and the four stage
+currents at its operating point (op_vdd_core_v, op_sbi1_ua, op_inv_ua, op_sbi2_ua,
+op_follower_ua). The whole-LNA deck runs first. The bench prints its figures as lna_* and each
+block deck's as BLOCK_*, and it stops with an error that names the deck and each value when a
+block deck or a compression deck lies more than 2 mV in vdd_core or 1% in a stage current from
+the whole LNA. The differences stay small because a cut opens only signal nets and every
+stage stays on the shared rail. The largest is in INV when its gate is on the far side of a
+cut, because the tie carries the gate current of the far devices.
+
+Noise of the other blocks
+-------------------------
+
+Every other block stays in a block deck, so its generators stay live. The bench prints, for
+each block, the share of the deck's output noise power that comes from generators outside it
+(BLOCK_others_noise_share), from the contributions of ``.noise``. A generator belongs to the
+block whose elements hold it: the input network with Cin, SBI1 with Rf1, the Cherry-Hooper
+stage with Rf2 and the knob, the follower with Cc, and the output network with Cout and the
+mixer load. The header, the rail, the decap, the grid and the pin drivers belong to no block.
+The bench stops when the contributions do not add up to the total within 1%. It also prints
+the cascade with the other blocks' share taken out of every active block
+(nf_silenced_cascade_db). Row model_nf keeps the figures with every generator live.
+
+Planted fault
+-------------
+
+tests/faults/noiseless_transformer.patch writes both winding resistors of the input
+transformer noiseless, as a port resistor is written. The network keeps its loss but loses its
+noise in the transistor figure, while the model keeps the noise of a passive network for that
+loss, so no row but model_nf can see it. On a copy of the tree with the patch applied,
+``signoff sim`` of the model bench gave 0.63 dB in nf_error_db at tt (whole LNA 3.58 dB) and
+0.55 dB at ss_hot.
 
 Rail code and knob
 ------------------
 
-The rail resistance between vdd_sw and vdd_core is set by five trim pins, and two more pins
+The rail resistance between vdd_sw and vdd_core is set by five trim pins, and three more pins
 set the Cherry-Hooper knob. Benches share no results, so every deck that the model writes
 finds its own setting. Each deck includes bench/calibration.inc and bench/trim.inc ahead of
 its own ``.control`` block, feeds the fixture from ``vsup`` on node supply and ``vpd`` on
@@ -131,7 +172,7 @@ The whole-LNA deck runs first, and its readings and choice are printed as figure
    * - cal_code
      - rail code on trim0 to trim4, 0 to 31
    * - cal_knob
-     - knob setting on knob0 and knob1, 0 to 3
+     - knob setting on knob0 to knob2, 0 to 7
 
 Each block deck and compression deck must print the same readings, to their printed digits,
 and the same class, code and knob. The bench stops with an error that names the deck and
@@ -140,9 +181,9 @@ each differing value instead of combining blocks measured at different settings.
 Figures
 -------
 
-From ``signoff run signoff/bosinvlna.toml`` at the five corners, each deck on the class,
-code and knob that the rule gives. Gains are available gains and noise figures are at each block's own source
-impedance.
+From ``signoff sim signoff/bosinvlna.toml model`` at the five corners (lna_core extracted, the
+other blocks schematic), each deck on the class, code and knob that the rule gives. Gains are
+available gains and noise figures are at each block's own source impedance.
 
 .. list-table::
    :header-rows: 1
@@ -176,87 +217,169 @@ impedance.
      - 650
      - ohm
    * - SBI1 gain
-     - 9.89
-     - 8.27
-     - 8.58
-     - 11.94
-     - 10.85
+     - 10.89
+     - 9.08
+     - 9.35
+     - 13.25
+     - 11.96
      - dB
    * - SBI1 noise figure
-     - 1.94
-     - 2.02
-     - 2.70
-     - 1.17
-     - 1.44
+     - 1.84
+     - 1.92
+     - 2.58
+     - 1.09
+     - 1.38
      - dB
    * - Cherry-Hooper gain
-     - 2.52
-     - 2.86
+     - 2.73
      - 3.41
-     - 1.41
-     - 1.41
+     - 3.91
+     - 1.17
+     - 1.35
      - dB
    * - Cherry-Hooper noise figure
-     - 7.42
-     - 7.03
-     - 8.22
-     - 6.34
-     - 7.09
+     - 7.52
+     - 6.96
+     - 8.18
+     - 6.66
+     - 7.35
      - dB
    * - Follower gain
-     - 0.50
-     - -0.65
-     - -1.06
-     - -1.05
-     - 0.64
+     - 0.54
+     - -0.49
+     - -0.92
+     - -1.22
+     - 0.59
      - dB
    * - Follower noise figure
-     - 2.68
-     - 2.90
-     - 4.15
-     - 2.67
-     - 2.10
+     - 2.66
+     - 2.82
+     - 4.08
+     - 2.75
+     - 2.11
      - dB
    * - Output network gain
      - -1.66
      - -1.67
      - -1.66
      - -1.72
-     - -1.59
+     - -1.60
      - dB
-   * - S21 into 50 ohm at 2.44 GHz
-     - 8.93
-     - 6.50
-     - 7.00
-     - 8.20
-     - 9.05
+   * - S21 at 2.44 GHz, cascade
+     - 10.16
+     - 8.03
+     - 8.41
+     - 9.10
+     - 10.04
+     - dB
+   * - S21 at 2.44 GHz, whole LNA
+     - 10.33
+     - 8.06
+     - 8.46
+     - 9.34
+     - 10.25
      - dB
    * - Cascade noise figure
-     - 4.51
-     - 4.81
-     - 5.83
-     - 3.12
-     - 3.67
+     - 4.213
+     - 4.450
+     - 5.479
+     - 2.906
+     - 3.447
      - dB
-   * - Whole LNA noise figure, extracted
-     - 4.20
-     - 4.45
-     - 5.48
-     - 2.89
-     - 3.43
+   * - Cascade noise figure, other blocks silenced
+     - 4.212
+     - 4.449
+     - 5.478
+     - 2.905
+     - 3.445
+     - dB
+   * - Whole LNA noise figure
+     - 4.202
+     - 4.450
+     - 5.478
+     - 2.887
+     - 3.434
      - dB
    * - nf_error_db (row model_nf, at most 0.5)
-     - 0.31
-     - 0.36
-     - 0.36
-     - 0.23
-     - 0.24
+     - 0.011
+     - 0.000
+     - 0.002
+     - 0.019
+     - 0.014
      - dB
 
-The model reads high at every corner, by 0.23 to 0.36 dB. The Cherry-Hooper block follows the
-knob: its available gain is 2.5 dB at tt on knob 2 and 1.4 dB at ff_cold and ss_cold_hv on
-knobs 7 and 3, and SBI1 carries more of the gain there. The model's S21 at 2.44 GHz is
-8.93 dB at tt against 10.33 dB for the whole LNA (sparam bench, same run); no row judges it.
+The whole-LNA figures equal those of the noise and sparam benches at 2.44 GHz (4.20 dB and
+10.33 dB at tt). The cascade agrees in noise to 0.02 dB, and no generator outside a block adds
+more than 0.17% of the noise power of its deck. The cascade S21 reads 0.04 to 0.24 dB low. In
+a diagnostic run of the model code at tt, not kept as a bench, the three wiring capacitances
+of the extraction that join blocks other than at a cut (in to sum 0.49 fF, n1 to n_out
+0.06 fF, in to n_out 2 aF) were taken out of every deck, and the difference fell from
+-0.17 to -0.04 dB. The capacitance from the summing node to the input gate line is a path
+around two stages that no cut can place in one block.
+
+The bias of the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of the whole LNA
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ss_cold_hv
+     - Unit
+   * - vdd_core
+     - 1.0370
+     - 1.1133
+     - 1.0532
+     - 1.0670
+     - 1.1798
+     - V
+   * - SBI1 current
+     - 148.7
+     - 79.4
+     - 122.1
+     - 237.3
+     - 132.2
+     - uA
+   * - INV current
+     - 128.7
+     - 68.8
+     - 105.6
+     - 205.3
+     - 114.5
+     - uA
+   * - SBI2 current
+     - 99.7
+     - 53.8
+     - 81.8
+     - 159.0
+     - 89.2
+     - uA
+   * - Follower current, divider included
+     - 199.9
+     - 174.4
+     - 193.7
+     - 203.7
+     - 175.9
+     - uA
+   * - Largest vdd_core difference of a block deck
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.010
+     - 0.000
+     - mV
+   * - Largest stage current difference of a block deck
+     - 0.15
+     - 0.05
+     - 0.06
+     - 0.30
+     - 0.05
+     - %
+
+===== max share 0.0016674
 
 Records
 -------

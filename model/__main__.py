@@ -42,8 +42,9 @@ def rule_figures(rule):
 
 def run(folder, header, cells, temperature, frequency=FREQUENCY):
     circuit = benches.Circuit(Path.cwd(), cells)
-    noise, rule, operating = benches.measure_lna(circuit, frequency, header, folder / "lna")
-    lna = cascade.db(noise)
+    whole = benches.measure_lna(circuit, frequency, header, folder / "lna")
+    rule, operating = whole.rule, whole.operating
+    lna = cascade.db(whole.noise)
     chain = stages(circuit, frequency, header, folder, temperature, rule, operating)
     model = cascade.db(cascade.friis([stage for stage, _, _ in chain]))
 
@@ -63,6 +64,8 @@ def run(folder, header, cells, temperature, frequency=FREQUENCY):
         figures.update({f"{stage.name}_{name}": value for name, value in point.items()})
     figures["gain_db"] = cascade.db(cascade.gain([stage for stage, _, _ in chain]))
     figures["s21_db"] = figures["gain_db"] + mismatch_db(chain[-1][1].output)
+    figures["s21_lna_db"] = cascade.db(whole.s21)
+    figures["s21_error_db"] = figures["s21_db"] - figures["s21_lna_db"]
     figures["nf_cascade_db"] = model
     figures["nf_silenced_cascade_db"] = cascade.db(cascade.friis(silenced))
     figures["nf_lna_db"] = lna

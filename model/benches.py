@@ -331,6 +331,8 @@ def lna_deck(circuit, frequency, header):
         "set wr_vecnames",
         "op",
         *operating_lines(),
+        f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+        "wrdata transfer.dat v(port_out)",
         f"noise v(port_out) vsig lin 1 {frequency:.6g} {frequency:.6g} 1",
         "wrdata noise.dat inoise_spectrum",
         "set filetype=ascii",
@@ -518,8 +520,23 @@ def measure_compression(circuit, number, source, frequency, levels, header, fold
     return np.array(power), np.array(gain) - gain[0]
 
 
+@dataclass
+class Whole:
+    """The whole LNA between 50 ohm ports: its noise factor and S21 as ratios, what the
+    rule read and chose, and the operating point that every other deck must repeat."""
+
+    noise: float
+    s21: float
+    rule: Rule
+    operating: dict
+
+
+def port_s21(transfer):
+    """|S21|^2 from the port voltage that a 1 V source behind 50 ohm gives across 50 ohm."""
+    return abs(2 * transfer) ** 2
+
+
 def measure_lna(circuit, frequency, header, folder):
-    """Noise factor of the whole LNA from a 50 ohm port, and the rule's readings and
-    choice and the operating point that every other deck must repeat."""
     folder, rule, point = simulate(folder, lna_deck(circuit, frequency, header))
-    return 1 + read_noise(folder / "noise.dat") ** 2 / (4 * BOLTZMANN * T0 * PORT_OHM), rule, point
+    transfer = complex(read_point(folder / "transfer.dat", "v(port_out)"))
+    return Whole(1 + read_noise(folder / "noise.dat") ** 2 / (4 * BOLTZMANN * T0 * PORT_OHM), port_s21(transfer), rule, point)

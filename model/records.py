@@ -53,7 +53,8 @@ def sweep(folder, header, cells, temperature, frequencies):
     circuit = benches.Circuit(Path.cwd(), cells)
 
     # the whole lna sets the readings, class, code and knob that every block deck must repeat
-    _, rule, operating = benches.measure_lna(circuit, CENTER, header, folder / "lna")
+    whole = benches.measure_lna(circuit, CENTER, header, folder / "lna")
+    rule, operating = whole.rule, whole.operating
     figures, curve = rule_figures(rule), []
     lines = [
         f"tester readings {rule.tester_i0_ua} and {rule.tester_i16_ua} uA, class {rule.cal_class},"

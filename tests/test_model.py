@@ -420,3 +420,9 @@ def test_silencing_the_others_lowers_the_noise_factor_by_their_share():
     excess = 4e-18 / (4 * benches.BOLTZMANN * 290 * 1000)
     assert measured.noise == pytest.approx(1 + excess)
     assert measured.own_noise == pytest.approx(1 + 0.75 * excess)
+
+
+def test_port_s21_of_a_matched_through_and_a_gain():
+    assert benches.port_s21(complex(0.5, 0)) == pytest.approx(1.0)
+    assert benches.port_s21(complex(0, -1.5)) == pytest.approx(9.0)
+    assert benches.port_s21(complex(0.25, 0)) == pytest.approx(0.25)

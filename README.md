@@ -8,7 +8,7 @@ an rppd feedback resistor. Each inverter biases itself at VG = VD near half of i
 three draw from a core rail (vdd_core) held by a cap_cmim decap and fed through lna_rail, a
 binary ladder of rsil segments with PMOS bypass switches. Its code (trim0 to trim4) comes from
 a calibration table, so the rail drop rather than the thresholds sets the core current. The
-table's second field is the Cherry-Hooper knob (lna_gain_switch, pins knob0 and knob1): two
+table's second field is the Cherry-Hooper knob (lna_gain_switch, pins knob0 to knob2): three
 binary-weighted rppd segments across Rf2, each through its own AC-coupled NMOS switch, which
 lower the Cherry-Hooper gain where a fast die would otherwise starve its rail. A PMOS header
 gates the supply on power-down, cap_cmim capacitors couple the signal in and out, and an NMOS
@@ -22,8 +22,9 @@ five corners, each bench on the setting that the calibration rule gives, and bot
 (nf_typical 4.25 dB, iip3 -21.78 dBm) at tt (`signoff run`, core extracted). The project's own
 sbi2_swing budget misses, and 16 cells of the table, some statistical dies and some step edges
 miss rows outside the corners; all stand in signoff/pending. A Python cascade model of the
-five blocks (doc/model.rst) agrees with the extracted transistors in noise figure within
-0.36 dB at every corner.
+five blocks (doc/model.rst) is cut from the same extracted LNA, so its agreement in noise
+figure (row model_nf) checks the decomposition into blocks and their bias, not the noise
+figure itself, which the noise bench judges.
 The IP holds no logic, so it has no logic testbench and no OpenROAD flow. The datasheet
 (doc/datasheet.rst) gives every figure with its limit, status, tag and run, and
 signoff/pending lists what is not met.
@@ -35,7 +36,7 @@ At production test (27 C, 1.2 V) the tester reads the LNA supply current at code
 code 16, pd low less pd high, and the chip keeps the class that the two readings give: the
 code 0 current separates the MOS corner and the ratio of the two separates the rail
 resistor. In operation the chip reads the table by the class, the step of its temperature
-sensor and the step of its supply monitor, and sets trim0 to trim4, knob0 and knob1. No
+sensor and the step of its supply monitor, and sets trim0 to trim4 and knob0 to knob2. No
 reading sees the gain or the capacitors, so their spread is carried by every cell of the
 table.
 
@@ -50,7 +51,7 @@ cal_knob.
 
 `make calibration` writes the table (bench/calibration.inc, a generated file) and records it
 in records/calibration.txt. It sweeps the 45 dies of the kit's corner space (every MOS corner
-with every resistor and capacitor corner) over the 32 codes and 4 knob settings at the edges
+with every resistor and capacitor corner) over the 32 codes and 8 knob settings at the edges
 of every table step widened by the sensor or monitor error and the hysteresis, on the
 extracted core, and then chooses each cell as the datasheet describes in its section
 "Calibration". `make crossings` runs the rule on the 45 dies at every step edge passed by those
@@ -64,7 +65,8 @@ ss_hot (ss, 1.14 V, 85 C, bcs, wcs), ff_cold (ff, 1.26 V, -40 C, wcs, bcs) and s
 1.26 V, -40 C, wcs, bcs). In that run lna_core is its extracted netlist (capacitance only) and
 the other blocks are schematic, so every row below is on the extracted core. signoff words
 these rows as "on the schematic", because the other blocks have no layout. model_nf compares
-the cascade model with the whole LNA on the extracted core, both run by the model bench. The
+the cascade of block benches with the whole LNA, both cut from the same extracted netlist by
+the model bench, so it checks the decomposition into blocks. The
 first two lines give the rule's class, code and knob and the power at each corner from the
 sparam and wake benches. `make results` writes this table and doc/results.rst from the last
 run.
@@ -131,7 +133,7 @@ draws it dashed over the runs.
                                      |__Rf1___|       |__Rf2___|       |        |          |
                                         rppd          |  rppd  |     rhigh    rppd     mixer gate
                                                       |_knob___|    divider   load    (bench load)
-                                                 lna_gain_switch (knob0, knob1)
+                                                 lna_gain_switch (knob0 to knob2)
 vdd --[lna_header: PMOS, gate = pd]-- vdd_sw (4.8 pF) --[lna_rail: rsil ladder, trim0 to trim4]-- vdd_core (4.5 pF) feeds SBI1, INV and SBI2
                                       vdd_sw feeds the follower and its divider
 ```
@@ -144,7 +146,7 @@ vdd --[lna_header: PMOS, gate = pd]-- vdd_sw (4.8 pF) --[lna_rail: rsil ladder, 
 | rf_out | output | mixer gate, AC-coupled; the mixer keeps its own DC bias |
 | pd | input | power-down, active high (pd at vdd turns the header off) |
 | trim0 to trim4 | input | static rail code from a register, at vss or vdd; a high pin keeps its segment (10, 20, 40, 80 and 160 um of rsil) in the rail |
-| knob0, knob1 | input | static Cherry-Hooper knob at vss or vdd; a high pin switches its rppd segment across Rf2 (knob0 10 um, knob1 5 um, both 0.5 um wide) |
+| knob0 to knob2 | input | static Cherry-Hooper knob at vss or vdd; a high pin switches its rppd segment across Rf2 (knob0 10 um, knob1 5 um, knob2 2.5 um, all 0.5 um wide) |
 | vdd | supply | 1.14 to 1.26 V |
 | vss | ground | |
 
@@ -184,7 +186,8 @@ which typical and check make first), `make layout_plot`, `make calibration` (the
 resistor record), `make crossings` (the rule at the table's step edges), `make statistics`
 (statistical dies), `make corner_crossings` (each block's shortest bench at the crossings of
 the ranges), `make knob` (where each off knob switch starts to conduct), `make mismatch` (ten
-seeds at ss_cold),
+seeds at ss_cold), `make same_sample` (mismatch seeds through the rule from start codes 0 and
+31), `make codestep` (the rail code stepped across the 01111 to 10000 carry during a tone),
 `make model_records` (the cascade model across the band and in compression at the five
 corners, records/model.txt), `make plots` and `make plot_runs`.
 
@@ -196,12 +199,12 @@ corners, records/model.txt), `make plots` and `make plot_runs`.
 | layout/ | lna_core.tcl, the Magic script that draws the core |
 | bench/ | ngspice testbenches, the shared fixture (ports, mixer input load, supply grid, pd and static pin drivers), the calibration rule (trim.inc) and its table (calibration.inc, written by `make calibration`), the table's sweep (calibration.sp) and tone check (tone.sp), the crossing point deck (point.sp), the knob bench, the core bench and the characterisation benches |
 | model/ | the cascade model: Friis and intercept equations (cascade.py), block benches cut from the flattened LNA (benches.py, netlist.py), the model bench (`python3 -m model`) and its records (records.py, records.toml) |
-| measure/ | Python measurement code: noise shares, Touchstone reduction (k, mu), tone phasors, compression, intercept, loop gain, wake-up, and the shared run-folder reader (post.py) |
+| measure/ | Python measurement code: noise shares, Touchstone reduction (k, mu), tone phasors, compression, intercept, loop gain, wake-up, the code step, the shared run-folder reader (post.py) and the netlist reader with the core's device groups (netlist.py) |
 | scripts/ | figure tables for make, the calibration sweep and table generator, the crossing and statistical-die records, the results tables of README and datasheet, and the datasheet and layout plots |
 | tests/ | unit tests of the measurement code, the model and the scripts, and the planted faults |
 | signoff/ | configurations (bosinvlna, kind models, and lna_core, kind analog), the locked limits and the pending list |
 | crossing/ | configuration of the crossing corners, run outside CI |
-| calibration/ | configurations of the calibration sweep, its choice, the crossing and knob records, and the sweep's open table, run outside CI |
+| calibration/ | configurations of the calibration sweep, its choice, the crossing, knob, same-sample and code-step records, and the sweep's open table, run outside CI |
 | statistics/ | configuration and draw deck of the statistical dies, run outside CI |
 | records/ | recorded runs outside CI |
 | doc/ | datasheet, model, design review, failures and attempts |

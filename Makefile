@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MISMATCH_TAG := lna_core extracted, the other blocks schematic
 
-.PHONY: setup typical check test signoff layout layout_plot calibration results sbichar crossings corner_crossings statistics knob mismatch model_records plots plot_runs same_sample clean
+.PHONY: setup typical check test signoff layout layout_plot calibration results sbichar crossings corner_crossings statistics knob mismatch model_records plots plot_runs same_sample codestep clean
 
 # signoff runs the posts with the python3 on the PATH, so the packages go there
 setup:
@@ -223,6 +223,24 @@ same_sample: setup layout
 	done
 	$(PYTHON) -m scripts.same_sample record build/records/same_sample records/same_sample.txt $(SAME_SAMPLE_CORNERS)
 	cat records/same_sample.txt
+
+# the rail code stepped from 15 to 16 under a tone, in both bit orders at the five
+# corners, outside CI; a failed corner stops the target
+CODESTEP_RECORD := records/codestep.txt
+
+codestep: setup layout
+	mkdir -p build/records
+	rm -f build/records/codestep.json
+	@for corner in $(CORNERS); do \
+	  $(PYTHON) scripts/figures.py sim calibration/codestep.toml codestep $$corner build/records/codestep.json || exit 1; \
+	done
+	echo "rail code stepped from 15 to 16 under a tone, written by make codestep (signoff sim calibration/codestep.toml codestep at $(CORNERS), lna_core extracted, the other blocks schematic)" > $(CODESTEP_RECORD)
+	echo >> $(CODESTEP_RECORD)
+	echo "The knob is left at the rule's setting and the rail code is held at 15 (01111) in place of the rule's code. A 2.44 GHz tone of -40 dBm available is fed through 50 ohm for 100 periods, and the code is then stepped to 16 (10000) through the fixture's 500 ohm drivers with 200 ps edges. In low_first the lower four bits fall 0.5 ns before the top bit rises, so the register passes code 0, and in top_first it passes code 31. Each order runs for 800 periods, and again with the emf at zero, because the step rings the output network near the tone. The tone at the load is the difference of the two runs." >> $(CODESTEP_RECORD)
+	echo "The gain is read in one-period windows a quarter period apart. gain_step_db compares the last 100 periods with the 40 periods before the first pin edge. settle_ns runs from that edge to the end of the last window more than 0.1 dB from the final gain. excursion_db is the window furthest outside the gains before and after the step, negative below them, and vdd_core_excursion_mv is the sample of vdd_core furthest outside its levels before and after the step. kick_mv is the peak voltage at the output port in the run without the tone. The figures without an order give the order further from zero, with its sign." >> $(CODESTEP_RECORD)
+	echo >> $(CODESTEP_RECORD)
+	$(PYTHON) scripts/figures.py table build/records/codestep.json >> $(CODESTEP_RECORD)
+	cat $(CODESTEP_RECORD)
 
 clean:
 	rm -rf build

@@ -216,6 +216,60 @@ and the LNA draws 0.692 mW (wake bench, signoff run). The three inverters bias t
 half of vdd_core, and the follower carries about 195 uA at tt into an output network of about
 1 kohm.
 
+Power-down
+----------
+
+With pd high the header is off and the IP draws only leakage. The powerdown bench starts the
+LNA awake on the rule's code and knob, raises pd at 100 ns through the 500 ohm driver with a
+200 ps edge, and takes the supply current over the last 10 us of an 80 us transient, once
+vdd_sw has discharged. The bench fails unless that figure agrees within 2% with the 10 us
+before it and within 5% with an operating point taken with pd held high. The isolation is
+S21 at 2.44 GHz with pd held high, with its sign reversed (rows pd_supply, at most 0.1 uA, and
+pd_isolation, at least 30 dB, the design's own).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ss_cold_hv
+     - Unit
+   * - Supply current, pd high
+     - 6.80
+     - 0.0045
+     - 10.5
+     - 2.23
+     - 0.0126
+     - nA
+   * - Supply current, awake
+     - 576.9
+     - 376.4
+     - 503.3
+     - 805.3
+     - 511.7
+     - uA
+   * - Isolation at 2.44 GHz, pd high
+     - 49.0
+     - 53.8
+     - 54.6
+     - 45.2
+     - 47.9
+     - dB
+   * - S21 at 2.44 GHz, awake
+     - 10.33
+     - 8.07
+     - 8.46
+     - 9.34
+     - 10.25
+     - dB
+
+From ``signoff sim signoff/bosinvlna.toml powerdown`` at the five corners, lna_core extracted,
+the other blocks schematic, tagged extracted. At the cold corners vdd_sw takes tens of
+microseconds to discharge, because only the leakage of the stages pulls it down.
+
 Mismatch
 --------
 
@@ -337,14 +391,26 @@ at 1.14 V (6.78 dB at -40 C and 6.83 dB at -35 C), and no point misses S11 (most
 5.16 dB). The record does not judge compression. The tester readings of the dies span 658.8
 to 1255.5 uA at code 0, inside the training range, and the rule took classes 2, 4 and 7.
 
+``make codestep`` holds the rail code at 15 (01111) under a -40 dBm tone at 2.44 GHz on the
+rule's knob and steps it to 16 (10000) through the 500 ohm pin drivers with 200 ps edges,
+once with the lower four bits 0.5 ns ahead of the top bit (passing code 0) and once behind
+(passing code 31), at the five corners (records/codestep.txt). The step lowers the gain by
+0.44 to 0.53 dB and vdd_core by 3.4 to 6.4 mV. The gain settles within 0.1 dB in 3.2 to
+9.6 ns, while vdd_core moves by up to 150 mV (ff_cold, through code 0) and the output port
+rings by up to 35 mV with no tone. The chip therefore changes the code only while the
+receiver is idle.
+
+``make same_sample`` runs the sparam bench on mismatch seeds 1 and 2 at tt and at ss_cold,
+each once with the rail register powering up at code 0 and once at code 31. All 23 printed
+figures agree to the digit for every seed, while 19 of them differ from the run without
+mismatch (for example the SBI2 offset at tt is 9.13 and -88.68 mV on the two seeds against
+-28.65 mV), so a mismatch sample stays one die through the rule (records/same_sample.txt).
+
 Not measured
 ------------
 
-The supply current and the isolation with pd high are not measured, nor the code step across
-the 01111 to 10000 carry during a tone and the same-sample run from code 0 and from code 31.
-records/corner_crossings.txt (each block's shortest bench at ten crossings of the ranges),
-records/sbichar.txt and records/model.txt are from the design before the knob and were not
-run again.
+records/corner_crossings.txt (each block's shortest bench at ten crossings of the ranges)
+and records/sbichar.txt are from the design before the knob and were not run again.
 
 Layout
 ------

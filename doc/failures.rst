@@ -233,3 +233,15 @@ With the group edges at the geometric mean of the corner dies' code 0 currents (
 (``make statistics``). Each of them read just above an edge, so it took the setting of the
 faster group while being slower than every die of it. The edges now lie 0.8 of the way to
 the faster group in log current (842.7 and 1223.7 uA), which moves no corner die.
+
+The model on other devices than the reference
+---------------------------------------------
+
+The model's block benches took the core's devices from its schematic, where each stage is one
+multi-finger device, while the whole LNA that they are judged against ran the extracted
+devices with their drawn junction areas. nf_error_db read 0.23 to 0.36 dB at the five corners
+(``signoff run``, core extracted), and the planted Rf1 slip in the schematic moved the model
+alone, so the row was partly an LVS check. The block benches now take the extracted core from
+the simulated netlist, and nf_error_db is 0.000 to 0.019 dB (``signoff sim`` of the model
+bench at the five corners). The Rf1 slip is now caught by LVS of lna_core, and the model's
+planted fault is a noiseless input transformer, which no transistor row sees.

@@ -133,8 +133,6 @@ def order_figures(tone, quiet, order):
     stop = STOP_PERIODS * PERIOD
     if time[-1] < stop * (1 - 1e-9):
         raise MeasureError(f"{order}: the run stops at {1e9 * time[-1]:.3f} ns, the plan has {1e9 * stop:.3f} ns")
-    # window_mean takes no rounding slack at the end of the data
-    stop = min(stop, time[-1])
 
     before = (EDGE_PERIODS * PERIOD - BEFORE_PERIODS * PERIOD, EDGE_PERIODS * PERIOD)
     earlier = (before[0] - BEFORE_PERIODS * PERIOD, before[0])

@@ -1,9 +1,14 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+
+# what voids an ngspice run that the project starts itself
+FAILED_RUN = re.compile(r"(?im)^\s*error|transient op|timestep too small|singular matrix|simulation interrupted")
 
 
 class MeasureError(Exception):

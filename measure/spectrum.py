@@ -48,9 +48,13 @@ def tone_phasor(time, value, frequency, start, stop):
 
 def window_mean(time, value, start, stop):
     time, value = _monotonic(np.asarray(time, dtype=float), np.asarray(value, dtype=float))
-    if time[0] > start or time[-1] < stop or not stop > start:
+    if not stop > start:
+        raise ValueError(f"window [{start}, {stop}] is empty")
+    # the same rounding slack as tone_phasor, so a window may end on the last sample
+    slack = 1e-6 * (stop - start)
+    if time[0] > start + slack or time[-1] < stop - slack:
         raise ValueError(f"data does not cover [{start:g}, {stop:g}] s")
-    grid = np.linspace(start, stop, 4097)
+    grid = np.clip(np.linspace(start, stop, 4097), time[0], time[-1])
     return float(np.mean(_spline(time, value, start, stop)(grid)))
 
 

@@ -9,7 +9,7 @@ import numpy as np
 from measure.netlist import MOS, RESISTORS
 from measure.netlist import core_group as device_group
 from measure.noise import read_summary
-from measure.post import MeasureError, read_table
+from measure.post import FAILED_RUN, MeasureError, read_table  # noqa: F401
 from measure.spectrum import tone_phasor
 from model import netlist
 from model.cascade import T0
@@ -30,7 +30,6 @@ WRAPPERS = ["netlist/bosinvlna.spice", "bench/fixture.inc"]
 RULE = ["bench/calibration.inc", "bench/trim.inc"]
 TRIM_BITS = 5
 KNOB_BITS = 3
-FAILED_RUN = re.compile(r"(?im)^\s*error|transient op|timestep too small|singular matrix|simulation interrupted")
 
 # fixture nets, and the supply and pd sources by the names that bench/trim.inc alters
 FIXTURE_NETS = [

@@ -19,6 +19,10 @@ from pathlib import Path
 
 import numpy as np
 
+# run as a file, so the project's packages are one folder up
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.post import FAILED_RUN  # noqa: E402
+
 CONFIG = Path("calibration/sweep.toml")
 DECK = Path("bench/calibration.sp")
 TONE_DECK = Path("bench/tone.sp")
@@ -30,7 +34,6 @@ COLUMNS = ["celsius", "vdd", "knob", "code", "supply_ua", "vdd_core_v", "sbi2_dc
            "s21_low_db", "s21_center_db", "s21_high_db", "s11_max_db", "nf_max_db", "sbi2_gain", "follower_ac_ua"]
 CODES = 32
 KNOBS = 8
-FAILED_RUN = re.compile(r"(?im)^\s*error|timestep too small|transient op|singular matrix")
 
 # the kit's corner space: every mos corner with every resistor and capacitor corner
 MOS = ("tt", "ss", "ff", "sf", "fs")
@@ -132,11 +135,11 @@ def die_header(header, name):
     return "\n".join(lines) + "\n"
 
 
-def signoff_inputs(bench):
+def signoff_inputs(bench, config=CONFIG):
     """The corner header and the simulated netlist that signoff gives a command bench."""
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(variable):
-            raise CalibrationError(f"{variable} is not set: run through signoff sim {CONFIG} {bench}")
+            raise CalibrationError(f"{variable} is not set: run through signoff sim {config} {bench}")
     return Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
 
 

@@ -303,6 +303,7 @@ LOAD = """calibration rule on a stand-in load
 .include {include}
 .include {rule}
 .temp {celsius}
+.param vdd = {vdd}
 vsup supply 0 {vdd}
 vpd pd_drive 0 0
 bload supply 0 i = {i0}u * (1 - v(pd_drive) / v(supply)) * (1 - {drop} * (v(trim_drive0) + 2 * v(trim_drive1) + 4 * v(trim_drive2) + 8 * v(trim_drive3) + 16 * v(trim_drive4)) / v(supply))

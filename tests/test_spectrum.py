@@ -80,6 +80,22 @@ def test_window_mean():
     assert window_mean(time, value, 0, 10e-9) == pytest.approx(0.25, abs=1e-3)
 
 
+def test_window_mean_takes_a_window_that_ends_on_the_last_sample_within_rounding():
+    time = np.linspace(0, 10e-9, 4001) * (1 - 1e-12)
+    value = np.full_like(time, 0.3)
+    value[:2000] = 0.1
+    assert window_mean(time, value, 5e-9, 10e-9) == pytest.approx(0.3, abs=2e-3)
+    assert window_mean(time, value, 0, 5e-9) == pytest.approx(0.1, abs=2e-3)
+
+
+def test_window_mean_outside_the_data_fails():
+    time = np.linspace(0, 10e-9, 4001)
+    value = np.zeros_like(time)
+    for start, stop in ((0, 10.1e-9), (-0.1e-9, 5e-9), (5e-9, 5e-9)):
+        with pytest.raises(ValueError):
+            window_mean(time, value, start, stop)
+
+
 def test_power_of_a_50_ohm_port():
     # 0 dBm available from 632 mV peak emf, delivered as 316 mV peak into the load
     emf = math.sqrt(8 * 50 * 1e-3)

@@ -166,7 +166,7 @@ MODEL_RUN := build/signoff/model_records.sim.sweep/spec/sweep
 
 model_records: setup layout
 	mkdir -p build/records
-	echo "cascade model at the five corners, written by make model_records (signoff sim $(MODEL_RECORDS) sweep, block benches on the core schematic with the wiring capacitance of its extraction)" > build/records/model.txt
+	echo "cascade model at the five corners, written by make model_records (signoff sim $(MODEL_RECORDS) sweep, block benches on the devices and wiring of the extracted core, the other blocks schematic)" > build/records/model.txt
 	@for corner in $(CORNERS); do \
 	  rm -f $(MODEL_RUN)/$$corner/records.txt; \
 	  signoff sim $(MODEL_RECORDS) sweep --corner $$corner > build/records/model_$$corner.log 2>&1; \

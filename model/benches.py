@@ -369,20 +369,25 @@ def simulate(folder, deck, reference=None, operating=None):
     return folder, rule, point
 
 
+def printed_once(path, text, name):
+    """The number that a log printed once under name, with its printed text."""
+    printed = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
+    if len(printed) != 1:
+        raise MeasureError(f"{path}: {len(printed)} lines of {name}, expected one")
+    try:
+        return float(printed[0]), printed[0]
+    except ValueError:
+        raise MeasureError(f"{path}: {name} is {printed[0]}") from None
+
+
 def read_operating(path):
     """vdd_core in volts and each stage's current in uA, as the deck printed them once."""
     text = Path(path).read_text()
     found = {}
     for name in OPERATING:
-        printed = re.findall(rf"(?m)^\s*op_{name}\s*=\s*(\S+)\s*$", text)
-        if len(printed) != 1:
-            raise MeasureError(f"{path}: {len(printed)} lines of op_{name}, expected one")
-        try:
-            value = float(printed[0])
-        except ValueError:
-            raise MeasureError(f"{path}: op_{name} is {printed[0]}") from None
+        value, printed = printed_once(path, text, f"op_{name}")
         if not (math.isfinite(value) and value > 0):
-            raise MeasureError(f"{path}: op_{name} is {printed[0]}, not a positive figure")
+            raise MeasureError(f"{path}: op_{name} is {printed}, not a positive figure")
         found[name] = value
     return found
 
@@ -424,20 +429,14 @@ def read_rule(path):
     text = path.read_text()
     found = {}
     for name in READINGS + CHOICES:
-        printed = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
-        if len(printed) != 1:
-            raise MeasureError(f"{path}: {len(printed)} lines of {name}, expected one")
-        try:
-            value = float(printed[0])
-        except ValueError:
-            raise MeasureError(f"{path}: {name} is {printed[0]}") from None
+        value, printed = printed_once(path, text, name)
         if name in READINGS:
             if not (math.isfinite(value) and value > 0):
-                raise MeasureError(f"{path}: {name} is {printed[0]}, not a positive current")
+                raise MeasureError(f"{path}: {name} is {printed}, not a positive current")
             found[name] = value
             continue
         if not (math.isfinite(value) and value >= 0 and abs(value - round(value)) < 1e-6):
-            raise MeasureError(f"{path}: {name} is {printed[0]}, not a whole number")
+            raise MeasureError(f"{path}: {name} is {printed}, not a whole number")
         found[name] = round(value)
     if found["cal_code"] >= 2 ** TRIM_BITS or found["cal_knob"] >= 2 ** KNOB_BITS:
         raise MeasureError(f"{path}: code {found['cal_code']} or knob {found['cal_knob']} is out of range")

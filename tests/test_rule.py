@@ -64,25 +64,28 @@ def test_own_temperature_and_supply_pick_the_cell(tmp_path):
     assert figures["trim4_v"] == 0
 
 
-def test_a_deck_that_starts_powered_down_reads_the_same(tmp_path):
-    for folder in ("awake", "asleep"):
+RULE_FIGURES = ("tester_i0_ua", "tester_i16_ua", "cal_class", "cal_code", "cal_knob", "trim4_v")
+
+
+def plain_and_changed(tmp_path, **changed):
+    """The figures of the plain deck and of the deck with the changed arguments."""
+    for folder in ("plain", "changed"):
         (tmp_path / folder).mkdir()
-    _, awake = run(tmp_path / "awake")
-    result, asleep = run(tmp_path / "asleep", pd=1.2)
+    _, plain = run(tmp_path / "plain")
+    result, other = run(tmp_path / "changed", **changed)
     assert result.returncode == 0, result.stdout
-    for name in ("tester_i0_ua", "tester_i16_ua", "cal_class", "cal_code", "cal_knob"):
-        assert asleep[name] == awake[name]
+    return plain, other
+
+
+def test_a_deck_that_starts_powered_down_reads_the_same(tmp_path):
+    awake, asleep = plain_and_changed(tmp_path, pd=1.2)
+    assert all(asleep[name] == awake[name] for name in RULE_FIGURES)
     assert asleep["pd_v"] == pytest.approx(1.2)
 
 
 def test_a_register_that_powers_up_at_code_31_reads_the_same(tmp_path):
-    for folder in ("zero", "top"):
-        (tmp_path / folder).mkdir()
-    _, zero = run(tmp_path / "zero")
-    result, top = run(tmp_path / "top", start=31)
-    assert result.returncode == 0, result.stdout
-    for name in ("tester_i0_ua", "tester_i16_ua", "cal_class", "cal_code", "cal_knob", "trim4_v"):
-        assert top[name] == zero[name]
+    zero, top = plain_and_changed(tmp_path, start=31)
+    assert all(top[name] == zero[name] for name in RULE_FIGURES)
 
 
 def test_the_register_powers_up_at_its_start_code(tmp_path):

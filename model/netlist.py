@@ -2,7 +2,7 @@ from measure.netlist import Subcircuit, read_subcircuits  # noqa: F401
 from measure.post import MeasureError
 
 # nets that carry no signal, so a wiring capacitance to one of them stays
-# on the near side of a cut; a stage's meter node is a supply net too
+# on the near side of a cut. A stage's meter node counts as its supply.
 QUIET = {"0", "vss", "vdd", "vdd_sw", "vdd_core", "supply"}
 METER = "vmeter_"
 

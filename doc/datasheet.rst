@@ -224,50 +224,11 @@ LNA awake on the rule's code and knob, raises pd at 100 ns through the 500 ohm d
 200 ps edge, and takes the supply current over the last 10 us of an 80 us transient, once
 vdd_sw has discharged. The bench fails unless that figure agrees within 2% with the 10 us
 before it and within 5% with an operating point taken with pd held high. The isolation is
-S21 at 2.44 GHz with pd held high, with its sign reversed (rows pd_supply, at most 0.1 uA, and
-pd_isolation, at least 30 dB, the design's own).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ss_cold_hv
-     - Unit
-   * - Supply current, pd high
-     - 6.80
-     - 0.0045
-     - 10.5
-     - 2.23
-     - 0.0126
-     - nA
-   * - Supply current, awake
-     - 576.9
-     - 376.4
-     - 503.3
-     - 805.3
-     - 511.7
-     - uA
-   * - Isolation at 2.44 GHz, pd high
-     - 49.0
-     - 53.8
-     - 54.6
-     - 45.2
-     - 47.9
-     - dB
-   * - S21 at 2.44 GHz, awake
-     - 10.33
-     - 8.07
-     - 8.46
-     - 9.34
-     - 10.25
-     - dB
-
-From ``signoff sim signoff/bosinvlna.toml powerdown`` at the five corners, lna_core extracted,
-the other blocks schematic, tagged extracted. At the cold corners vdd_sw takes tens of
+S21 at 2.44 GHz with pd held high, with its sign reversed. Both are rows of the design's own
+(pd_supply, at most 0.1 uA, and pd_isolation, at least 30 dB) in Results above. The most
+current with pd high is 10.5 nA (ss_hot), against 376 to 805 uA awake in the same bench, and
+the isolation is at least 45.2 dB (ff_cold), against an awake S21 at 2.44 GHz of 8.06 to
+10.33 dB (powerdown bench, signoff run, extracted). At the cold corners vdd_sw takes tens of
 microseconds to discharge, because only the leakage of the stages pulls it down.
 
 Mismatch

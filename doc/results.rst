@@ -289,6 +289,38 @@ Wake-up
      - 77.02
      - met
 
+Power-down
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 8 8 8 8 8 14
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ss_cold_hv
+     - Status
+   * - supply current with pd high, settled in a transient after pd is raised through the 500 ohm driver (pd_supply, extracted)
+     - at most 0.1 uA
+     - 0.0068
+     - 4.5e-06
+     - 0.011
+     - 0.0022
+     - 1.3e-05
+     - met
+   * - loss from the input port to the output port at 2.44 GHz with pd high, S21 in dB with its sign reversed (pd_isolation, extracted)
+     - at least 30 dB
+     - 49.00
+     - 53.83
+     - 54.56
+     - 45.20
+     - 47.89
+     - met
+
 Stability
 ---------
 
@@ -346,9 +378,9 @@ Model
      - Status
    * - difference between the cascade model noise figure and the transistor noise figure at 2.44 GHz (model_nf, model)
      - at most 0.5 dB
-     - 0.306
-     - 0.357
-     - 0.356
-     - 0.234
-     - 0.238
+     - 0.011
+     - 4.7e-05
+     - 0.0018
+     - 0.019
+     - 0.014
      - met

@@ -25,6 +25,7 @@ SECTIONS = {
     "Intercept": ["iip3"],
     "Power": ["power"],
     "Wake-up": ["wake_settle"],
+    "Power-down": ["pd_supply", "pd_isolation"],
     "Stability": ["stability_k", "stability_mu", "loop_margin"],
     "Model": ["model_nf"],
 }
@@ -65,7 +66,10 @@ def rule_of(folder, corner):
 def number(value):
     if abs(value) >= 100:
         return f"{value:.0f}"
-    return f"{value:.2f}" if abs(value) >= 10 else f"{value:.3f}"
+    if abs(value) >= 10:
+        return f"{value:.2f}"
+    # a leakage figure keeps its digits rather than reading as zero
+    return f"{value:.3f}" if value == 0 or abs(value) >= 0.01 else f"{value:.2g}"
 
 
 def limit_text(row):

@@ -15,6 +15,10 @@ def test_number_keeps_three_figures_near_one():
     assert [results.number(value) for value in (1.00742, 8.4107, -31.555, 295.07)] == ["1.007", "8.411", "-31.55", "295"]
 
 
+def test_number_keeps_two_figures_of_a_leakage():
+    assert [results.number(value) for value in (0.0068003, 4.45258e-06, 0.0105127, 0.0)] == ["0.0068", "4.5e-06", "0.011", "0.000"]
+
+
 def test_cells_give_each_corner_and_the_misses():
     values = {"s21_band": {"tt": 10.02, "ss_cold": 6.5, "ss_hot": 10.0, "ff_cold": 10.29, "ss_cold_hv": 7.0}}
     shown, misses = results.cells(ROW, values)

@@ -90,10 +90,12 @@ run.
 | iip3, input third-order intercept, tones at 2.435 and 2.445 GHz | at least -22 dBm | -21.78 |  |  |  |  | met (stretch) |
 | power, supply power once settled, taken from a transient | at most 0.8 mW | 0.692 |  |  |  |  | met |
 | wake_settle, time from power-down release until every stage bias stays within 10% of its final value | at most 500 ns | 76.27 | 70.10 | 72.33 | 78.58 | 77.02 | met |
+| pd_supply, supply current with pd high, settled in a transient after pd is raised through the 500 ohm driver | at most 0.1 uA | 0.0068 | 4.5e-06 | 0.011 | 0.0022 | 1.3e-05 | met |
+| pd_isolation, loss from the input port to the output port at 2.44 GHz with pd high, S21 in dB with its sign reversed | at least 30 dB | 49.00 | 53.83 | 54.56 | 45.20 | 47.89 | met |
 | stability_k, Rollett k, least from 0.1 to 20 GHz | at least 1 | 160 | 291 | 296 | 86.06 | 122 | met |
 | stability_mu, Edwards-Sinsky mu, least from 0.1 to 20 GHz | at least 1 | 1.009 | 1.007 | 1.007 | 1.010 | 1.010 | met |
 | loop_margin, least phase margin of the SBI feedback loops (both SBIs) | at least 45 deg | 78.47 | 71.73 | 76.77 | 78.09 | 74.87 | met |
-| model_nf, difference between the cascade model noise figure and the transistor noise figure at 2.44 GHz | at most 0.5 dB | 0.306 | 0.357 | 0.356 | 0.234 | 0.238 | met |
+| model_nf, difference between the cascade model noise figure and the transistor noise figure at 2.44 GHz | at most 0.5 dB | 0.011 | 4.7e-05 | 0.0018 | 0.019 | 0.014 | met |
 <!-- end of rows -->
 
 The sbi2_swing budget adds three sigma of the SBI2 offset (33.0 mV over the ten seeds at tt)

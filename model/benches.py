@@ -9,7 +9,7 @@ import numpy as np
 from measure.netlist import MOS, RESISTORS
 from measure.netlist import core_group as device_group
 from measure.noise import read_summary
-from measure.post import FAILED_RUN, MeasureError, read_table  # noqa: F401
+from measure.post import FAILED_RUN, MeasureError, read_table
 from measure.spectrum import tone_phasor
 from model import netlist
 from model.cascade import T0

@@ -384,22 +384,22 @@ The bias of the same run:
 Records
 -------
 
-records/model.txt is from the design before the knob and was not made again. ``make
-model_records`` runs the model across the band (2.40 to 2.48 GHz in 20 MHz steps) at
+``make model_records`` runs the model across the band (2.40 to 2.48 GHz in 20 MHz steps) at
 each corner that the Makefile lists, with each compressing block (SBI1, Cherry-Hooper,
 follower) driven by a stepped tone in a transient and loaded by the blocks after it, and
-writes records/model.txt. The whole LNA is run once at 2.44 GHz to find the class, code and
-knob, and every block and compression deck must repeat them. It took 2 minutes 22 seconds at tt, which
-is too long for CI. The record holds the class, code and knob, then S21, noise figure, input 1 dB
-compression and input intercept at each frequency, and the output power against input power
-at 2.44 GHz.
+writes records/model.txt. The whole LNA is run once at 2.44 GHz to find the class, code, knob
+and bias, and every block and compression deck must repeat them. It takes about 9 minutes a
+corner, which is too long for CI. The record holds the class, code and knob, then S21, noise
+figure, input 1 dB compression and input intercept at each frequency, and the output power
+against input power at 2.44 GHz.
 
 Each block is swept three steps (6 dB) past the LNA's last input level, because a block ahead
 of it can expand the signal. Without them the records stopped at ss_cold, where SBI1 expands
 and the Cherry-Hooper block was asked for a level above its sweep.
 
 At 2.44 GHz the record and the transistors compare as follows (``make model_records`` against
-the compression bench of ``signoff run``, both on the rule's code).
+the sparam and compression benches of the CI run, both on the rule's code and the extracted
+core).
 
 .. list-table::
    :header-rows: 1
@@ -411,29 +411,32 @@ the compression bench of ``signoff run``, both on the rule's code).
      - ff_cold
      - ss_cold_hv
    * - S21, model (dB)
-     - 8.80
-     - 7.28
-     - 8.98
-     - 9.35
-     - 7.69
+     - 10.16
+     - 8.03
+     - 8.41
+     - 9.10
+     - 10.04
    * - S21 at 2.44 GHz, extracted transistors (dB)
-     - 10.43
-     - 8.83
-     - 10.39
-     - 10.50
-     - 8.63
+     - 10.33
+     - 8.06
+     - 8.46
+     - 9.34
+     - 10.25
    * - ip1db, model (dBm)
-     - -28.79
-     - -24.48
-     - -28.04
-     - -31.04
-     - -27.18
+     - -29.86
+     - -25.61
+     - -27.64
+     - -31.81
+     - -29.61
    * - ip1db, extracted transistors (dBm)
-     - -31.56
-     - -26.39
-     - -29.54
-     - -31.69
-     - -27.69
+     - -31.06
+     - -26.27
+     - -28.35
+     - -31.22
+     - -30.67
 
-The model reads 0.9 to 1.6 dB low in gain and 0.5 to 2.8 dB high in compression. The cause has
-not been looked into, and no row is judged on these figures.
+The model's S21 reads 0.03 to 0.24 dB low, as the model bench finds (see Figures). Its
+compression point reads 0.7 to 1.2 dB high at four corners and 0.6 dB low at ff_cold. The
+cascade adds each block's compression at the power that reaches it from a block bench driven
+by a clean tone, while in the whole LNA each block sees the harmonics of the blocks before it.
+This has not been run down further, and no row is judged on these figures.

@@ -388,7 +388,7 @@ Records
 each corner that the Makefile lists, with each compressing block (SBI1, Cherry-Hooper,
 follower) driven by a stepped tone in a transient and loaded by the blocks after it, and
 writes records/model.txt. The whole LNA is run once at 2.44 GHz to find the class, code, knob
-and bias, and every block and compression deck must repeat them. It takes about 9 minutes a
+and bias, and every block and compression deck must repeat them. It takes about 7 minutes a
 corner, which is too long for CI. The record holds the class, code and knob, then S21, noise
 figure, input 1 dB compression and input intercept at each frequency, and the output power
 against input power at 2.44 GHz.
@@ -437,6 +437,7 @@ core).
 
 The model's S21 reads 0.03 to 0.24 dB low, as the model bench finds (see Figures). Its
 compression point reads 0.7 to 1.2 dB high at four corners and 0.6 dB low at ff_cold. The
-cascade adds each block's compression at the power that reaches it from a block bench driven
-by a clean tone, while in the whole LNA each block sees the harmonics of the blocks before it.
-This has not been run down further, and no row is judged on these figures.
+cascade adds each block's compression at the power that reaches it, measured with a clean
+tone, whereas in the whole LNA each block is driven by the distorted output of the blocks
+before it. The cause of the difference has not been run down, and no row is judged on these
+figures.

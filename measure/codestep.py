@@ -4,7 +4,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from measure.post import MeasureError, figure_lines, read_table, run_post
-from measure.spectrum import available_dbm, load_dbm, tone_phasor, window_mean
+from measure.spectrum import available_dbm, distinct, load_dbm, tone_phasor, window_mean
 
 FREQUENCY = 2.44e9
 PERIOD = 1 / FREQUENCY
@@ -35,14 +35,6 @@ QUIET_V = 1e-9
 
 # the tone must carry this share of the load's ac power in the before and final windows
 TONE_SHARE = 0.9
-
-
-def distinct(time, *values):
-    """Samples with the last of any repeated time point (breakpoints)."""
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time runs backwards")
-    keep = np.append(np.diff(time) > 0, True)
-    return (time[keep], *(value[keep] for value in values))
 
 
 def crossing(time, value, level):

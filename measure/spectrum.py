@@ -32,7 +32,7 @@ def tone_phasor(time, value, frequency, start, stop):
     if time.size < 2 or time[0] > begin + slack or time[-1] < stop - slack:
         raise ValueError(f"data does not cover [{begin:g}, {stop:g}] s")
 
-    time, value = _monotonic(time, value)
+    time, value = distinct(time, value)
     inside = np.count_nonzero((time >= begin - slack) & (time <= stop + slack))
     if inside < LEAST_SAMPLES_PER_PERIOD * periods:
         raise ValueError(
@@ -47,7 +47,7 @@ def tone_phasor(time, value, frequency, start, stop):
 
 
 def window_mean(time, value, start, stop):
-    time, value = _monotonic(np.asarray(time, dtype=float), np.asarray(value, dtype=float))
+    time, value = distinct(np.asarray(time, dtype=float), np.asarray(value, dtype=float))
     if not stop > start:
         raise ValueError(f"window [{start}, {stop}] is empty")
     # the same rounding slack as tone_phasor, so a window may end on the last sample
@@ -58,12 +58,12 @@ def window_mean(time, value, start, stop):
     return float(np.mean(_spline(time, value, start, stop)(grid)))
 
 
-def _monotonic(time, value):
-    # keep the last sample of any repeated time point (breakpoints)
+def distinct(time, *values):
+    """Samples with the last of any repeated time point (breakpoints)."""
     if np.any(np.diff(time) < 0):
         raise ValueError("time is not monotonic")
     keep = np.append(np.diff(time) > 0, True)
-    return time[keep], value[keep]
+    return (time[keep], *(value[keep] for value in values))
 
 
 def _spline(time, value, start, stop):

@@ -7,9 +7,9 @@ CROSSING_CORNERS := ss_cold_hv_rbcs_cwcs ss_hot_hv ss_cold_rwcs_cbcs ss_hot_hv_r
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-MISMATCH_TAG := lna_core extracted, the other blocks schematic
+MISMATCH_TAG := every block extracted
 
-.PHONY: setup typical check test signoff layout layout_plot calibration results sbichar crossings corner_crossings statistics knob mismatch model_records plots plot_runs same_sample codestep clean
+.PHONY: setup typical check test signoff layout layout_plot calibration results sbichar crossings corner_crossings statistics knob mismatch noise_rc model_records plots plot_runs same_sample codestep clean
 
 # signoff runs the posts with the python3 on the PATH, so the packages go there
 setup:
@@ -42,12 +42,17 @@ signoff: setup layout
 	  signoff run $$config || exit 1; \
 	done
 
-# the drawn core, from the magic script; the gds stays in build/
+# the drawn blocks, each from its magic script, and the macro from them last; the
+# gds stays in build/. make layout LAYOUT_CELLS=lna_rail draws one block.
+LAYOUT_CELLS := lna_core lna_rail lna_header lna_follower lna_gain_switch bosinvlna
+
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/lna_core.gds
-	$(MAGIC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/lna_core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+	  rm -f build/layout/$$cell.gds; \
+	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; exit 1; }; \
+	done
 
 # the calibration table, from a sweep of the kit's 45 corner dies on the extracted
 # core; it rewrites bench/calibration.inc and records/calibration.txt
@@ -148,16 +153,44 @@ knob: setup layout
 	$(PYTHON) -m scripts.knob record build/records/knob.json records/knob.txt
 	cat records/knob.txt
 
-# ten mismatch seeds at ss_cold, where the sbi2 headroom is least, outside CI
+# ten mismatch seeds at tt and at ss_cold, where the sbi2 headroom is least, outside CI
+MISMATCH_CORNERS := tt ss_cold
+
 mismatch: setup layout
 	mkdir -p build/records
-	signoff sim $(CONFIG) sparam --corner ss_cold --samples 10 > build/records/mismatch.log || { cat build/records/mismatch.log; exit 1; }; \
-	  grep -q '^sparam ss_cold mismatch: ' build/records/mismatch.log || { cat build/records/mismatch.log; exit 1; }
-	@if grep '^sparam ss_cold mismatch: ' build/records/mismatch.log | grep -q '=none'; then \
-	  echo "mismatch: a sample gave no figure"; exit 1; fi
-	echo "sparam bench over ten mismatch seeds at ss_cold, written by make mismatch ($(MISMATCH_TAG))" > records/mismatch.txt
-	grep '^sparam ss_cold mismatch: ' build/records/mismatch.log | sed 's/^sparam ss_cold mismatch: //; s/, \([a-z]\)/\n\1/g' >> records/mismatch.txt
+	echo "sparam bench over ten mismatch seeds at $(MISMATCH_CORNERS), written by make mismatch ($(MISMATCH_TAG))" > build/records/mismatch.txt
+	@for corner in $(MISMATCH_CORNERS); do \
+	  log=build/records/mismatch_$$corner.log; \
+	  signoff sim $(CONFIG) sparam --corner $$corner --samples 10 > $$log || { cat $$log; exit 1; }; \
+	  grep -q "^sparam $$corner mismatch: " $$log || { cat $$log; exit 1; }; \
+	  if grep "^sparam $$corner mismatch: " $$log | grep -q '=none'; then \
+	    echo "mismatch: a sample gave no figure at $$corner"; exit 1; fi; \
+	  { echo; echo "$$corner"; grep "^sparam $$corner mismatch: " $$log | sed "s/^sparam $$corner mismatch: //; s/, \([a-z]\)/\n\1/g"; } >> build/records/mismatch.txt; \
+	done
+	cp build/records/mismatch.txt records/mismatch.txt
 	cat records/mismatch.txt
+
+# the noise bench with the core's wire resistance extracted beside the signed-off
+# capacitance-only extraction, at tt and ss_cold, outside CI; Magic's resistance
+# extraction is approximate
+NOISE_RC := extraction/noise_rc.toml
+NOISE_RC_CORNERS := tt ss_cold
+
+noise_rc: setup layout
+	mkdir -p build/records
+	rm -f build/records/noise_c.json build/records/noise_rc.json
+	@for corner in $(NOISE_RC_CORNERS); do \
+	  $(PYTHON) scripts/figures.py sim $(CONFIG) noise $$corner build/records/noise_c.json || exit 1; \
+	  $(PYTHON) scripts/figures.py sim $(NOISE_RC) noise $$corner build/records/noise_rc.json || exit 1; \
+	done
+	echo "noise bench at $(NOISE_RC_CORNERS), written by make noise_rc (signoff sim $(CONFIG) and $(NOISE_RC) noise, every block extracted; Magic's resistance extraction of the core is approximate)" > records/noise_rc.txt
+	echo >> records/noise_rc.txt
+	echo "capacitance only (the signed-off extraction)" >> records/noise_rc.txt
+	$(PYTHON) scripts/figures.py table build/records/noise_c.json >> records/noise_rc.txt
+	echo >> records/noise_rc.txt
+	echo "resistance and capacitance in the core" >> records/noise_rc.txt
+	$(PYTHON) scripts/figures.py table build/records/noise_rc.json >> records/noise_rc.txt
+	cat records/noise_rc.txt
 
 # the cascade model across the band and in compression at the five corners,
 # outside CI; a corner that writes no table stops the target

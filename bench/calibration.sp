@@ -17,8 +17,8 @@ xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_d
 * follower drain current from a replica held at its terminal voltages, as in the
 * compression bench; vreplica carries its ac current
 erd replica_supply 0 xfix.xdut.vdd_sw 0 1
-erg replica_g 0 xfix.xdut.sf_in 0 1
-ers replica_s 0 xfix.xdut.sf_out 0 1
+erg replica_g 0 xfix.xdut.xsf.gate 0 1
+ers replica_s 0 xfix.xdut.xsf.source 0 1
 vreplica replica_supply replica_d 0
 xreplica replica_d replica_g replica_s 0 sg13_lv_nmos w=20u l=0.13u ng=4
 

@@ -20,8 +20,8 @@ rload port_out 0 50
 * follower channel current from a replica held at its terminal voltages, because device names are
 * not kept in a sign-off run. The post checks that it is sized as the follower nmos.
 erd replica_vdd 0 xfix.xdut.vdd_sw 0 1
-erg replica_g 0 xfix.xdut.sf_in 0 1
-ers replica_s 0 xfix.xdut.sf_out 0 1
+erg replica_g 0 xfix.xdut.xsf.gate 0 1
+ers replica_s 0 xfix.xdut.xsf.source 0 1
 xreplica replica_vdd replica_g replica_s 0 sg13_lv_nmos w=20u l=0.13u ng=4
 
 .control

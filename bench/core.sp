@@ -25,22 +25,20 @@ xrail vdd_sw rail trim0 trim1 trim2 trim3 trim4 0 lna_rail
 xwrail rail 0 cparasitic c=20f
 vcore rail core_vdd 0
 
-* 50 ohm port through the input network and cin, as in bosinvlna
+* 50 ohm port through the input network, as in bosinvlna
 vport port_s 0 dc 0 ac 1
 rport port_s port 50
 xin port rf_in 0 lna_input_network
 xwrf rf_in 0 cparasitic c=10f
-xcin rf_in in cap_cmim w=20u l=20u
 
-xcore in out sum in sum core_vdd 0 lna_core
+xcore rf_in in out sum in sum core_vdd 0 0 lna_core
 xstep out sum knob0 knob1 knob2 0 lna_gain_switch
 xwstep out 0 cparasitic c=5f
 
-* next stage: cc into the follower gate and its wire
-xcc out sf_in cap_cmim w=20u l=20u
-xwcc sf_in 0 cparasitic c=5f
-xsf sf_in sf_out vdd_sw 0 lna_follower
-xwsf sf_out 0 cparasitic c=5f
+* next stage, with cc and cout inside the follower
+xsf out sf_out vdd_sw 0 lna_follower
+* the mixer gate's bias path, so that cout has a dc path
+rmix sf_out 0 20k
 
 .control
 set num_threads=1

@@ -3,6 +3,9 @@
 .subckt lna_fixture port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 knob_drive2 vss
 xin port_in rf_in vss lna_input_network
 xdut rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 knob0 knob1 knob2 vdd vss bosinvlna
+* the ports' routing outside the macro
+xwrf rf_in vss cparasitic c=10f
+xwout rf_out vss cparasitic c=10f
 rgrid supply vdd 2
 rpd pd_drive pd 500
 rtrim0 trim_drive0 trim0 500

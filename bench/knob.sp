@@ -10,7 +10,7 @@ xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_d
 
 * emf peak for 0 dBm into 50 ohm is 0.632 V. Each step lasts 16 periods and changes on a zero
 * crossing. Short steps are enough, because the post reads the peak swing of the switch nodes and
-* the peak switch current, not a settled gain. The holds (49 kohm, 1 pF) settle over about 120
+* the peak switch current, not a settled gain. The holds (49 kohm, 0.25 pF) settle over about 30
 * periods, so a bias shift that the level brings to the nodes is read as it arrives.
 benv env 0 v = 0.632456 * pow(10, (min(floor(time * 2.44e9 / 16), 45) - 45) / 20)
 bsrc src 0 v = v(env) * sin(2 * pi * 2.44e9 * time)

@@ -8,24 +8,18 @@
 .subckt lna_open rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 knob0 knob1 knob2 vdd vss in fb1 sum fb2
 xhead pd vdd vdd_sw vss lna_header
 xrail vdd_sw vdd_core trim0 trim1 trim2 trim3 trim4 vss lna_rail
-xcin rf_in in cap_cmim w=20u l=20u
-xcore in n_out sum fb1 fb2 vdd_core vss lna_core
+xcore rf_in in n_out sum fb1 fb2 vdd_core vss vss lna_core
 xstep n_out fb2 knob0 knob1 knob2 vss lna_gain_switch
-xcc n_out sf_in cap_cmim w=20u l=20u
-xsf sf_in sf_out vdd_sw vss lna_follower
-xcout sf_out rf_out cap_cmim w=20u l=20u
-xwrf rf_in vss cparasitic c=10f
-xwcc sf_in vss cparasitic c=5f
-xwsf sf_out vss cparasitic c=5f
-xwout rf_out vss cparasitic c=10f
-xwrail vdd_core vss cparasitic c=20f
-xwstep n_out vss cparasitic c=5f
+xsf n_out rf_out vdd_sw vss lna_follower
 .ends lna_open
 
 * lna_fixture around lna_open, also checked by the post
 .subckt loop_fixture port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 knob_drive2 vss in fb1 sum fb2
 xin port_in rf_in vss lna_input_network
 xdut rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 knob0 knob1 knob2 vdd vss in fb1 sum fb2 lna_open
+* the ports' routing outside the macro
+xwrf rf_in vss cparasitic c=10f
+xwout rf_out vss cparasitic c=10f
 rgrid supply vdd 2
 rpd pd_drive pd 500
 rtrim0 trim_drive0 trim0 500

@@ -21,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 
 save v(xfix.xdut.in) v(xfix.xdut.xcore.n1) v(xfix.xdut.sum) v(xfix.xdut.n_out)
-save v(xfix.xdut.sf_in) v(xfix.xdut.sf_out) v(xfix.xdut.vdd_sw) v(xfix.rf_out)
+save v(xfix.xdut.xsf.gate) v(xfix.xdut.xsf.source) v(xfix.xdut.vdd_sw) v(xfix.rf_out)
 save v(supply) i(vsup) v(tone) v(port_out)
 
 * final biases, pd released
@@ -30,8 +30,8 @@ let sbi1_in = v(xfix.xdut.in)
 let sbi1_out = v(xfix.xdut.xcore.n1)
 let inv_out = v(xfix.xdut.sum)
 let sbi2_out = v(xfix.xdut.n_out)
-let sf_gate = v(xfix.xdut.sf_in)
-let sf_source = v(xfix.xdut.sf_out)
+let sf_gate = v(xfix.xdut.xsf.gate)
+let sf_source = v(xfix.xdut.xsf.source)
 let vdd_sw = v(xfix.xdut.vdd_sw)
 let mixer_gate = v(xfix.rf_out)
 wrdata wake_op.txt sbi1_in sbi1_out inv_out sbi2_out sf_gate sf_source vdd_sw mixer_gate
@@ -42,8 +42,8 @@ let sbi1_in = v(xfix.xdut.in)
 let sbi1_out = v(xfix.xdut.xcore.n1)
 let inv_out = v(xfix.xdut.sum)
 let sbi2_out = v(xfix.xdut.n_out)
-let sf_gate = v(xfix.xdut.sf_in)
-let sf_source = v(xfix.xdut.sf_out)
+let sf_gate = v(xfix.xdut.xsf.gate)
+let sf_source = v(xfix.xdut.xsf.source)
 let vdd_sw = v(xfix.xdut.vdd_sw)
 let mixer_gate = v(xfix.rf_out)
 let supply_v = v(supply)

@@ -13,7 +13,7 @@ CORE_SOURCE = (Path("netlist/bosinvlna.spice"), "bosinvlna", "lna_open")
 FIXTURE_SOURCE = (Path("bench/fixture.inc"), "lna_fixture", "loop_fixture")
 # the lines that differ between each source and its copy in the deck
 OPENED = {
-    "xcore in n_out sum in sum vdd_core vss lna_core": "xcore in n_out sum fb1 fb2 vdd_core vss lna_core",
+    "xcore rf_in in n_out sum in sum vdd_core vss vss lna_core": "xcore rf_in in n_out sum fb1 fb2 vdd_core vss vss lna_core",
     "xstep n_out sum knob0 knob1 knob2 vss lna_gain_switch": "xstep n_out fb2 knob0 knob1 knob2 vss lna_gain_switch",
     "xdut rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 knob0 knob1 knob2 vdd vss bosinvlna":
         "xdut rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 knob0 knob1 knob2 vdd vss in fb1 sum fb2 lna_open",

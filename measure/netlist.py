@@ -53,7 +53,9 @@ def read_subcircuits(paths):
 
 def core_group(model, terminals):
     """The core group of a kit device from its model and its nets in the core's own
-    names, None for a device of no group."""
+    names, None for a device of no group. A resistance extraction splits a net into
+    pieces named NET__k, which count as NET."""
+    terminals = [net.split("__")[0] for net in terminals]
     if model in MOS and len(terminals) == 4:
         return GATES.get(terminals[1])
     if model in RESISTORS and len(terminals) == 3:

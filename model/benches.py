@@ -73,11 +73,11 @@ class Block:
 # the LNA in signal order, each block ending at a cut whose far
 # elements start the next block
 BLOCKS = [
-    Block("input", True, "in", far_groups=("sbi1", "rf1"), own=("xin", "xcin")),
+    Block("input", True, "in", far_groups=("sbi1", "rf1"), own=("xin",)),
     Block("sbi1", False, "n1", far_groups=("inv",), own_groups=("sbi1", "rf1")),
-    Block("cherry_hooper", False, "n_out", far=("xcc",), own=("xstep",), own_groups=("inv", "sbi2", "rf2")),
-    Block("follower", False, "sf_out", far=("xcout",), own=("xcc", "xsf")),
-    Block("output", True, "port_out", own=("xcout", "xout", "xmix", "xrmix")),
+    Block("cherry_hooper", False, "n_out", far=("xsf",), own=("xstep",), own_groups=("inv", "sbi2", "rf2")),
+    Block("follower", False, "rf_out", far=("xout", "xmix", "xrmix"), own=("xsf",)),
+    Block("output", True, "port_out", own=("xout", "xmix", "xrmix")),
 ]
 
 

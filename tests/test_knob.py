@@ -172,8 +172,9 @@ def test_configuration_has_the_locked_corners_and_the_signoff_netlists():
     signoff = tomllib.loads((ROOT / "signoff/bosinvlna.toml").read_text())
     assert own["corner"] == corners("signoff/bosinvlna.limits.toml")
     assert [corner["name"] for corner in own["corner"]] == knob_record.CORNERS
-    for key in ("library", "cell", "spice"):
+    for key in ("library", "spice"):
         assert own[key] == signoff[key]
+    assert "layout/drawn.toml" in own["include"] and "layout/drawn.toml" in signoff["include"]
     assert [bench["name"] for bench in own["bench"]] == ["knob"]
 
 

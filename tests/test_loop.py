@@ -129,15 +129,13 @@ def test_positive_feedback_fails():
 
 SOURCE = """.subckt bosinvlna rf_in rf_out pd knob0 knob1 knob2 vdd vss
 * comment
-xcin rf_in in cap_cmim w=20u l=20u
-xcore in n_out sum in sum vdd_core vss lna_core
+xcore rf_in in n_out sum in sum vdd_core vss vss lna_core
 xstep n_out sum knob0 knob1 knob2 vss lna_gain_switch
 xwrf rf_in vss cparasitic c=10f
 .ends bosinvlna
 """
 COPY = """.subckt lna_open rf_in rf_out pd knob0 knob1 knob2 vdd vss in fb1 sum fb2
-xcin rf_in in cap_cmim w=20u l=20u
-xcore in n_out sum fb1 fb2 vdd_core vss lna_core
+xcore rf_in in n_out sum fb1 fb2 vdd_core vss vss lna_core
 
 xstep n_out fb2 knob0 knob1 knob2 vss lna_gain_switch
 xwrf rf_in vss cparasitic c=10f
@@ -153,7 +151,7 @@ def test_open_copy_matches():
     "source, copy",
     [
         (SOURCE.replace("c=10f", "c=12f"), COPY),
-        (SOURCE, COPY.replace("w=20u l=20u", "w=25u l=20u")),
+        (SOURCE, COPY.replace("c=10f", "c=15f")),
         (SOURCE.replace("in sum vdd_core", "in sum vdd"), COPY),
         (SOURCE, COPY.replace("xstep n_out fb2", "xstep n_out sum")),
         (SOURCE, COPY.replace(".ends lna_open", "")),

@@ -173,7 +173,7 @@ def test_cut_at_the_core_input_takes_sbi1_and_rf1():
     assert elements["x0"][2] == "in_far" and elements["x1"][2] == "in_far"
     assert elements["cw_w1"][1:3] == ["in_far", "n1"]
     assert elements["cw_w5"][1:3] == ["in", "sum"]
-    assert elements["xcin"][1:3] == ["rf_in", "in"]
+    assert elements["x9"][1:3] == ["in", "rf_in"]
 
 
 def test_schematic_core_fails():

@@ -43,6 +43,15 @@ def test_extracted_core_is_grouped_by_nets():
     assert result["rf2"] == pytest.approx(4.0 / 100.0)
 
 
+def test_pieces_of_a_resistance_extraction_keep_their_group(tmp_path):
+    text = (CASES / "noise_extracted.spice").read_text()
+    text = text.replace("X4 fb1 n1 vss rppd", "X4 fb1__1 n1__2 vss rppd").replace("X2 vss in n1 vss", "X2 vss in__3 n1__1 vss")
+    (tmp_path / "pieces.spice").write_text(text)
+    groups = core_groups(read_subcircuits([tmp_path / "pieces.spice"]))
+    assert groups["rf1"] == ["x4.nr1"]
+    assert "x2.nsg13_lv_nmos" in groups["sbi1"]
+
+
 def test_feedback_resistor_on_the_wrong_net_fails(tmp_path):
     text = (CASES / "noise_extracted.spice").read_text().replace("X9 out fb2 vss rhigh", "X9 out sum vss rhigh")
     (tmp_path / "moved.spice").write_text(text)

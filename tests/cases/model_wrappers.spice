@@ -10,8 +10,7 @@ rknob2 knob_drive2 knob2 500
 .subckt bosinvlna rf_in rf_out pd trim0 trim1 trim2 trim3 trim4 knob0 knob1 knob2 vdd vss
 xhead pd vdd vdd_sw vss lna_header
 xrail vdd_sw vdd_core trim0 trim1 trim2 trim3 trim4 vss lna_rail
-xcin rf_in in cap_cmim w=20u l=20u
-xcore in n_out sum in sum vdd_core vss lna_core
+xcore rf_in in n_out sum in sum vdd_core vss vss lna_core
 xstep n_out sum knob0 knob1 knob2 vss lna_gain_switch
-xcc n_out rf_out cap_cmim w=20u l=20u
+xsf n_out rf_out vdd_sw vss lna_follower
 .ends bosinvlna

@@ -2,8 +2,8 @@ source layout/primitives.tcl
 
 # sizes in um and finger counts, in the order of netlist/lna_core.spice
 set length 0.18
-set unit_n 1.0
-set unit_p 2.5
+set unit_n 1.1
+set unit_p 2.75
 set cin_side 20
 set decap_side 55
 set rf1_w 1

@@ -9,8 +9,8 @@ whose code comes from a calibration table, so the rail drop sets their current. 
 second field is the Cherry-Hooper knob (lna_gain_switch): three binary rppd segments across
 Rf2, each switched by its own AC-coupled NMOS, which lower the Cherry-Hooper gain where a
 fast die would otherwise starve its rail. A PMOS header gates the supply, cap_cmim capacitors
-couple the signal, and an NMOS source follower drives the mixer gate. The core (lna_core) is
-drawn and extracted. The IP holds no logic, so it has no logic testbench and no OpenROAD
+couple the signal, and an NMOS source follower drives the mixer gate. Every block is drawn and
+extracted, and the IP is assembled as one hard macro. The IP holds no logic, so it has no logic testbench and no OpenROAD
 flow. pd, trim0 to trim4 and knob0 to knob2 come from the chip's control logic and registers.
 
 Ports
@@ -178,9 +178,13 @@ Every figure carries one of these tags.
    * - Tag
      - Meaning
    * - extracted
-     - whole LNA in ngspice, lna_core as the netlist extracted from its layout (capacitance
-       only), the rail, knob, header, follower and networks as schematic because they
-       have no layout
+     - whole LNA in ngspice, every drawn block (lna_core, lna_rail, lna_header,
+       lna_follower, lna_gain_switch) as the netlist extracted from its layout (capacitance
+       only), joined by the bosinvlna schematic, with the transformer models and the mixer
+       load as schematics
+   * - extracted core
+     - as extracted, but lna_core alone drawn and the other blocks as schematic; the
+       calibration table and the records made before the macro carry this tag
    * - model
      - the cascade model of doc/model.rst, from block benches at the same corner
    * - schematic
@@ -188,8 +192,8 @@ Every figure carries one of these tags.
 
 Unless a table says otherwise, the run is ``signoff run signoff/bosinvlna.toml``, which CI makes
 on every landing, with each bench on the code that the rule gives. signoff prints the extracted
-rows as "on the schematic", because the blocks other than the core have no layout. A row without
-a limit at a corner prints none.
+rows as "on the schematic", because the transformer models have no layout. A row without a
+limit at a corner prints none.
 
 Results
 -------
@@ -343,7 +347,8 @@ sensor or monitor error and the hysteresis, with the reading on the far side of 
 at the range ends (5400 points, records/crossings.txt). No point misses S21, S11 or NF: the
 least S21 is 7.50 dB, the most S11 -9.51 dB and the most NF 5.63 dB. At the 10 members that
 lost most in the table's tone checks the compression bench gives ip1db of -32.62 to
--31.90 dBm, so 7 miss, all in the 16 cells of the table that stand in signoff/pending.
+-31.90 dBm, so 7 miss, all in the 16 cells that the former table left short. This record
+is from the former table and was not run again.
 
 ``make statistics`` draws 30 dies from the kit's statistical sections with their mismatch
 (seeds 1 to 30), calibrates each by the rule and runs it at the middle of every step and at
@@ -372,19 +377,113 @@ Not measured
 
 records/corner_crossings.txt (each block's shortest bench at ten crossings of the ranges)
 and records/sbichar.txt are from the design before the knob and were not run again.
+records/crossings.txt, records/statistics.txt, records/knob.txt, records/same_sample.txt,
+records/codestep.txt and records/model.txt are from the design before the whole IP was drawn
+(lna_core extracted with its former fingers, the other blocks schematic, the former table)
+and were not run again; each takes hours of ngspice with every block extracted. Their
+figures in this datasheet carry the tag "extracted core".
 
 Layout
 ------
 
-lna_core is drawn by layout/lna_core.tcl from the kit's device generators. It measures
-89.5 x 56.2 um (5031 um2), most of it the 55 x 55 um vdd_core decap. Rf1 is 50 um of 1 um
-rppd and Rf2 14 um of 0.5 um rppd, beside their inverters. DRC is clean in the kit's KLayout
-deck and LVS matches the schematic (``signoff run signoff/lna_core.toml``, SIGNOFF PASS). Rf2
-reaches the height of the Metal1 vdd_core rail, so the rail ends at the transistor row and a
-Metal4 strap over Rf2 carries it to the decap tab, sized for 2 mA (doc/design_review.rst). The
-rail, the knob, the header, the follower and the networks are not drawn.
+bosinvlna is drawn as one hard macro of 272.9 by 180.8 um (49340 um2), from
+layout/bosinvlna.tcl, which places the drawn blocks and draws the straps between them. Each
+block is one Magic script from the kit's device generators, drawn device for device as its
+schematic. Each block and the macro pass DRC in the kit's KLayout deck and match their
+schematics in LVS, each in its own configuration of kind analog with one row (CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Script
+     - Size (um)
+     - Configuration and row
+   * - lna_core
+     - layout/lna_core.tcl
+     - 102.8 x 61.8
+     - signoff/lna_core.toml, core supply current at tt
+   * - lna_rail
+     - layout/lna_rail.tcl
+     - 164.9 x 21.1
+     - signoff/lna_rail.toml, resistance at code 0 (code 31 printed)
+   * - lna_header
+     - layout/lna_header.tcl
+     - 98.0 x 43.2
+     - signoff/lna_header.toml, on-resistance with pd low
+   * - lna_follower
+     - layout/lna_follower.tcl
+     - 73.5 x 33.5
+     - signoff/lna_follower.toml, loaded gain into the mixer gate
+   * - lna_gain_switch
+     - layout/lna_gain_switch.tcl
+     - 53.8 x 40.2
+     - signoff/lna_gain_switch.toml, resistance of the full knob
+   * - bosinvlna
+     - layout/bosinvlna.tcl
+     - 272.9 x 180.8
+     - signoff/bosinvlna_macro.toml, supply current at tt on the rule's code
+
+The core holds SBI1, INV and SBI2 in one NMOS and one PMOS row of unit fingers (1.1 and
+2.75 um at L = 0.18 um), SBI1 and SBI2 split either side of INV so that the three share one
+centroid, with a two-finger dummy at each end of both rows. The n-well reaches 2.9 um past
+every PMOS and carries an n+ ring on vdd_core. A p+ ring surrounds the rows and another the
+core, both on the core's substrate net sub, which the macro joins to vss at one point. The
+input capacitor sits in the core with its bottom plate on rf, and Cc and Cout in the follower
+with their bottom plates on the SBI2 side and on the follower source. The knob's couplings are
+13 by 13 um. The rail draws each rsil segment as one straight piece. Supply paths are sized
+for the fastest corner at code 0 (doc/design_review.rst, "Electromigration of the drawn
+blocks").
+
+Every whole-LNA bench simulates the capacitance-only extraction of each drawn block. The
+straps between the blocks are drawn only in the macro, so those benches do not see them; the
+macro's own bench runs the whole extracted macro and prints its S21 beside theirs. The input
+and output transformers and the mixer load stay models outside the macro. A p+ ring on vss
+surrounds the macro.
+
+Pins of the macro, each a drawn shape on the edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Position (um)
+   * - rf_in
+     - TopMetal1
+     - left
+     - y 100.4 to 103.4
+   * - rf_out
+     - TopMetal1
+     - right
+     - y 59.4 to 62.4
+   * - vdd
+     - Metal2
+     - top
+     - x 257.6 to 268.2
+   * - pd
+     - Metal2
+     - top
+     - x 268.8 to 269.3
+   * - trim0 to trim4
+     - Metal2
+     - top
+     - x 159.6, 145.1, 130.6, 116.1 and 101.6, each 0.6 wide
+   * - knob0 to knob2
+     - Metal2
+     - bottom
+     - x 46.4, 47.4 and 48.4, each 0.5 wide
+   * - vss
+     - Metal4
+     - bottom
+     - x 134.9 to 137.9
+
+.. image:: bosinvlna_layout.png
 
 .. image:: lna_core_layout.png
+
+``make layout_plot`` draws both images from the GDS that ``make layout`` writes.
 
 Plots
 -----

@@ -12,7 +12,9 @@ findings were then built or left open as the third table says. The revision for 
 on any die (R31 to R44) was reviewed against a study over the kit's corner space and by a
 fresh reader, and its fixes replace those of R25, R29 and R30 where they differ: the rule
 reads two currents into a class, and the single rhigh segment became a knob of three rppd
-segments. Severity is blocker, serious or minor. The figures of the first four tables are
+segments. The revision that draws the whole IP as one hard macro (R45 to R55) was reviewed
+by a fresh reader before it was finished and against its own runs. Severity is blocker,
+serious or minor. The figures of the first four tables are
 from the runs of their time. Figures named "signoff run" are from the
 ``signoff run`` of signoff/bosinvlna.toml with lna_core drawn and extracted and the other
 blocks schematic.
@@ -267,9 +269,8 @@ hand-set code, which is not a row.
      - The drawn Rs of seven pieces measured 257 ohm against the schematic's 230 ohm, and
        LVS hid the difference.
      - serious
-     - Rs has left the core. The rail ladder is schematic and each of its segments is one
-       device, so a drawing of lna_rail must keep one piece a segment or write its pieces
-       in the schematic. The model's block benches now take the devices of the extracted
+     - Rs has left the core. lna_rail is drawn with each rsil segment as one straight piece,
+       as its schematic writes it, so LVS and the schematic agree piece for piece. The model's block benches now take the devices of the extracted
        core from the simulated netlist, so they and every other bench run the drawn
        devices, and a schematic that differs from the drawing is left to LVS (planted fault
        tests/faults/short_feedback.patch, Rf1 written 5 um long, fails LVS of lna_core).
@@ -289,16 +290,27 @@ hand-set code, which is not a row.
      - The input gate line has about 25 ohm before it splits and one-sided gate contacts,
        which cost 0.26 to 0.35 dB of NF in a resistance-and-capacitance extraction.
      - serious
-     - Open. It belongs to the redrawing of the whole IP, and sign-off stays
-       capacitance-only until then.
-     - listed in signoff/pending
+     - Partly fixed in the redrawn core, and open. The SBI1 gates use one unit finger of
+       1.1 and 2.75 um, contacted at the track side through four via1 cuts a pad, with four
+       via2 cuts to a 0.7 um input track and four via3 cuts from the input capacitor's tab.
+       The hand figure below is 12 ohm from the capacitor's plate to the gates against
+       about 26 ohm before, not the few ohm asked. In a study on the interleaved draft
+       (outside the project, extracted), contacting the far ends too put 13 fF more on in,
+       which costs more than 12 ohm does against the 1.4 kohm source. Sign-off stays capacitance-only.
+     - hand figure below; records/noise_rc.txt (``make noise_rc``); signoff/pending
    * - R22
      - Matching and isolation of the core are partial: no dummies, unequal unit fingers,
        SBI2 outside the common centroid, a close n-well edge and no guard rings.
      - serious
-     - Open, for the same redrawing. The SBI2 offset sigma is 18.4 mV at tt on the present
-       layout (signoff run).
-     - listed in signoff/pending
+     - One unit finger for all three inverters (1.1 um NMOS, 2.75 um PMOS), SBI1 and SBI2
+       split either side of INV (sbi1a sbi2a inv sbi2b sbi1b) so that all three share one
+       centroid, a two-finger dummy at both ends of each row, the n-well 2.9 um past every
+       PMOS with an n+ ring 2 um out, a p+ ring around the transistor rows and one around the
+       core, both on the substrate net sub, which bosinvlna joins to vss outside the core.
+       SBI1 shares its ring with the INV and SBI2 columns that the centroid interleaves
+       with it, so it has no ring of its own.
+     - records/mismatch.txt (``make mismatch``, ten seeds at tt and ss_cold); DRC and LVS
+       in signoff/lna_core.toml
    * - R23
      - model_nf agrees by construction, because the Friis cascade with available gains at
        the true source impedances is exact for linear blocks.
@@ -363,8 +375,9 @@ hand-set code, which is not a row.
    * - R29
      - A switch at a self-biased node has too little overdrive at ss, 1.14 V and -40 C.
      - serious
-     - lna_gain_switch: an NMOS (10/0.13 um) between two 1 pF cap_cmim blocks, its channel
-       held at vss through rhigh, across a 0.45 um rhigh segment in parallel with Rf2.
+     - lna_gain_switch: an NMOS (10/0.13 um) between two cap_cmim blocks, its channel held at
+       vss through rhigh, across a 0.45 um rhigh segment in parallel with Rf2. The knob of
+       three segments replaced it (R39); its couplings are now 0.25 pF (R49).
      - bench sparam prints cal_low_gain and low_gain_step_db, the S21 step of the segment
        at the rule's code, at every corner
    * - R30
@@ -419,9 +432,10 @@ widened step. "Sweep" figures are from the calibration sweep on the extracted co
        (scratch ac run, extracted core) and 1.7 dB at tt on the rule's code 11 (sparam
        bench), and compression is judged directly: a tone at -31.5 dBm must lose less than
        1 dB against a -50 dBm tone at each cell's two members nearest compression
-       (bench/tone.sp). 16 of the 240 reachable cells still lose 1.00 to 1.31 dB there and
-       stand in signoff/pending with three attempts (doc/attempts, table_ip1db 1 to 3). At
-       the five corners ip1db is -31.06 to -26.27 dBm (signoff run).
+       (bench/tone.sp). On the former core 16 of the 240 reachable cells still lost 1.00 to
+       1.31 dB there (doc/attempts, table_ip1db 1 to 3). The table trained on the redrawn
+       core leaves 25 cells short: 15 on S21 (0.19 to 1.44 dB), 9 on the tone check (0.01 to
+       0.34 dB) and one on NF, all in signoff/pending.
      - records/calibration.txt (tone checks); the compression bench at the weakest members
        in records/crossings.txt
    * - R34
@@ -436,8 +450,9 @@ widened step. "Sweep" figures are from the calibration sweep on the extracted co
      - The 0.45 um rhigh segment was shorter than the kit's least salicide block.
      - serious
      - Every segment is rppd of at least 2.5 um (10, 5 and 2.5 um, 0.5 um wide), and Rf2 is
-       14 um of rppd. The knob is not drawn yet, so its DRC is open.
-     - DRC of the drawn Rf2 (signoff/lna_core.toml); the knob's own DRC waits for its layout
+       14 um of rppd. The knob is drawn and its DRC is clean.
+     - DRC of the drawn Rf2 (signoff/lna_core.toml) and of the knob
+       (signoff/lna_gain_switch.toml)
    * - R36
      - The reading took pd as the deck left it, so a deck that started powered down read
        0 uA.
@@ -518,14 +533,147 @@ widened step. "Sweep" figures are from the calibration sweep on the extracted co
        high supply hold. Rf2 is 14 um of 0.5 um rppd (7.4 kohm).
      - records/calibration.txt at the ss dies with bcs resistors, and records/crossings.txt
 
-Electromigration of the drawn core
-----------------------------------
+The whole IP as one hard macro
+------------------------------
+
+The revision that draws every block and assembles the macro (plan, "Layout") went to one
+fresh reviewer, who read only the specification and the revision. Its findings are R45 to
+R52; R53 to R55 were met while building it. "CI run" figures are from the ``signoff run`` of
+signoff/bosinvlna.toml with every block drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R45
+     - The table is trained on the kit's corner dies and nothing shows that it was trained
+       on the present extraction, so it can go stale against the layout, as this revision
+       showed.
+     - serious
+     - The readings are the tester's own supply currents with their error (R41), so the
+       rule is no oracle. The table was trained again on the drawn core. It is trained with
+       the other blocks as schematics, so it does not see the gain that their extraction
+       costs, and a check that the training netlists equal the present extraction is not
+       built. Both are open.
+     - records/calibration.txt; signoff/pending
+   * - R46
+     - The power budget does not close with the core's row ceiling of 420 uA and a follower
+       of about 0.25 mA.
+     - minor
+     - The locked power row (0.8 mW at tt) is judged on the rule's code, and the macro's
+       own row holds its supply current under 667 uA at tt.
+     - rows power and macro_supply
+   * - R47
+     - The knob's switch nodes float, and its series couplings weaken the steps.
+     - minor
+     - Not a fault of the circuit: every switch node is held at vss by two rhigh holds,
+       which the revision's summary left out. The steps move with the smaller couplings,
+       and the table is trained on the drawn knob. The sparam bench prints S21 at all eight
+       settings at every corner.
+     - bench sparam (knob0_s21_db to knob7_s21_db); signoff/lna_gain_switch.toml
+   * - R48
+     - k and mu from 0.1 GHz cannot see a loop through vdd_core below 100 MHz.
+     - minor
+     - The loop bench opens both feedback ties with Tian's injection, and the wake transient
+       settles at every corner. A probe of the vdd_core loop is not built.
+     - bench loop and wake
+   * - R49
+     - The rows do not run on the macro's own extraction, so the straps between the blocks
+       and any coupling between rf_in and rf_out are missing from them, and the wire loads
+       of the schematic are ideal elements that LVS refuses.
+     - serious
+     - The wire loads left the schematic: rf_in and rf_out carry theirs in the fixture, and
+       the straps are extracted only in the macro. Its bench prints the S21 of the whole
+       extracted macro beside the whole-LNA figure. Running every row on the macro is open.
+     - bench macro (macro_s21_db); signoff/pending
+   * - R50
+     - A capacitance-only extraction sees neither wire resistance nor the substrate.
+     - minor
+     - Sign-off stays capacitance-only, as the plan says. The noise bench is recorded once
+       with the core's resistance extracted. Magic models no substrate resistance, so the
+       separate sub net shows no effect in simulation.
+     - records/noise_rc.txt
+   * - R51
+     - The block rows lack margin: the rail row's 50 ohm is the plan's own estimate.
+     - minor
+     - The rail row misses at ss_hot (52.0 ohm, ``signoff run signoff/lna_rail.toml``) and
+       stands in signoff/pending. The follower's row is the plan's -9 dB budget.
+     - rows rail_code0 and follower_loaded_gain
+   * - R52
+     - The SBI2 offset gates nothing and electromigration is checked by hand.
+     - minor
+     - The offset's three sigma is part of the sbi2_swing row. No tool here checks
+       electromigration, so the hand check below stands.
+     - row sbi2_swing; hand check below
+   * - R53
+     - The knob's 1 pF couplings put about 8.4 fF of bottom plate each on out and the summing
+       node, 41 and 35 fF in the off state, and S21 at tt fell to 2.4 dB.
+     - blocker
+     - Couplings of 0.25 pF, which left 24.7 and 24.8 fF (doc/failures.rst). The loss that
+       remains belongs to the knob's circuit and is open.
+     - signoff/lna_gain_switch.toml; rows in signoff/pending
+   * - R54
+     - The unit finger lowers the core current by about 6% at a fixed code, and a slow die's
+       reading fell outside the table's training range.
+     - serious
+     - The unit finger is 10% wider, and the table was trained again on the drawn core with
+       the other blocks as schematics, because a sweep with every block extracted takes
+       about three hours (doc/failures.rst).
+     - records/calibration.txt
+   * - R55
+     - Interleaving the three stages pair by pair put 26 fF between in and n1 and 36 fF
+       between n1 and sum.
+     - serious
+     - The core is drawn in columns, one per stage half (doc/failures.rst).
+     - signoff/lna_core.toml
+
+Gate resistance of SBI1
+-----------------------
+
+A hand figure from the kit's typical interconnect values: gate poly 7.0 ohm/sq, 15 ohm a
+gate contact, 9 ohm a cut of Via1 to Via4, 2.2 ohm a TopVia1 cut, 0.088 ohm/sq in Metal2 to
+Metal4. Each finger is contacted at one end, so its distributed poly counts a third of its
+squares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Resistance (ohm)
+   * - input capacitor's tab: two TopVia1 cuts, three Via4 cuts
+     - 1.1 + 3.0
+   * - Metal4 line to the input track, 1 um wide, 23 um
+     - 2.1
+   * - four Via3 cuts onto the track
+     - 2.3
+   * - each half: four Via2 cuts, then four Via1 cuts to each gate pad
+     - 2.3, then 2.3 to each pad
+   * - each half: six NMOS fingers of 1.1 um (14.3 ohm of poly and 15 ohm of contact each)
+       and six PMOS fingers of 2.75 um (35.6 and 15 ohm each), each set behind its pad
+     - 4.9 and 8.4
+   * - each half from the track
+     - 6.6
+   * - the two halves in parallel, 20 and 1.3 um along the 0.7 um Metal3 track
+     - 3.9
+   * - from the capacitor's plate to the gates
+     - 12
+
+Electromigration of the drawn blocks
+------------------------------------
 
 The limits are those of the process specification, section 2.15, for 105 C. The fastest
-corner runs at 85 C, so no derating applies. Cut counts and widths were read from the GDS that
-``make layout`` writes (KLayout's Python module, cuts counted in each array), and every path
-is sized for 2 mA. Rf2 in rppd reaches the height of the vdd_core rail, so the Metal1 rail
-ends at the transistor row and a Metal4 strap carries vdd_core on to the decap tab.
+corner runs at 85 C, so no derating applies. Every path is sized for the current of the
+fastest corner at code 0: 2 mA in the core and the rail, 2.5 mA in the header and on vdd and
+vdd_sw, 0.5 mA in the follower. Cut counts and widths were read from the GDS that
+``make layout`` writes (KLayout's Python module, cuts counted in each array). The knob, the
+rf paths and the trim, knob and pd pins carry no DC.
+
+Core, lna_core:
 
 .. list-table::
    :header-rows: 1
@@ -535,67 +683,253 @@ ends at the transistor row and a Metal4 strap carries vdd_core on to the decap t
      - Count or width
      - Limit
      - Capacity
+   * - vss
+     - pin, Metal2
+     - 1.6 um
+     - 2 mA/um
+     - 3.2 mA
+   * - vss
+     - Via1 array, pin to rail
+     - 8 cuts
+     - 0.4 mA a cut
+     - 3.2 mA
+   * - vss and vdd_core
+     - Metal1 rails along the rows
+     - 2.0 um
+     - 1 mA/um
+     - 2.0 mA
+   * - vss
+     - Via1 to Via4 arrays at the rail's end, to the decap's bottom plate
+     - 9 cuts each
+     - 0.4 mA a cut
+     - 3.6 mA
+   * - vss
+     - Metal5 strap to the decap
+     - 2.0 um
+     - 2 mA/um
+     - 4.0 mA
    * - vdd_core
-     - pin, TopMetal1 tab to the decap top plate
-     - 3.0 um
+     - Via1 to Via3 arrays at the rail's end
+     - 15 cuts each
+     - 0.4 mA a cut
+     - 6.0 mA
+   * - vdd_core
+     - Metal4 strap to the decap tab
+     - 2.0 um
+     - 2 mA/um
+     - 4.0 mA
+   * - vdd_core
+     - Via4 array and TopVia1 array at the tab
+     - 16 and 4 cuts
+     - 0.4 and 1.4 mA a cut
+     - 6.4 and 5.6 mA
+   * - vdd_core
+     - pin, TopMetal1
+     - 4.0 um
      - 15 mA/um
-     - 45 mA
+     - 60 mA
+   * - both
+     - source stub of two fingers, Metal1
+     - 0.26 um
+     - 1 mA/um
+     - 0.26 mA
+
+Rail, lna_rail:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Element
+     - Count or width
+     - Limit
+     - Capacity
+   * - ladder
+     - switch source and drain contacts, each side
+     - 348
+     - 0.3 mA
+     - 104 mA
+   * - ladder
+     - switch Via1, each side
+     - 132 cuts
+     - 0.4 mA a cut
+     - 53 mA
+   * - ladder
+     - switch strip of two fingers (at most 0.17 mA), Metal1
+     - 0.26 um
+     - 1 mA/um
+     - 0.26 mA
+   * - ladder
+     - switch buses and joins, Metal2
+     - 4.5 um
+     - 2 mA/um
+     - 9 mA
+   * - vdd_sw
+     - pin, Metal2
+     - 4.5 um
+     - 2 mA/um
+     - 9 mA
+   * - ladder
+     - resistor heads, contacts and Via1
+     - 12 and 10
+     - 0.3 and 0.4 mA
+     - 3.6 and 4 mA
+   * - t1 to t4
+     - straps, Metal2 and Metal3, narrowest
+     - 2 um
+     - 2 mA/um
+     - 4 mA
    * - vdd_core
-     - TopVia1 array
+     - pin and drop, Metal2
+     - 6 um
+     - 2 mA/um
+     - 12 mA
+
+Header, lna_header:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Element
+     - Count or width
+     - Limit
+     - Capacity
+   * - vdd
+     - bus and pin, Metal2
+     - 10.6 um
+     - 2 mA/um
+     - 21.2 mA
+   * - vdd and vdd_sw
+     - strip of two fingers (0.25 mA), Metal1 and its Metal2 extension
+     - 0.3 and 0.2 um
+     - 1 and 2 mA/um
+     - 0.3 and 0.4 mA
+   * - vdd and vdd_sw
+     - strip Via1 and contacts
+     - 24 and 29
+     - 0.4 and 0.3 mA
+     - 9.6 and 8.7 mA
+   * - vdd_sw
+     - bus, Metal2
+     - 2.3 um
+     - 2 mA/um
+     - 4.6 mA
+   * - vdd_sw
+     - Via2 to Via4, and TopVia1
+     - 88 and 24 cuts
+     - 0.4 and 1.4 mA a cut
+     - 35.2 and 33.6 mA
+   * - vdd_sw
+     - strap and pin, TopMetal1
+     - 2.5 and 4 um
+     - 15 mA/um
+     - 37.5 and 60 mA
+
+Follower, lna_follower:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Element
+     - Count or width
+     - Limit
+     - Capacity
+   * - vdd
+     - pin, riser and drain bus, Metal2
+     - 7.2, 1.0 and 0.6 um
+     - 2 mA/um
+     - 14.4, 2 and 1.2 mA
+   * - vdd and source
+     - strip (0.25 mA), Metal1 and Metal2
+     - 0.3 and 0.2 um
+     - 1 and 2 mA/um
+     - 0.3 and 0.4 mA
+   * - source
+     - source bus and riser to the load, Metal2
+     - 0.9 um
+     - 2 mA/um
+     - 1.8 mA
+   * - source and vss
+     - load heads, Via1 and contacts
+     - 9 and 11
+     - 0.4 and 0.3 mA
+     - 3.6 and 3.3 mA
+   * - vss
+     - riser, rail and pin, Metal2
+     - 1.1 and 1.5 um
+     - 2 mA/um
+     - 2.2 and 3 mA
+
+Straps of the macro, bosinvlna:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Element
+     - Count or width
+     - Limit
+     - Capacity
+   * - vdd
+     - from the header's pin to the edge, Metal2
+     - 10.6 um
+     - 2 mA/um
+     - 21.2 mA
+   * - vdd_sw
+     - tab from the header, TopVia1
      - 9 cuts
      - 1.4 mA a cut
      - 12.6 mA
-   * - vdd_core
-     - Metal2 to Metal5 landings
-     - 2.5 um
+   * - vdd_sw
+     - riser to the rail, Metal5
+     - 3.0 um
      - 2 mA/um
-     - 5 mA
-   * - vdd_core
-     - Via1 to Via4 arrays
-     - 25 cuts each
+     - 6.0 mA
+   * - vdd_sw
+     - stack to the rail's pin, Via2 to Via4
+     - 54 cuts each
      - 0.4 mA a cut
-     - 10 mA
+     - 21.6 mA
+   * - vdd_sw
+     - to the follower, TopMetal2 and TopVia2 (0.5 mA)
+     - 4 um and 1 cut
+     - not read
+     - unchecked
+   * - vdd_sw
+     - stack at the follower, Via2 to Via4 and TopVia1
+     - 64 cuts each, and 9 cuts
+     - 0.4 and 1.4 mA a cut
+     - 25.6 and 12.6 mA
    * - vdd_core
-     - Metal1 rail along the row
-     - 2.0 um
-     - 1 mA/um
-     - 2.0 mA
-   * - vdd_core
-     - Via1 to Via3 arrays at the end of the row
-     - 20 cuts each
+     - stack from the rail to the core, Via2 to Via4
+     - 72 cuts each
      - 0.4 mA a cut
-     - 8 mA
+     - 28.8 mA
    * - vdd_core
-     - Metal4 strap from the row to the decap tab, over Rf2
-     - 2.5 um
+     - same stack, TopVia1
+     - 12 cuts
+     - 1.4 mA a cut
+     - 16.8 mA
+   * - vss
+     - core tie, Via2 and Via3, and its Metal4 line
+     - 6 cuts and 1.6 um
+     - 0.4 mA a cut and 2 mA/um
+     - 2.4 and 3.2 mA
+   * - vss
+     - follower tie, Via2 and Via3
+     - 36 cuts
+     - 0.4 mA a cut
+     - 14.4 mA
+   * - vss
+     - bus along the bottom edge, Metal4
+     - 3.0 um
      - 2 mA/um
-     - 5 mA
-   * - vss
-     - pin and Metal1 rail
-     - 2.0 um
-     - 1 mA/um
-     - 2.0 mA
-   * - vss
-     - Via1 to Via4 arrays to the decap bottom plate
-     - 20 cuts each
-     - 0.4 mA a cut
-     - 8 mA
-   * - vss
-     - Metal2 to Metal4 landings
-     - 2.0 um
-     - 2 mA/um
-     - 4 mA
-   * - both
-     - device supply stubs, Metal1
-     - 0.26 um
-     - 0.36 mA
-     - 0.36 mA
-   * - both
-     - diffusion contacts a supply strip
-     - 7 to 14 cuts
-     - 0.3 mA a cut
-     - 2.1 mA or more
+     - 6.0 mA
 
-Each stub carries only its own device's share. A schematic operating point at tt splits the
-core current 39.5, 34.1 and 26.4% between SBI1, INV and SBI2, so at 2 mA the worst stub (the
-centre NMOS stub of INV) carries 0.34 mA, and 0.27 mA at the 1.56 mA of the fastest corner.
+The TopVia2 cut that carries the follower's 0.5 mA from TopMetal2 has no limit among the
+values read here from the process specification, so that element is not checked. A
+schematic operating point at tt splits the core current 39.5, 34.1 and 26.4% between SBI1,
+INV and SBI2 (design before the unit finger), so at 2 mA a two-finger source stub carries at
+most 0.14 mA.

@@ -245,3 +245,63 @@ alone, so the row was partly an LVS check. The block benches now take the extrac
 the simulated netlist, and nf_error_db is 0.000 to 0.019 dB (``signoff sim`` of the model
 bench at the five corners). The Rf1 slip is now caught by LVS of lna_core, and the model's
 planted fault is a noiseless input transformer, which no transistor row sees.
+
+Coupling in the interleaved core draft
+--------------------------------------
+
+The first redraw of the core put SBI1, INV and SBI2 in one row of two-finger pairs,
+interleaved pair by pair, with the SBI1 gates contacted at both ends through metal3 tracks
+above and below the rows. Every net then ran across the whole array, and every gate stub ran
+beside a supply stub 0.31 um away. The extraction put 26 fF between in and n1 and 36 fF
+between n1 and sum, the Miller capacitances of SBI1 and INV, and S21 at tt fell to -4.1 dB
+against 10.3 dB for the former core (``signoff sim signoff/bosinvlna.toml sparam --corner tt``,
+core extracted, the other blocks schematic, the former table). Grouping the pairs by stage,
+spacing the tracks 1 um apart and taking the SBI1 gates from one end only raised it to
+7.2 dB, with 32 fF still on in and about 20 fF on n1 and sum. The core was then drawn in
+columns, one per stage half (sbi1a sbi2a inv sbi2b sbi1b), each gate contacted on the side
+that faces the tracks, which gave 8.2 dB in the same run. The 2 dB left against the former
+core is the longer gate and drain lines across the 5.3 um track band that the n-well margin
+and its ring need, and the 6 fF of the input capacitor's tab, which now sits in the core.
+
+Unit finger moves the readings
+------------------------------
+
+With one 1 um NMOS and 2.5 um PMOS finger for all three inverters, the core drew 4 to 6% less
+at the same code than with the former 3 to 5 um fingers of the same total width
+(narrow-width effect of the kit's model). On the schematic this cost 0.2 dB of S21 at tt, but
+the tester readings fell from 929.8 and 509.9 uA to 872.2 and 493.6 uA at tt, and at ss_cold
+the code-0 reading of 601.5 uA fell below the training dies' range (609.75 uA), so the rule
+stopped the bench (``signoff sim`` of the sparam bench). The fingers are now 10% wider (1.1
+and 2.75 um), which brings the readings at tt back to 931.9 and 507.6 uA, but no width keeps
+every corner die inside the range: at ss_cold_hv the code-16 reading stays at 368.7 uA
+against 377.75 uA, because the rail sets that current, while the ff die's code-0 reading is
+already 1343.4 uA against a top of 1345.9 uA. The table was therefore trained again
+(``make calibration``). A sweep with every block extracted ran its first 6 of the 45 dies for
+more than 22 minutes, because the drawn blocks bring about 250 extracted devices into every
+run, so the table is trained, as before, on the drawn core with the other blocks as
+schematics. The readings are DC currents, which no capacitance of the other blocks moves.
+
+Plate capacitance of the knob
+-----------------------------
+
+Drawn with its 26 by 26 um (1 pF) couplings, the knob loaded out with 41 fF and the summing
+node with 35 fF in the off state (bench gain_switch at tt, extracted), against 6.7 and
+7.9 fF on its schematic. Each coupling's bottom plate carries about 8.4 fF to the substrate,
+and every branch reaches both nodes, through its segment or directly, whichever way the
+plates face. S21 at tt fell from 8.2 dB (core drawn, knob schematic) to 2.4 dB with every
+block drawn (``signoff sim`` of the sparam bench, the former table). The couplings are now
+13 by 13 um (0.25 pF, 260 ohm at 2.44 GHz, small against the 1.3 kohm and longer segments),
+which left 24.7 and 24.8 fF on out and the summing node and 4.2 dB of S21 at tt on the
+former table. The rest belongs to the knob's circuit: two series couplings, a switch and two
+holds in every branch. A knob that reaches the nodes through less metal is open.
+
+Wire loads in the macro's schematic
+-----------------------------------
+
+LVS of the macro refused the four cparasitic wire loads of netlist/bosinvlna.spice as ideal
+elements that cannot be drawn. The loads on rf_in and rf_out moved into the test fixture,
+where the ports' routing outside the macro belongs, and the loads on vdd_core and the SBI2
+output left the simulation, because every whole-LNA bench now takes the blocks' own
+extractions and the straps between them are drawn only in the macro. The macro's own bench
+prints the S21 of the whole extracted macro beside the whole-LNA figure, so the straps'
+cost is read there.

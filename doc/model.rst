@@ -99,13 +99,13 @@ in order because each source is the output impedance of the deck before.
    * - Cherry-Hooper
      - n1
      - n_out (SBI2 output)
-     - xcc
+     - the follower (Cc is inside it)
    * - Follower
      - n_out
-     - sf_out (follower source)
-     - xcout
+     - rf_out (mixer gate, past Cout)
+     - the output network and the mixer load
    * - Output network
-     - sf_out
+     - rf_out
      - 50 ohm port, open
      -
 
@@ -128,9 +128,9 @@ Noise of the other blocks
 Every other block stays in a block deck, so its generators stay live. The bench prints, for
 each block, the share of the deck's output noise power that comes from generators outside it
 (BLOCK_others_noise_share), from the contributions of ``.noise``. A generator belongs to the
-block whose elements hold it: the input network with Cin, SBI1 with Rf1, the Cherry-Hooper
-stage with Rf2 and the knob, the follower with Cc, and the output network with Cout and the
-mixer load. The header, the rail, the decap, the grid and the pin drivers belong to no block.
+block whose elements hold it: the input network with Cin (inside the core, on the near side
+of the cut at in), SBI1 with Rf1, the Cherry-Hooper stage with Rf2 and the knob, the follower
+with Cc and Cout, and the output network with the mixer load. The header, the rail, the decap, the grid and the pin drivers belong to no block.
 The bench stops when the contributions do not add up to the total within 1%. It also prints
 the cascade with the other blocks' share taken out of every active block
 (nf_silenced_cascade_db). Row model_nf keeps the figures with every generator live.
@@ -181,9 +181,11 @@ each differing value instead of combining blocks measured at different settings.
 Figures
 -------
 
-From ``signoff sim signoff/bosinvlna.toml model`` at the five corners (lna_core extracted, the
-other blocks schematic), each deck on the class, code and knob that the rule gives. Gains are
-available gains and noise figures are at each block's own source impedance.
+From ``signoff sim signoff/bosinvlna.toml model`` at the five corners of the design before the
+whole IP was drawn (lna_core extracted, the other blocks schematic, the former table), each
+deck on the class, code and knob that the rule gives. These figures were not run again on
+the drawn blocks; the model_nf row of the CI run is in doc/results.rst. Gains are available
+gains and noise figures are at each block's own source impedance.
 
 .. list-table::
    :header-rows: 1

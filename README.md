@@ -62,9 +62,10 @@ errors, and `make statistics` on 30 dies drawn from the kit's statistical sectio
 From `signoff run signoff/bosinvlna.toml` (the run that CI makes), at the five corners of the
 locked limits: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, resistors bcs, capacitors wcs),
 ss_hot (ss, 1.14 V, 85 C, bcs, wcs), ff_cold (ff, 1.26 V, -40 C, wcs, bcs) and ss_cold_hv (ss,
-1.26 V, -40 C, wcs, bcs). In that run lna_core is its extracted netlist (capacitance only) and
-the other blocks are schematic, so every row below is on the extracted core. signoff words
-these rows as "on the schematic", because the other blocks have no layout. model_nf compares
+1.26 V, -40 C, wcs, bcs). In that run every drawn block is its extracted netlist (capacitance
+only), joined by the bosinvlna schematic, so every row below is on the extracted blocks.
+signoff words these rows as "on the schematic", because the transformer models have no
+layout. model_nf compares
 the cascade of block benches with the whole LNA, both cut from the same extracted netlist by
 the model bench, so it checks the decomposition into blocks. The
 first two lines give the rule's class, code and knob and the power at each corner from the
@@ -125,12 +126,30 @@ corner in build/plot_runs, from which `make plots PLOT_RUNS=build/plot_runs` dra
 plot_compression.py takes `--model FILE`, a text file of input and output power in dBm, and
 draws it dashed over the runs.
 
-![lna_core layout](doc/lna_core_layout.png)
+![bosinvlna macro](doc/bosinvlna_layout.png)
+
+## Drawn blocks and their rows
+
+Every block except the transformer models is drawn by its own Magic script in layout/, and
+layout/bosinvlna.tcl assembles them into the macro (doc/datasheet.rst, "Layout").
+
+| Rows | Configuration | What the benches simulate |
+|---|---|---|
+| every locked row and the design's own rows (core_gain_ceiling, sbi2_swing, follower_headroom, pd_supply, pd_isolation), and model_nf | signoff/bosinvlna.toml | the capacitance-only extraction of lna_core, lna_rail, lna_header, lna_follower and lna_gain_switch, joined by the bosinvlna schematic; the transformer models and the mixer load as schematics |
+| core_current | signoff/lna_core.toml | lna_core extracted; the rail, header, knob, follower and input network as schematics |
+| rail_code0 | signoff/lna_rail.toml | lna_rail extracted, alone |
+| header_ron | signoff/lna_header.toml | lna_header extracted, alone |
+| follower_loaded_gain | signoff/lna_follower.toml | lna_follower extracted, into the mixer load and the output network |
+| knob_full_scale | signoff/lna_gain_switch.toml | lna_gain_switch extracted, alone |
+| macro_supply | signoff/bosinvlna_macro.toml | the whole macro extracted flat, straps between the blocks included |
+
+The straps between the blocks are extracted only in the macro's configuration, whose bench
+prints the macro's S21 (macro_s21_db) beside the figure of the whole-LNA benches.
 
 ## Block diagram
 
 ```
-          lna_input_network         lna_core (drawn)                   lna_follower          lna_output_network
+          lna_input_network       lna_core, Cin to SBI2                lna_follower, Cc to Cout   lna_output_network
 50 ohm --[Lp 1.92n : Ls 50.3n]--Cin--+--SBI1--+--INV--+--SBI2--+--Cc--M_sf (source)--Cout--+--[27.7n : 1.33n]-- 50 ohm
                                      |__Rf1___|       |__Rf2___|       |        |          |
                                         rppd          |  rppd  |     rhigh    rppd     mixer gate
@@ -182,13 +201,15 @@ make check
 
 The project needs `signoff`, the sign-off command installed on these machines. Only a verdict
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
-signoff/pending, which .ci/run prints. Other targets: `make layout` (the core's GDS in build/,
-which typical and check make first), `make layout_plot`, `make calibration` (the table),
+signoff/pending, which .ci/run prints. Other targets: `make layout` (every block's GDS and the
+macro's in build/, which typical and check make first), `make layout_plot` (the core and the
+macro), `make calibration` (the table),
 `make results` (the table of rows from the last signoff run), `make sbichar` (inverter and rail
 resistor record), `make crossings` (the rule at the table's step edges), `make statistics`
 (statistical dies), `make corner_crossings` (each block's shortest bench at the crossings of
 the ranges), `make knob` (where each off knob switch starts to conduct), `make mismatch` (ten
-seeds at ss_cold), `make same_sample` (mismatch seeds through the rule from start codes 0 and
+seeds at tt and ss_cold), `make noise_rc` (the noise bench with the core's wire resistance,
+records/noise_rc.txt), `make same_sample` (mismatch seeds through the rule from start codes 0 and
 31), `make codestep` (the rail code stepped across the 01111 to 10000 carry during a tone),
 `make model_records` (the cascade model across the band and in compression at the five
 corners, records/model.txt), `make plots` and `make plot_runs`.
@@ -198,13 +219,14 @@ corners, records/model.txt), `make plots` and `make plot_runs`.
 | Path | Content |
 |---|---|
 | netlist/ | one SPICE subcircuit a block: lna_sbi, lna_inv, lna_core, lna_rail, lna_gain_switch, lna_follower, lna_header, lna_input_network, lna_output_network, bosinvlna |
-| layout/ | lna_core.tcl, the Magic script that draws the core |
+| layout/ | one Magic script a drawn block (lna_core, lna_rail, lna_header, lna_follower, lna_gain_switch) and bosinvlna.tcl, which assembles them into the macro; primitives.tcl, the drawing primitives they share; drawn.toml, the drawn blocks as every whole-LNA configuration includes them |
 | bench/ | ngspice testbenches, the shared fixture (ports, mixer input load, supply grid, pd and static pin drivers), the calibration rule (trim.inc) and its table (calibration.inc, written by `make calibration`), the table's sweep (calibration.sp) and tone check (tone.sp), the crossing point deck (point.sp), the knob bench, the core bench and the characterisation benches |
 | model/ | the cascade model: Friis and intercept equations (cascade.py), block benches cut from the flattened LNA (benches.py, netlist.py), the model bench (`python3 -m model`) and its records (records.py, records.toml) |
 | measure/ | Python measurement code: noise shares, Touchstone reduction (k, mu), tone phasors, compression, intercept, loop gain, wake-up, the code step, the shared run-folder reader (post.py) and the netlist reader with the core's device groups (netlist.py) |
 | scripts/ | figure tables for make, the calibration sweep and table generator, the crossing and statistical-die records, the results tables of README and datasheet, and the datasheet and layout plots |
 | tests/ | unit tests of the measurement code, the model and the scripts, and the planted faults |
-| signoff/ | configurations (bosinvlna, kind models, and lna_core, kind analog), the locked limits and the pending list |
+| signoff/ | configurations (bosinvlna, kind models; one of kind analog for each drawn block and bosinvlna_macro for the macro), the locked limits and the pending list |
+| extraction/ | configuration of the noise bench with the core's wire resistance extracted, run outside CI |
 | crossing/ | configuration of the crossing corners, run outside CI |
 | calibration/ | configurations of the calibration sweep, its choice, the crossing, knob, same-sample and code-step records, and the sweep's open table, run outside CI |
 | statistics/ | configuration and draw deck of the statistical dies, run outside CI |

@@ -296,7 +296,9 @@ hand-set code, which is not a row.
        The hand figure below is 12 ohm from the capacitor's plate to the gates against
        about 26 ohm before, not the few ohm asked. In a study on the interleaved draft
        (outside the project, extracted), contacting the far ends too put 13 fF more on in,
-       which costs more than 12 ohm does against the 1.4 kohm source. Sign-off stays capacitance-only.
+       which costs more than 12 ohm does against the 1.4 kohm source. With the core's resistance extracted the noise bench
+       reads 0.12 dB more at tt (4.91 against 4.79 dB) and 0.13 dB more at ss_cold, against
+       0.26 to 0.35 dB before (records/noise_rc.txt). Sign-off stays capacitance-only.
      - hand figure below; records/noise_rc.txt (``make noise_rc``); signoff/pending
    * - R22
      - Matching and isolation of the core are partial: no dummies, unequal unit fingers,
@@ -308,7 +310,11 @@ hand-set code, which is not a row.
        PMOS with an n+ ring 2 um out, a p+ ring around the transistor rows and one around the
        core, both on the substrate net sub, which bosinvlna joins to vss outside the core.
        SBI1 shares its ring with the INV and SBI2 columns that the centroid interleaves
-       with it, so it has no ring of its own.
+       with it, so it has no ring of its own. The SBI2 offset over ten seeds is 37.8 mV
+       sigma at tt and 24.9 mV at ss_cold, against 33.0 and 21.6 mV on the former core
+       (records/mismatch.txt), so the layout does not lower it: the mismatch of the
+       narrower unit finger, not the gradient that the centroid cancels, sets it. It stands
+       in the sbi2_swing row.
      - records/mismatch.txt (``make mismatch``, ten seeds at tt and ss_cold); DRC and LVS
        in signoff/lna_core.toml
    * - R23

@@ -26,43 +26,43 @@ Rule and power
      -
    * - rail code
      -
-     - 11
-     - 3
-     - 6
      - 9
+     - 0
+     - 1
+     - 12
      - 6
      -
    * - knob
      -
+     - 1
+     - 0
+     - 0
+     - 5
      - 2
-     - 0
-     - 0
-     - 7
-     - 3
      -
    * - tester current at code 0 (uA)
      -
-     - 929.8
-     - 650.1
-     - 650.1
-     - 1318.5
-     - 615.9
+     - 931.9
+     - 639.4
+     - 639.4
+     - 1343.4
+     - 605.2
      -
    * - tester current at code 16 (uA)
      -
-     - 509.9
-     - 435.1
-     - 435.1
-     - 581.6
-     - 374.0
+     - 507.6
+     - 429.1
+     - 429.1
+     - 583.1
+     - 368.7
      -
    * - power (mW)
      -
-     - 0.692
-     - 0.430
-     - 0.574
-     - 1.015
-     - 0.645
+     - 0.728
+     - 0.436
+     - 0.665
+     - 0.918
+     - 0.630
      -
 
 Gain
@@ -82,36 +82,36 @@ Gain
      - Status
    * - S21 at 2.44 GHz, the main figure (gain_typical, extracted)
      - at least 10 dB
-     - 10.33
+     - 7.048
      -
      -
      -
      -
-     - met
+     - missed at tt (pending)
    * - S21, least across 2.40 to 2.48 GHz (s21_band, extracted)
      - at least 7 dB
-     - 10.01
-     - 7.631
-     - 8.043
-     - 9.135
-     - 9.992
-     - met
+     - 6.561
+     - 1.101
+     - 4.517
+     - 7.726
+     - 6.094
+     - missed at tt, ss_cold, ss_hot, ss_cold_hv (pending)
    * - transducer gain of a 2.44 GHz tone in a transient that starts at power-down release (gain_awake, extracted)
      - at least 7 dB
-     - 10.12
-     - 7.821
-     - 8.223
-     - 9.191
-     - 10.07
-     - met
+     - 6.769
+     - 1.344
+     - 4.747
+     - 7.862
+     - 6.287
+     - missed at tt, ss_cold, ss_hot, ss_cold_hv (pending)
    * - S21 across the band, every mismatch sample at typical (s21_mismatch, extracted)
      - at least 7 dB
-     - 9.848 to 10.12
+     - 6.434 to 6.779
      -
      -
      -
      -
-     - met
+     - missed at tt samples (pending)
 
 Noise
 -----
@@ -130,20 +130,20 @@ Noise
      - Status
    * - noise figure from .noise, most across 2.40 to 2.48 GHz (nf_band, extracted)
      - at most 6 dB
-     - 4.254
-     - 4.533
-     - 5.564
-     - 2.910
-     - 3.464
-     - met
+     - 4.793
+     - 5.841
+     - 6.005
+     - 3.447
+     - 4.164
+     - missed at ss_hot (pending)
    * - noise figure, most across the band, at typical (nf_typical, extracted)
      - at most 4.5 dB
-     - 4.254
+     - 4.793
      -
      -
      -
      -
-     - met (stretch)
+     - missed at tt (stretch)
 
 Input match
 -----------
@@ -162,11 +162,11 @@ Input match
      - Status
    * - S11, most across 2.40 to 2.48 GHz (s11_band, extracted)
      - at most -7 dB
-     - -12.51
-     - -10.04
-     - -10.22
-     - -22.49
-     - -14.74
+     - -10.65
+     - -8.993
+     - -9.504
+     - -13.19
+     - -12.18
      - met
 
 Compression
@@ -186,35 +186,35 @@ Compression
      - Status
    * - input 1 dB compression point at 2.44 GHz (ip1db, extracted)
      - at least -32 dBm
-     - -31.06
-     - -26.27
-     - -28.35
-     - -31.22
-     - -30.67
+     - -28.61
+     - -18.24
+     - -23.94
+     - -30.91
+     - -27.78
      - met
    * - least follower channel current over the cycle at -32 dBm input (follower_headroom, extracted)
      - at least 0 uA
-     - 48.26
-     - 41.05
-     - 54.43
-     - 69.24
-     - 30.28
+     - 80.79
+     - 97.45
+     - 85.60
+     - 81.16
+     - 67.86
      - met
    * - SBI2 output peak swing at -32 dBm input, with three sigma of its mismatch offset added (sbi2_swing, extracted)
      - at most 250 mV
-     - 330
-     - 293
-     - 303
-     - 303
-     - 320
-     - missed at tt, ss_cold, ss_hot, ff_cold, ss_cold_hv (pending)
+     - 262
+     - 193
+     - 241
+     - 267
+     - 247
+     - missed at tt, ff_cold (pending)
    * - gain from the SBI1 gate to the SBI2 output at 2.44 GHz, held so that the SBI2 output stays inside its swing at -32 dBm (core_gain_ceiling, extracted)
      - at most 19 dB
-     - 15.84
-     - 13.40
-     - 14.21
-     - 15.69
-     - 15.28
+     - 13.89
+     - 8.047
+     - 12.15
+     - 15.12
+     - 12.67
      - met
 
 Intercept
@@ -234,7 +234,7 @@ Intercept
      - Status
    * - input third-order intercept, tones at 2.435 and 2.445 GHz (iip3, extracted)
      - at least -22 dBm
-     - -21.78
+     - -19.51
      -
      -
      -
@@ -258,7 +258,7 @@ Power
      - Status
    * - supply power once settled, taken from a transient (power, extracted)
      - at most 0.8 mW
-     - 0.692
+     - 0.728
      -
      -
      -
@@ -282,11 +282,11 @@ Wake-up
      - Status
    * - time from power-down release until every stage bias stays within 10% of its final value (wake_settle, extracted)
      - at most 500 ns
-     - 76.27
-     - 70.10
-     - 72.33
-     - 78.58
-     - 77.02
+     - 54.00
+     - 41.28
+     - 46.39
+     - 59.12
+     - 53.17
      - met
 
 Power-down
@@ -307,18 +307,18 @@ Power-down
    * - supply current with pd high, settled in a transient after pd is raised through the 500 ohm driver (pd_supply, extracted)
      - at most 0.1 uA
      - 0.0068
-     - 4.5e-06
+     - 4e-06
      - 0.011
      - 0.0022
-     - 1.3e-05
+     - 9.5e-06
      - met
    * - loss from the input port to the output port at 2.44 GHz with pd high, S21 in dB with its sign reversed (pd_isolation, extracted)
      - at least 30 dB
-     - 49.00
-     - 53.83
-     - 54.56
-     - 45.20
-     - 47.89
+     - 48.71
+     - 50.04
+     - 50.42
+     - 45.41
+     - 47.30
      - met
 
 Stability
@@ -338,11 +338,11 @@ Stability
      - Status
    * - Rollett k, least from 0.1 to 20 GHz (stability_k, extracted)
      - at least 1
-     - 160
-     - 291
-     - 296
-     - 86.06
-     - 122
+     - 164
+     - 201
+     - 216
+     - 94.71
+     - 151
      - met
    * - Edwards-Sinsky mu, least from 0.1 to 20 GHz (stability_mu, extracted)
      - at least 1
@@ -354,11 +354,11 @@ Stability
      - met
    * - least phase margin of the SBI feedback loops (both SBIs) (loop_margin, extracted)
      - at least 45 deg
-     - 78.47
-     - 71.73
-     - 76.77
-     - 78.09
-     - 74.87
+     - 88.34
+     - 78.54
+     - 88.59
+     - 83.37
+     - 82.28
      - met
 
 Model
@@ -378,9 +378,9 @@ Model
      - Status
    * - difference between the cascade model noise figure and the transistor noise figure at 2.44 GHz (model_nf, model)
      - at most 0.5 dB
-     - 0.011
-     - 4.7e-05
-     - 0.0018
-     - 0.019
-     - 0.014
+     - 0.0082
+     - 0.015
+     - 0.0012
+     - 0.017
+     - 0.0078
      - met

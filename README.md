@@ -15,13 +15,15 @@ gates the supply on power-down, cap_cmim capacitors couple the signal in and out
 source follower drives the mixer input through an output network of about 1 kohm. The input
 and output transformers are lumped models (Q = 10) outside the core.
 
-The core (lna_core) is drawn in Magic from the kit's device generators, DRC clean and LVS
-matched, and every whole-LNA bench simulates its extracted netlist. The rail, the knob, the
-header, the follower and the networks are schematic. The LNA meets every locked row at the
-five corners, each bench on the setting that the calibration rule gives, and both stretch rows
-(nf_typical 4.25 dB, iip3 -21.78 dBm) at tt (`signoff run`, core extracted). The project's own
-sbi2_swing budget misses, and 16 cells of the table, some statistical dies and some step edges
-miss rows outside the corners; all stand in signoff/pending. A Python cascade model of the
+Every block except the transformer models is drawn in Magic from the kit's device generators,
+DRC clean and LVS matched, and assembled as one hard macro; every whole-LNA bench simulates the
+blocks' extracted netlists. With every block extracted the LNA misses s21_band (1.10 dB at
+ss_cold, 6.56 dB at tt), gain_typical (7.05 dB), gain_awake, s21_mismatch and nf_band
+(6.005 dB at ss_hot), and meets the other locked rows (`signoff run signoff/bosinvlna.toml`
+of this tree, extracted). The loss comes from the knob's coupling plates, the drawn follower
+and the redrawn core's wiring (doc/failures.rst). The project's own sbi2_swing budget and the
+rail's code-0 resistance miss, and 25 cells of the table miss rows; all stand in
+signoff/pending. A Python cascade model of the
 five blocks (doc/model.rst) is cut from the same extracted LNA, so its agreement in noise
 figure (row model_nf) checks the decomposition into blocks and their bias, not the noise
 figure itself, which the noise bench judges.
@@ -75,28 +77,28 @@ run.
 <!-- rows: written by make results from the last signoff run -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ss_cold_hv | Status |
 |---|---|---|---|---|---|---|---|
-| class, code, knob (rule) | | 4, 11, 2 | 0, 3, 0 | 0, 6, 0 | 8, 9, 7 | 2, 6, 3 | |
-| power at the rule's code (mW) | | 0.692 | 0.430 | 0.574 | 1.015 | 0.645 | |
-| gain_typical, S21 at 2.44 GHz, the main figure | at least 10 dB | 10.33 |  |  |  |  | met |
-| s21_band, S21, least across 2.40 to 2.48 GHz | at least 7 dB | 10.01 | 7.631 | 8.043 | 9.135 | 9.992 | met |
-| gain_awake, transducer gain of a 2.44 GHz tone in a transient that starts at power-down release | at least 7 dB | 10.12 | 7.821 | 8.223 | 9.191 | 10.07 | met |
-| s21_mismatch, S21 across the band, every mismatch sample at typical | at least 7 dB | 9.848 to 10.12 |  |  |  |  | met |
-| nf_band, noise figure from .noise, most across 2.40 to 2.48 GHz | at most 6 dB | 4.254 | 4.533 | 5.564 | 2.910 | 3.464 | met |
-| nf_typical, noise figure, most across the band, at typical | at most 4.5 dB | 4.254 |  |  |  |  | met (stretch) |
-| s11_band, S11, most across 2.40 to 2.48 GHz | at most -7 dB | -12.51 | -10.04 | -10.22 | -22.49 | -14.74 | met |
-| ip1db, input 1 dB compression point at 2.44 GHz | at least -32 dBm | -31.06 | -26.27 | -28.35 | -31.22 | -30.67 | met |
-| follower_headroom, least follower channel current over the cycle at -32 dBm input | at least 0 uA | 48.26 | 41.05 | 54.43 | 69.24 | 30.28 | met |
-| sbi2_swing, SBI2 output peak swing at -32 dBm input, with three sigma of its mismatch offset added | at most 250 mV | 330 | 293 | 303 | 303 | 320 | missed at tt, ss_cold, ss_hot, ff_cold, ss_cold_hv (pending) |
-| core_gain_ceiling, gain from the SBI1 gate to the SBI2 output at 2.44 GHz, held so that the SBI2 output stays inside its swing at -32 dBm | at most 19 dB | 15.84 | 13.40 | 14.21 | 15.69 | 15.28 | met |
-| iip3, input third-order intercept, tones at 2.435 and 2.445 GHz | at least -22 dBm | -21.78 |  |  |  |  | met (stretch) |
-| power, supply power once settled, taken from a transient | at most 0.8 mW | 0.692 |  |  |  |  | met |
-| wake_settle, time from power-down release until every stage bias stays within 10% of its final value | at most 500 ns | 76.27 | 70.10 | 72.33 | 78.58 | 77.02 | met |
-| pd_supply, supply current with pd high, settled in a transient after pd is raised through the 500 ohm driver | at most 0.1 uA | 0.0068 | 4.5e-06 | 0.011 | 0.0022 | 1.3e-05 | met |
-| pd_isolation, loss from the input port to the output port at 2.44 GHz with pd high, S21 in dB with its sign reversed | at least 30 dB | 49.00 | 53.83 | 54.56 | 45.20 | 47.89 | met |
-| stability_k, Rollett k, least from 0.1 to 20 GHz | at least 1 | 160 | 291 | 296 | 86.06 | 122 | met |
+| class, code, knob (rule) | | 4, 9, 1 | 0, 0, 0 | 0, 1, 0 | 8, 12, 5 | 2, 6, 2 | |
+| power at the rule's code (mW) | | 0.728 | 0.436 | 0.665 | 0.918 | 0.630 | |
+| gain_typical, S21 at 2.44 GHz, the main figure | at least 10 dB | 7.048 |  |  |  |  | missed at tt (pending) |
+| s21_band, S21, least across 2.40 to 2.48 GHz | at least 7 dB | 6.561 | 1.101 | 4.517 | 7.726 | 6.094 | missed at tt, ss_cold, ss_hot, ss_cold_hv (pending) |
+| gain_awake, transducer gain of a 2.44 GHz tone in a transient that starts at power-down release | at least 7 dB | 6.769 | 1.344 | 4.747 | 7.862 | 6.287 | missed at tt, ss_cold, ss_hot, ss_cold_hv (pending) |
+| s21_mismatch, S21 across the band, every mismatch sample at typical | at least 7 dB | 6.434 to 6.779 |  |  |  |  | missed at tt samples (pending) |
+| nf_band, noise figure from .noise, most across 2.40 to 2.48 GHz | at most 6 dB | 4.793 | 5.841 | 6.005 | 3.447 | 4.164 | missed at ss_hot (pending) |
+| nf_typical, noise figure, most across the band, at typical | at most 4.5 dB | 4.793 |  |  |  |  | missed at tt (stretch) |
+| s11_band, S11, most across 2.40 to 2.48 GHz | at most -7 dB | -10.65 | -8.993 | -9.504 | -13.19 | -12.18 | met |
+| ip1db, input 1 dB compression point at 2.44 GHz | at least -32 dBm | -28.61 | -18.24 | -23.94 | -30.91 | -27.78 | met |
+| follower_headroom, least follower channel current over the cycle at -32 dBm input | at least 0 uA | 80.79 | 97.45 | 85.60 | 81.16 | 67.86 | met |
+| sbi2_swing, SBI2 output peak swing at -32 dBm input, with three sigma of its mismatch offset added | at most 250 mV | 262 | 193 | 241 | 267 | 247 | missed at tt, ff_cold (pending) |
+| core_gain_ceiling, gain from the SBI1 gate to the SBI2 output at 2.44 GHz, held so that the SBI2 output stays inside its swing at -32 dBm | at most 19 dB | 13.89 | 8.047 | 12.15 | 15.12 | 12.67 | met |
+| iip3, input third-order intercept, tones at 2.435 and 2.445 GHz | at least -22 dBm | -19.51 |  |  |  |  | met (stretch) |
+| power, supply power once settled, taken from a transient | at most 0.8 mW | 0.728 |  |  |  |  | met |
+| wake_settle, time from power-down release until every stage bias stays within 10% of its final value | at most 500 ns | 54.00 | 41.28 | 46.39 | 59.12 | 53.17 | met |
+| pd_supply, supply current with pd high, settled in a transient after pd is raised through the 500 ohm driver | at most 0.1 uA | 0.0068 | 4e-06 | 0.011 | 0.0022 | 9.5e-06 | met |
+| pd_isolation, loss from the input port to the output port at 2.44 GHz with pd high, S21 in dB with its sign reversed | at least 30 dB | 48.71 | 50.04 | 50.42 | 45.41 | 47.30 | met |
+| stability_k, Rollett k, least from 0.1 to 20 GHz | at least 1 | 164 | 201 | 216 | 94.71 | 151 | met |
 | stability_mu, Edwards-Sinsky mu, least from 0.1 to 20 GHz | at least 1 | 1.009 | 1.007 | 1.007 | 1.010 | 1.010 | met |
-| loop_margin, least phase margin of the SBI feedback loops (both SBIs) | at least 45 deg | 78.47 | 71.73 | 76.77 | 78.09 | 74.87 | met |
-| model_nf, difference between the cascade model noise figure and the transistor noise figure at 2.44 GHz | at most 0.5 dB | 0.011 | 4.7e-05 | 0.0018 | 0.019 | 0.014 | met |
+| loop_margin, least phase margin of the SBI feedback loops (both SBIs) | at least 45 deg | 88.34 | 78.54 | 88.59 | 83.37 | 82.28 | met |
+| model_nf, difference between the cascade model noise figure and the transistor noise figure at 2.44 GHz | at most 0.5 dB | 0.0082 | 0.015 | 0.0012 | 0.017 | 0.0078 | met |
 <!-- end of rows -->
 
 The sbi2_swing budget adds three sigma of the SBI2 offset (33.0 mV over the ten seeds at tt)

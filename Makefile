@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MISMATCH_TAG := every block extracted
 
-.PHONY: setup typical check test signoff layout layout_plot calibration results sbichar crossings corner_crossings statistics knob mismatch noise_rc model_records plots plot_runs same_sample codestep clean
+.PHONY: setup typical check test signoff layout wire_loads layout_plot calibration results sbichar crossings corner_crossings statistics knob mismatch noise_rc model_records plots plot_runs same_sample codestep clean
 
 # signoff runs the posts with the python3 on the PATH, so the packages go there
 setup:
@@ -35,7 +35,7 @@ check: test signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup layout wire_loads
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -53,6 +53,15 @@ layout:
 	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
 	  test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; exit 1; }; \
 	done
+
+# the schematics with the wire and plate loads of the drawn blocks, which the
+# schematic configuration simulates: each block's extraction and the macro's
+WIRE_BLOCKS := lna_core lna_rail lna_header lna_follower lna_gain_switch
+
+wire_loads: layout
+	signoff extract $(CONFIG) $(WIRE_BLOCKS)
+	signoff extract signoff/bosinvlna_macro.toml bosinvlna
+	$(PYTHON) scripts/wire_loads.py build/extracted build/schematic
 
 # the calibration table, from a sweep of the kit's 45 corner dies on the extracted
 # core; it rewrites bench/calibration.inc and records/calibration.txt

@@ -1,4 +1,4 @@
-* compression of the whole lna, a 2.44 GHz tone at -60 dBm available, then from -45 to -10 dBm in 1 dB steps
+* compression of the whole lna, a 2.44 GHz tone at -60 dBm available, then from -40 to -10 dBm in 1 dB steps
 .include netlist/bosinvlna.spice
 .include bench/fixture.inc
 .include bench/calibration.inc
@@ -9,10 +9,10 @@ vpd pd_drive 0 0
 xfix port_in port_out pd_drive supply trim_drive0 trim_drive1 trim_drive2 trim_drive3 trim_drive4 knob_drive0 knob_drive1 knob_drive2 0 lna_fixture
 
 * emf peak for -60 dBm into 50 ohm is 0.632 mV. The -60 dBm step lasts 50 periods and gives the
-* small-signal gain. Every later step lasts 120 periods, because the follower and mixer gate bias
+* small-signal gain. Every later step lasts 150 periods, because the follower and mixer gate bias
 * move with the level and settle with a time constant of about 30 periods. The post compares the
 * last two 20-period windows of each step. Each change falls on a zero crossing of the tone.
-benv env 0 v = 0.632456 * pow(10, (u(time * 2.44e9 - 50) * (15 + min(floor(max(time * 2.44e9 - 50, 0) / 120), 35)) - 60) / 20)
+benv env 0 v = 0.632456 * pow(10, (u(time * 2.44e9 - 50) * (20 + min(floor(max(time * 2.44e9 - 50, 0) / 150), 30)) - 60) / 20)
 bsrc src 0 v = v(env) * sin(2 * pi * 2.44e9 * time)
 rsrc src port_in 50
 rload port_out 0 50
@@ -34,8 +34,8 @@ op
 let mixer_gate_v = v(xfix.rf_out)
 print mixer_gate_v
 
-* 4370 periods
-tran 5p 1790.984n 0 5p
+* 4700 periods
+tran 5p 1926.230n 0 5p
 let envelope = v(env)
 let source = v(src)
 let load = v(port_out)

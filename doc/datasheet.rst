@@ -188,7 +188,9 @@ Every figure carries one of these tags.
    * - model
      - the cascade model of doc/model.rst, from block benches at the same corner
    * - schematic
-     - every block as schematic
+     - every block as its schematic, with the wire and plate capacitance of its own
+       extraction and the macro's straps (``make wire_loads``), the transformer models and
+       the mixer load as above
 
 Unless a table says otherwise, the run is ``signoff run signoff/bosinvlna.toml``, which CI makes
 on every landing, with each bench on the code that the rule gives. signoff prints the extracted
@@ -203,6 +205,36 @@ knob setting and the power are those of the sparam and wake benches at each corn
 is judged at tt only, and no row limits the power elsewhere.
 
 .. include:: results.rst
+
+Input compression on schematic transistors is judged in signoff/bosinvlna_schematic.toml (row
+ip1db_schematic, at least -32 dBm, ``signoff run`` of that configuration, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ss_cold_hv
+   * - ip1db (dBm)
+     - -27.21
+     - -15.45
+     - -21.46
+     - -30.05
+     - -26.88
+   * - gain at -60 dBm (dB)
+     - 5.11
+     - -1.30
+     - 2.29
+     - 7.05
+     - 5.63
+
+On these schematics S21 is about 2 dB below the extracted figure at the same code and knob
+(5.18 against 7.05 dB at tt): the drawn single fingers carry more gate capacitance in the
+kit's model than the schematic's multi-finger transistors, and the straps cost 0.52 dB
+(doc/failures.rst).
 
 Noise figure follows the IEEE definition with the source at T0 = 290 K, from noiseless port
 resistors. At tt SBI1 gives 31% of the output noise, INV 16%, Rf1 13%, SBI2 8% and Rf2 2%

@@ -471,11 +471,11 @@ widened step. "Sweep" figures are from the calibration sweep on the extracted co
    * - R37
      - The compression steps were too short to settle.
      - serious
-     - Every step after the -60 dBm reference lasts 120 periods, and the post fails a step
+     - Every step after the -60 dBm reference lasts 150 periods, and the post fails a step
        whose gain moved by more than 0.01 dB between its last two 20-period windows. The
-       worst drift was 0.0035 dB at tt and 0.0033 dB at ff_cold, and ip1db at tt moved from
-       -31.53 to -31.58 dBm against 20-period steps (``signoff sim`` on the placeholder table
-       of that time, extracted).
+       worst drift is 0.0048 dB, at ss_cold_hv on the schematics with wire loads
+       (``signoff run signoff/bosinvlna_schematic.toml``), and 0.0016 dB at tt
+       extracted (``signoff sim`` of the compression bench).
      - bench compression (step_drift_db); tests/test_compression.py
    * - R38
      - The off gain switch conducts at large swing.
@@ -544,7 +544,7 @@ The whole IP as one hard macro
 
 The revision that draws every block and assembles the macro (plan, "Layout") went to one
 fresh reviewer, who read only the specification and the revision. Its findings are R45 to
-R52; R53 to R55 were met while building it. "CI run" figures are from the ``signoff run`` of
+R52; R53 to R55 were met while building it, and R56 after it. "CI run" figures are from the ``signoff run`` of
 signoff/bosinvlna.toml with every block drawn and extracted.
 
 .. list-table::
@@ -637,6 +637,13 @@ signoff/bosinvlna.toml with every block drawn and extracted.
      - serious
      - The core is drawn in columns, one per stage half (doc/failures.rst).
      - signoff/lna_core.toml
+   * - R56
+     - Input compression was judged only on the drawn blocks; the bare schematics missed,
+       -32.91 dBm at tt.
+     - minor
+     - Row ip1db_schematic, on schematics with each block's extracted wire loads (``make
+       wire_loads``): -30.05 dBm at worst.
+     - signoff/bosinvlna_schematic.toml
 
 Gate resistance of SBI1
 -----------------------

@@ -81,7 +81,7 @@ Compression point not bracketed at ss_cold
 ------------------------------------------
 
 The compression sweep first stopped at -20 dBm. With -5.6 dB of gain at ss_cold the 1 dB point
-lies higher, and the measurement failed, as it must. The sweep was then run from -60 to 0 dBm, and it now runs from -60 dBm, then -45 to -10 dBm in 120-period steps.
+lies higher, and the measurement failed, as it must. The sweep was then run from -60 to 0 dBm, and it now runs from -60 dBm, then -40 to -10 dBm in 150-period steps.
 
 SBI2 output loaded by the follower gate
 ---------------------------------------
@@ -305,3 +305,32 @@ output left the simulation, because every whole-LNA bench now takes the blocks' 
 extractions and the straps between them are drawn only in the macro. The macro's own bench
 prints the S21 of the whole extracted macro beside the whole-LNA figure, so the straps'
 cost is read there.
+
+Compression on schematic transistors without wire loads
+-------------------------------------------------------
+
+The specification asks for input compression on schematic transistors, but the ip1db row
+judged only the drawn blocks. On the schematics alone (``signoff run
+signoff/bosinvlna_schematic.toml`` before the loads) ip1db was -32.91 dBm at tt and -32.20 dBm
+at ss_cold_hv, against at least -32. The schematics carried no wire or plate loads while the
+table sets the code and knob for the drawn blocks, so S21 at 2.44 GHz was 13.7 dB at tt
+against 7.05 dB extracted and SBI2 swung 332 mV at -32 dBm.
+
+The schematic runs now take each block's wire and plate capacitance from its own extraction,
+and the straps from the macro's extraction less the blocks' (``make wire_loads``,
+scripts/wire_loads.py). With them ip1db is -27.21 dBm at tt and -30.05 dBm at its worst,
+ff_cold (same configuration, signoff run). S21 at 2.44 GHz on these schematics is 5.18 dB at
+tt, below the extracted 7.05 dB (sparam bench, ``signoff sim`` of this configuration with that
+bench added). In the kit's model the drawn single fingers carry 11% (PMOS) and 22% (NMOS)
+more gate capacitance than one multi-finger transistor of the same width (an ac run of twelve
+SBI1 fingers against one 12-finger device), and the input network's tuning moves with it: S11
+in band is at most -8.81 dB on these schematics against -10.65 dB extracted. With the other blocks extracted
+and no wire capacitance on the core, S21 at tt is 10.31 dB with the core's schematic and
+11.49 dB with the drawn core's devices (sparam bench, the second an edited copy of that run).
+The straps cost 0.52 dB.
+
+At ss_cold_hv the 120-period compression steps left 0.0103 dB of drift at -20 dBm on these
+schematics, over the post's 0.01 dB, so the steps are now 150 periods long, and the sweep
+starts at -40 dBm in place of -45 dBm: the extracted bench at tt took 28 minutes with 150-period
+steps from -45 dBm, of the 30 that a run may take, and takes 21 minutes now. ip1db at tt
+extracted is -28.61 dBm either way (``signoff sim`` of the compression bench).

@@ -144,9 +144,12 @@ layout/bosinvlna.tcl assembles them into the macro (doc/datasheet.rst, "Layout")
 | follower_loaded_gain | signoff/lna_follower.toml | lna_follower extracted, into the mixer load and the output network |
 | knob_full_scale | signoff/lna_gain_switch.toml | lna_gain_switch extracted, alone |
 | macro_supply | signoff/bosinvlna_macro.toml | the whole macro extracted flat, straps between the blocks included |
+| ip1db_schematic (input compression on schematic transistors, at least -32 dBm) | signoff/bosinvlna_schematic.toml | every block as its schematic with the wire and plate capacitance of its own extraction and the macro's straps (`make wire_loads`); the transformer models and the mixer load as schematics |
 
 The straps between the blocks are extracted only in the macro's configuration, whose bench
-prints the macro's S21 (macro_s21_db) beside the figure of the whole-LNA benches.
+prints the macro's S21 (macro_s21_db) beside the figure of the whole-LNA benches. Input
+compression on schematic transistors holds at every corner, -30.05 dBm at its worst, ff_cold
+(`signoff run signoff/bosinvlna_schematic.toml`).
 
 ## Block diagram
 
@@ -204,8 +207,9 @@ make check
 The project needs `signoff`, the sign-off command installed on these machines. Only a verdict
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 signoff/pending, which .ci/run prints. Other targets: `make layout` (every block's GDS and the
-macro's in build/, which typical and check make first), `make layout_plot` (the core and the
-macro), `make calibration` (the table),
+macro's in build/, which typical and check make first), `make wire_loads` (the schematics with
+the drawn blocks' wire loads in build/schematic, which check makes first), `make layout_plot`
+(the core and the macro), `make calibration` (the table),
 `make results` (the table of rows from the last signoff run), `make sbichar` (inverter and rail
 resistor record), `make crossings` (the rule at the table's step edges), `make statistics`
 (statistical dies), `make corner_crossings` (each block's shortest bench at the crossings of
@@ -225,7 +229,7 @@ corners, records/model.txt), `make plots` and `make plot_runs`.
 | bench/ | ngspice testbenches, the shared fixture (ports, mixer input load, supply grid, pd and static pin drivers), the calibration rule (trim.inc) and its table (calibration.inc, written by `make calibration`), the table's sweep (calibration.sp) and tone check (tone.sp), the crossing point deck (point.sp), the knob bench, the core bench and the characterisation benches |
 | model/ | the cascade model: Friis and intercept equations (cascade.py), block benches cut from the flattened LNA (benches.py, netlist.py), the model bench (`python3 -m model`) and its records (records.py, records.toml) |
 | measure/ | Python measurement code: noise shares, Touchstone reduction (k, mu), tone phasors, compression, intercept, loop gain, wake-up, the code step, the shared run-folder reader (post.py) and the netlist reader with the core's device groups (netlist.py) |
-| scripts/ | figure tables for make, the calibration sweep and table generator, the crossing and statistical-die records, the results tables of README and datasheet, and the datasheet and layout plots |
+| scripts/ | figure tables for make, the schematics with the drawn blocks' wire loads, the calibration sweep and table generator, the crossing and statistical-die records, the results tables of README and datasheet, and the datasheet and layout plots |
 | tests/ | unit tests of the measurement code, the model and the scripts, and the planted faults |
 | signoff/ | configurations (bosinvlna, kind models; one of kind analog for each drawn block and bosinvlna_macro for the macro), the locked limits and the pending list |
 | extraction/ | configuration of the noise bench with the core's wire resistance extracted, run outside CI |

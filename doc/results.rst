@@ -189,16 +189,16 @@ Compression
      - -28.61
      - -18.24
      - -23.94
-     - -30.91
-     - -27.78
+     - -30.92
+     - -27.79
      - met
    * - least follower channel current over the cycle at -32 dBm input (follower_headroom, extracted)
      - at least 0 uA
-     - 80.79
-     - 97.45
-     - 85.60
-     - 81.16
-     - 67.86
+     - 80.77
+     - 97.44
+     - 85.59
+     - 81.08
+     - 67.82
      - met
    * - SBI2 output peak swing at -32 dBm input, with three sigma of its mismatch offset added (sbi2_swing, extracted)
      - at most 250 mV

@@ -86,8 +86,8 @@ run.
 | nf_band, noise figure from .noise, most across 2.40 to 2.48 GHz | at most 6 dB | 4.793 | 5.841 | 6.005 | 3.447 | 4.164 | missed at ss_hot (pending) |
 | nf_typical, noise figure, most across the band, at typical | at most 4.5 dB | 4.793 |  |  |  |  | missed at tt (stretch) |
 | s11_band, S11, most across 2.40 to 2.48 GHz | at most -7 dB | -10.65 | -8.993 | -9.504 | -13.19 | -12.18 | met |
-| ip1db, input 1 dB compression point at 2.44 GHz | at least -32 dBm | -28.61 | -18.24 | -23.94 | -30.91 | -27.78 | met |
-| follower_headroom, least follower channel current over the cycle at -32 dBm input | at least 0 uA | 80.79 | 97.45 | 85.60 | 81.16 | 67.86 | met |
+| ip1db, input 1 dB compression point at 2.44 GHz | at least -32 dBm | -28.61 | -18.24 | -23.94 | -30.92 | -27.79 | met |
+| follower_headroom, least follower channel current over the cycle at -32 dBm input | at least 0 uA | 80.77 | 97.44 | 85.59 | 81.08 | 67.82 | met |
 | sbi2_swing, SBI2 output peak swing at -32 dBm input, with three sigma of its mismatch offset added | at most 250 mV | 262 | 193 | 241 | 267 | 247 | missed at tt, ff_cold (pending) |
 | core_gain_ceiling, gain from the SBI1 gate to the SBI2 output at 2.44 GHz, held so that the SBI2 output stays inside its swing at -32 dBm | at most 19 dB | 13.89 | 8.047 | 12.15 | 15.12 | 12.67 | met |
 | iip3, input third-order intercept, tones at 2.435 and 2.445 GHz | at least -22 dBm | -19.51 |  |  |  |  | met (stretch) |

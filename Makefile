@@ -56,7 +56,7 @@ layout:
 
 # the schematics with the wire and plate loads of the drawn blocks, which the
 # schematic configuration simulates: each block's extraction and the macro's
-WIRE_BLOCKS := lna_core lna_rail lna_header lna_follower lna_gain_switch
+WIRE_BLOCKS := $(filter-out bosinvlna,$(LAYOUT_CELLS))
 
 wire_loads: layout
 	signoff extract $(CONFIG) $(WIRE_BLOCKS)

@@ -65,3 +65,10 @@ def test_a_macro_net_below_its_blocks_stops(tmp_path):
     top, ports, loads = top_and_ports(tmp_path)
     with pytest.raises(SystemExit, match="m has 1.00 fF less"):
         wire_loads.straps(top, ports, loads, {"p": 3 * FF, "m": 4 * FF, "q": 2 * FF})
+
+
+def test_the_blocks_are_those_that_the_configurations_draw():
+    blocks = wire_loads.drawn_blocks(Path(__file__).resolve().parent.parent / "layout" / "drawn.toml")
+    assert blocks["lna_core"] == [Path("netlist/lna_core.spice"), Path("netlist/lna_sbi.spice"),
+                                  Path("netlist/lna_inv.spice")]
+    assert blocks["lna_rail"] == [Path("netlist/lna_rail.spice")]

@@ -231,8 +231,9 @@ ip1db_schematic, at least -32 dBm, ``signoff run`` of that configuration, schema
      - 7.05
      - 5.63
 
-On these schematics S21 is about 2 dB below the extracted figure at the same code and knob
-(5.18 against 7.05 dB at tt): the drawn single fingers carry more gate capacitance in the
+On these schematics S21 is about 2 dB below the extracted figure at the same code and knob:
+5.18 dB at tt (sparam bench, ``signoff sim`` of this configuration with that bench added,
+schematic) against 7.05 dB (signoff run, extracted). The drawn single fingers carry more gate capacitance in the
 kit's model than the schematic's multi-finger transistors, and the straps cost 0.52 dB
 (doc/failures.rst).
 

@@ -639,7 +639,7 @@ signoff/bosinvlna.toml with every block drawn and extracted.
      - signoff/lna_core.toml
    * - R56
      - Input compression was judged only on the drawn blocks; the bare schematics missed,
-       -32.91 dBm at tt.
+       -32.91 dBm at tt (signoff run).
      - minor
      - Row ip1db_schematic, on schematics with each block's extracted wire loads (``make
        wire_loads``): -30.05 dBm at worst.

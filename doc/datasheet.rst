@@ -112,13 +112,23 @@ rppd sheet or the gain, so their spread is carried by every cell.
    * - Quantity
      - Edges
    * - group, code 0 current (uA)
-     - 761.7 and 1110.7 (ss, then tt sf fs, then ff)
+     - 843.338 and 1242.7 (groups 0 to 2: ss, then tt sf fs, then ff)
    * - member, code 0 over code 16 current, in each group
-     - 1.502 and 1.577; 1.736; 2.013 and 2.152 (eight classes)
+     - 1.49745 and 1.57174 in group 0; 1.74784 in group 1; 2.04287 and 2.18606 in group 2
    * - temperature step (C)
      - -30, -10, 13.5, 38.5 and 67.5 (six steps)
    * - supply step (V)
      - 1.155, 1.185, 1.215 and 1.245 (five steps)
+
+These are the edges of the shipped table (bench/calibration.inc, records/calibration.txt). A
+reading above an edge takes the next group, member or step. The group counts from 0 at the
+lowest current and the member from 0 at the lowest ratio, and the class is 3 x group +
+member. Group 1 has one member edge (its second place in cal_ratio_edges holds 1e+09, above
+any ratio), so class 5 is never used: eight classes are reached, and the table holds nine
+class rows of 30 cells. The cell is (class x 6 + temperature step) x 5 +
+supply step, with the steps counted from 0 at the coldest and at the lowest supply, and it
+indexes the table's lists of codes and knob settings (cal_codes and cal_knobs). trim0 and
+knob0 are the least significant bits of the code and of the knob setting (bench/trim.inc).
 
 The errors that the table assumes are listed below. Each cell must hold over its step widened
 on each side by the sensor or monitor error and the hysteresis, and each class holds every
@@ -238,18 +248,17 @@ kit's model than the schematic's multi-finger transistors, and the straps cost 0
 (doc/failures.rst).
 
 Noise figure follows the IEEE definition with the source at T0 = 290 K, from noiseless port
-resistors. At tt SBI1 gives 31% of the output noise, INV 16%, Rf1 13%, SBI2 8% and Rf2 2%
+resistors. At tt SBI1 gives 31% of the output noise, INV 18%, SBI2 11%, Rf1 10% and Rf2 2%
 (noise bench, signoff run, extracted). At tt the knob settings 0 to 7 give S21 at 2.44 GHz
-of 13.76, 12.07, 10.33, 7.83, 6.58, 4.22, 2.47 and 0.19 dB at the rule's code 11 (sparam
-bench, ``signoff sim`` at tt, extracted), so the fine step is 1.7 dB there and the whole knob
-13.6 dB.
+of 8.18, 7.05, 5.97, 4.48, 3.14, 1.47, 0.22 and -1.44 dB at the rule's code 9 (sparam bench,
+signoff run, extracted), so a step is 1.08 to 1.67 dB there and the whole knob 9.62 dB.
 
 Operation
 ---------
 
-With pd low the PMOS header connects vdd to vdd_sw. At tt the rule reads 929.8 uA at code 0
-and 509.9 uA at code 16 (with the tester error), takes class 4 and sets code 11 and knob 2,
-and the LNA draws 0.692 mW (wake bench, signoff run). The three inverters bias themselves near
+With pd low the PMOS header connects vdd to vdd_sw. At tt the rule reads 931.9 uA at code 0
+and 507.6 uA at code 16 (with the tester error), takes class 4 and sets code 9 and knob 1,
+and the LNA draws 0.728 mW (wake bench, signoff run). The three inverters bias themselves near
 half of vdd_core, and the follower carries about 195 uA at tt into an output network of about
 1 kohm.
 
@@ -262,10 +271,14 @@ LNA awake on the rule's code and knob, raises pd at 100 ns through the 500 ohm d
 vdd_sw has discharged. The bench fails unless that figure agrees within 2% with the 10 us
 before it and within 5% with an operating point taken with pd held high. The isolation is
 S21 at 2.44 GHz with pd held high, with its sign reversed. Both are rows of the design's own
-(pd_supply, at most 0.1 uA, and pd_isolation, at least 30 dB) in Results above. The most
-current with pd high is 10.5 nA (ss_hot), against 376 to 805 uA awake in the same bench, and
-the isolation is at least 45.2 dB (ff_cold), against an awake S21 at 2.44 GHz of 8.06 to
-10.33 dB (powerdown bench, signoff run, extracted). At the cold corners vdd_sw takes tens of
+(pd_supply, at most 0.1 uA, and pd_isolation, at least 30 dB) in Results above. At the five
+corners the most current with pd high is 10.5 nA (ss_hot), against 383 to 729 uA awake in the
+same bench, and the isolation is at least 45.4 dB (ff_cold), against an awake S21 at
+2.44 GHz of 1.63 to 8.09 dB (powerdown bench, signoff run, extracted). The five corners do
+not bound this row: fast transistors at 85 C with wcs resistors and bcs capacitors, inside
+the stated ranges, draw more than the 0.1 uA of pd_supply with pd high, from the leakage of
+the header and of the blocks that it feeds, so pd_supply fails there (signoff/pending). No
+configuration of the project runs that corner. At the cold corners vdd_sw takes tens of
 microseconds to discharge, because only the leakage of the stages pulls it down.
 
 Mismatch
@@ -278,24 +291,26 @@ Mismatch
      - tt, ten seeds
      - ss_cold, ten seeds
    * - Least S21 in band (dB)
-     - 9.85 to 10.12
-     - 7.35 to 7.88
+     - 6.43 to 6.78
+     - 0.88 to 1.56
    * - SBI2 output offset (mV)
-     - -88.7 to 9.1, sigma 33.0
-     - -58.6 to 4.8, sigma 21.6
+     - -31.0 to 59.8, sigma 37.8
+     - -22.1 to 38.8, sigma 24.9
    * - Tester current at code 0 (uA)
-     - 918.4 to 937.6
-     - 640.9 to 656.1
+     - 927.8 to 943.7
+     - 636.0 to 648.8
    * - Tester current at code 16 (uA)
-     - 504.9 to 512.4
-     - 430.0 to 437.6
+     - 505.7 to 512.0
+     - 427.1 to 433.5
 
-Both are tagged extracted. Every seed lands in the class and on the code and knob of the die
-without mismatch. The tt figures are from the ten fixed seeds of the sparam bench (``signoff sim
-signoff/bosinvlna.toml sparam --corner tt``, the same seeds as the s21_mismatch row), and the
-ss_cold figures from ``make mismatch`` (records/mismatch.txt). The offset sigma grew from
-18.4 mV with the 4.5 kohm rhigh Rf2 to 33.0 mV with the 7.4 kohm rppd Rf2 at tt, and the
-sbi2_swing budget carries three times the new figure.
+Both columns are from ``make mismatch`` (records/mismatch.txt, the sparam bench on the ten
+fixed seeds, every block extracted); the tt figures of S21 are those of the s21_mismatch row in
+the signoff run. The least S21 misses the 7 dB of s21_mismatch at every seed at tt. At tt
+every seed takes class 4, code 9 and knob 1, as the die without mismatch does. At ss_cold
+every seed takes code 0 and knob 0, but the class ranges over 0 and 1, where the die without
+mismatch takes class 0. The sbi2_swing budget (measure/compression.py) carries three times
+33.0 mV, the sigma at tt of the design before the macro, and not the present 37.8 mV, so its
+figures are 14.4 mV below a budget on the present sigma.
 
 Knob
 ----
@@ -303,8 +318,12 @@ Knob
 The off switches of the knob conduct once their coupled channel nodes swing below vss by about
 a threshold. The input levels (available, dBm) at which the first off switch of a setting
 starts to conduct (replica channel current over 1 uA) are below, from ``make knob``
-(records/knob.txt, extracted core, each corner on the rule's code). The rule's own setting at
-each corner is starred. Setting 7 has no off switch.
+(records/knob.txt, extracted core). The record is of the design before the macro (1 pF
+couplings, lna_core extracted, the other blocks schematic), each corner on the code of the
+former table, and was not run again on the drawn knob. The star marks the former table's
+setting at each corner. The present rule takes code 9 and knob 1 at tt, 0 and 0 at ss_cold, 1
+and 0 at ss_hot, 12 and 5 at ff_cold, and 6 and 2 at ss_cold_hv (signoff run), and no record
+gives where the present knob's off switches conduct. Setting 7 has no off switch.
 
 .. list-table::
    :header-rows: 1
@@ -358,52 +377,60 @@ each corner is starred. Setting 7 has no off switch.
      - -22.5
      - -0.7
 
-At ff_cold the rule takes setting 7 (every segment in). At the rule's setting no off switch
-conducts below -28.0 dBm, 4 dB above the ip1db row, while settings 0 to 3 at ff_cold and 0
-at tt and ss_cold_hv conduct at or below -32 dBm.
+At ff_cold the former table took setting 7 (every segment in). At the former table's
+settings no off switch conducted below -28.0 dBm, while settings 0 to 3 at ff_cold and 0 at tt
+and ss_cold_hv conducted at or below -32 dBm.
 
 Power over the corner space
 ---------------------------
 
 No row limits the power outside tt, so the table takes the least supply current among the
-settings that hold the rows. The largest supply power is 1.389 mW over the 45 corner dies at
-the table's step edges (sf transistors, bcs resistors, typical capacitors, 71.5 C, 1.225 V,
-code 0 and knob 6, ``make crossings``). At the five corners it is 0.430 to 1.015 mW (signoff
-run, first table above). Over the 30 statistical dies the largest is 1.435 mW (seed 13, 53 C, 1.2 V, ``make
-statistics``).
+settings that hold the rows. At the five corners the power is 0.436 to 0.918 mW (signoff run,
+first table above). The largest supply power over the 45 corner dies at the table's step
+edges, 1.389 mW (sf transistors, bcs resistors, typical capacitors, 71.5 C, 1.225 V, code 0
+and knob 6, ``make crossings``), and over the 30 statistical dies, 1.435 mW (seed 13, 53 C,
+1.2 V, ``make statistics``), are records of the design before the macro and the former table,
+not run again on the present design.
 
 Records outside CI
 ------------------
 
 ``make crossings`` runs the rule on the 45 corner dies at every step edge passed by the
 sensor or monitor error and the hysteresis, with the reading on the far side of the edge, and
-at the range ends (5400 points, records/crossings.txt). No point misses S21, S11 or NF: the
-least S21 is 7.50 dB, the most S11 -9.51 dB and the most NF 5.63 dB. At the 10 members that
-lost most in the table's tone checks the compression bench gives ip1db of -32.62 to
--31.90 dBm, so 7 miss, all in the 16 cells that the former table left short. This record
-is from the former table and was not run again.
+at the range ends (5400 points, records/crossings.txt). The record is of the design before
+the macro and the former table, and was not run again. On that design no point missed S21,
+S11 or NF (least S21 7.50 dB, most S11 -9.51 dB, most NF 5.63 dB), and at the 10 members that
+lost most in the former table's tone checks the compression bench gave ip1db of -32.62 to
+-31.90 dBm, 7 of them missing. The present design misses S21 at four of the five corners and
+NF at ss_hot (signoff run), so the record does not describe it: with S21 up to 5.9 dB short at
+those corners it is expected to miss S21 at most crossing points, and NF on slow dies when
+hot.
 
 ``make statistics`` draws 30 dies from the kit's statistical sections with their mismatch
 (seeds 1 to 30), calibrates each by the rule and runs it at the middle of every step and at
-the range ends (records/statistics.txt). S21 misses at 2 of the 1680 points, both on seed 11
-at 1.14 V (6.78 dB at -40 C and 6.83 dB at -35 C), and no point misses S11 (most -11.30 dB) or NF (most
-5.16 dB). The record does not judge compression. The tester readings of the dies span 658.8
-to 1255.5 uA at code 0, inside the training range, and the rule took classes 2, 4 and 7.
+the range ends (records/statistics.txt). The record is of the design before the macro and the
+former table, and was not run again. On that design S21 missed at 2 of the 1680 points, both
+on seed 11 at 1.14 V (6.78 dB at -40 C and 6.83 dB at -35 C), and no point missed S11 (most
+-11.30 dB) or NF (most 5.16 dB); the tester readings spanned 658.8 to 1255.5 uA at code 0 and
+the former table's rule took classes 2, 4 and 7. The present design, which misses S21 at four
+of the five corners and NF at ss_hot (signoff run), was not run on these dies. The record does
+not judge compression.
 
 ``make codestep`` holds the rail code at 15 (01111) under a -40 dBm tone at 2.44 GHz on the
 rule's knob and steps it to 16 (10000) through the 500 ohm pin drivers with 200 ps edges,
 once with the lower four bits 0.5 ns ahead of the top bit (passing code 0) and once behind
-(passing code 31), at the five corners (records/codestep.txt). The step lowers the gain by
-0.44 to 0.53 dB and vdd_core by 3.4 to 6.4 mV. The gain settles within 0.1 dB in 3.2 to
-9.6 ns, while vdd_core moves by up to 150 mV (ff_cold, through code 0) and the output port
-rings by up to 35 mV with no tone. The chip therefore changes the code only while the
-receiver is idle.
+(passing code 31), at the five corners (records/codestep.txt, the design before the macro, not
+run again). There the step lowered the gain by 0.44 to 0.53 dB and vdd_core by 3.4 to 6.4 mV,
+and the gain settled within 0.1 dB in 3.2 to 9.6 ns, while vdd_core moved by up to 150 mV
+(ff_cold, through code 0) and the output port rang by up to 35 mV with no tone. The chip
+therefore changes the code only while the receiver is idle.
 
 ``make same_sample`` runs the sparam bench on mismatch seeds 1 and 2 at tt and at ss_cold,
-each once with the rail register powering up at code 0 and once at code 31. All 23 printed
-figures agree to the digit for every seed, while 19 of them differ from the run without
-mismatch (for example the SBI2 offset at tt is 9.13 and -88.68 mV on the two seeds against
--28.65 mV), so a mismatch sample stays one die through the rule (records/same_sample.txt).
+each once with the rail register powering up at code 0 and once at code 31
+(records/same_sample.txt, the design before the macro, not run again). All 23 printed figures
+agreed to the digit for every seed, while 19 of them differed from the run without mismatch
+(for example the SBI2 offset at tt was 9.13 and -88.68 mV on the two seeds against
+-28.65 mV), so a mismatch sample stays one die through the rule.
 
 Not measured
 ------------

@@ -313,8 +313,8 @@ hand-set code, which is not a row.
        with it, so it has no ring of its own. The SBI2 offset over ten seeds is 37.8 mV
        sigma at tt and 24.9 mV at ss_cold, against 33.0 and 21.6 mV on the former core
        (records/mismatch.txt), so the layout does not lower it: the mismatch of the
-       narrower unit finger, not the gradient that the centroid cancels, sets it. It stands
-       in the sbi2_swing row.
+       narrower unit finger, not the gradient that the centroid cancels, sets it. The
+       sbi2_swing row still carries the former 33.0 mV (measure/compression.py).
      - records/mismatch.txt (``make mismatch``, ten seeds at tt and ss_cold); DRC and LVS
        in signoff/lna_core.toml
    * - R23
@@ -434,10 +434,10 @@ widened step. "Sweep" figures are from the calibration sweep on the extracted co
      - S21 did not stand for compression on slow dies cold at the high supply, and one coarse
        segment could not hold S21 and ip1db together there.
      - serious
-     - The knob has three binary segments with a fine step of 2.0 dB at ss_cold on code 0
-       (scratch ac run, extracted core) and 1.7 dB at tt on the rule's code 11 (sparam
-       bench), and compression is judged directly: a tone at -31.5 dBm must lose less than
-       1 dB against a -50 dBm tone at each cell's two members nearest compression
+     - The knob has three binary segments with steps of 1.30 to 2.29 dB at ss_cold on the
+       rule's code 0 and 1.08 to 1.67 dB at tt on the rule's code 9 (sparam bench, signoff
+       run), and compression is judged directly: a tone at -31.5 dBm must lose less than 1 dB
+       against a -50 dBm tone at each cell's two members nearest compression
        (bench/tone.sp). On the former core 16 of the 240 reachable cells still lost 1.00 to
        1.31 dB there (doc/attempts, table_ip1db 1 to 3). The table trained on the redrawn
        core leaves 25 cells short: 15 on S21 (0.19 to 1.44 dB), 9 on the tone check (0.01 to
@@ -448,9 +448,10 @@ widened step. "Sweep" figures are from the calibration sweep on the extracted co
      - With the one segment the fast dies drew up to 2 mW.
      - serious
      - The knob lowers the Cherry-Hooper gain, and the least supply current breaks the ties
-       among good settings. The largest supply power is 1.389 mW over the 45 corner dies at
-       the step edges (sf transistors, bcs resistors, 71.5 C, 1.225 V, code 0 and knob 6,
-       ``make crossings``) and 1.015 mW at ff_cold (signoff run).
+       among good settings. At the five corners the largest supply power is 0.918 mW, at
+       ff_cold (signoff run). The 1.389 mW over the 45 corner dies at the step edges (sf
+       transistors, bcs resistors, 71.5 C, 1.225 V, code 0 and knob 6, ``make crossings``)
+       is a record of the design before the macro and the former table, not run again.
      - largest power in records/crossings.txt and records/statistics.txt, doc/datasheet.rst
    * - R35
      - The 0.45 um rhigh segment was shorter than the kit's least salicide block.
@@ -481,20 +482,24 @@ widened step. "Sweep" figures are from the calibration sweep on the extracted co
      - The off gain switch conducts at large swing.
      - minor
      - Measured for every setting at the five corners on the rule's code (replica channel
-       current over 1 uA under a stepped tone). At the rule's own setting every off switch
-       conducts only above -28.0 dBm. Settings 0 to 3 at ff_cold and 0 at tt and ss_cold_hv
-       conduct at or below -32 dBm, so the margin rests on the table not taking
-       them there, and that stands in signoff/pending.
+       current over 1 uA under a stepped tone), on the design before the macro (1 pF
+       couplings) with the former table: at that table's settings every off switch
+       conducted only above -28.0 dBm, and settings 0 to 3 at ff_cold and 0 at tt and
+       ss_cold_hv conducted at or below -32 dBm. The drawn knob was not run, and that
+       stands in signoff/pending.
      - ``make knob`` (records/knob.txt), doc/datasheet.rst
    * - R39
      - A cell good over its own step did not cover the sensor and monitor errors.
      - serious
      - Each cell holds over its step widened by the sensor error (2 C) and the hysteresis
        (2 C), or the monitor error (5 mV) and the hysteresis (5 mV). The supply steps stay at
-       30 mV. At every edge passed by the widening, the 45 dies miss no S21, S11 or NF point
-       of 5400 (least S21 7.50 dB, most S11 -9.51 dB, most NF 5.63 dB), and the compression
-       bench misses ip1db at 7 of the 10 weakest members, -32.02 to -32.62 dBm, all in the 16
-       cells that stand in signoff/pending.
+       30 mV. On the design before the macro with the former table, the 45 dies missed no
+       S21, S11 or NF point of 5400 at the edges passed by the widening (least S21 7.50 dB,
+       most S11 -9.51 dB, most NF 5.63 dB), and the compression bench missed ip1db at 7 of
+       the 10 weakest members, -32.02 to -32.62 dBm, all in the 16 cells that the former
+       table left short. The record was not run on the present design, which misses S21 at
+       four of the five corners and NF at ss_hot (signoff run); that stands in
+       signoff/pending.
      - ``make crossings``: each edge passed by the widening with the reading left on the far
        side
    * - R40
@@ -505,7 +510,10 @@ widened step. "Sweep" figures are from the calibration sweep on the extracted co
        rule and run at the middle of every step. With the group edges at the geometric mean
        of the corner dies, 8 dies read just above an edge took a faster group's setting and
        missed S21 at 141 points; with the edges 0.8 of the way to the faster group, S21
-       misses at 2 of 1680 points (seed 11 at 1.14 V, 6.78 and 6.83 dB at -40 and -35 C), and S11 and NF hold.
+       missed at 2 of 1680 points (seed 11 at 1.14 V, 6.78 and 6.83 dB at -40 and -35 C),
+       and S11 and NF held. Both are records of the design before the macro and its tables,
+       not run on the present design, which misses S21 at four of the five corners (signoff
+       run).
        Compression is not judged on these dies.
      - ``make statistics`` (records/statistics.txt)
    * - R41
@@ -534,9 +542,9 @@ widened step. "Sweep" figures are from the calibration sweep on the extracted co
      - A partial step closes the die that no single segment could.
      - serious
      - Confirmed with the three-segment knob. On the ss dies with bcs resistors and
-       capacitors at -40 C and 1.26 V the table takes knob 2 at code 11, whose tone loses
-       0.80 dB at -31.5 dBm (records/calibration.txt), and the cells of the ss classes at the
-       high supply hold. Rf2 is 14 um of 0.5 um rppd (7.4 kohm).
+       capacitors at -40 C and 1.26 V the table takes knob 1 at code 9, whose tone loses
+       0.67 dB at -31.5 dBm (records/calibration.txt), and the cells of the ss classes at the
+       highest supply step hold. Rf2 is 14 um of 0.5 um rppd (7.4 kohm).
      - records/calibration.txt at the ss dies with bcs resistors, and records/crossings.txt
 
 The whole IP as one hard macro

@@ -101,18 +101,22 @@ run.
 | model_nf, difference between the cascade model noise figure and the transistor noise figure at 2.44 GHz | at most 0.5 dB | 0.0082 | 0.015 | 0.0012 | 0.017 | 0.0078 | met |
 <!-- end of rows -->
 
-The sbi2_swing budget adds three sigma of the SBI2 offset (33.0 mV over the ten seeds at tt)
-to the swing at -32 dBm, and misses, because the offset grew with the 7.4 kohm Rf2. The row
-stands in for compression, and the ip1db row is met at every corner. The core alone is signed
-off in signoff/lna_core.toml at the same five corners (SIGNOFF PASS): DRC, LVS, and its supply
-current at tt on the rule's code (row core_current, 280 to 420 uA).
+The sbi2_swing budget adds three sigma of the SBI2 offset to the swing at -32 dBm, and misses
+at tt and ff_cold. The sigma that it carries, 33.0 mV, is that of the design before the macro;
+the present design's ten seeds at tt give 37.8 mV (records/mismatch.txt), 14.4 mV more in the
+budget. The row stands in for compression, and the ip1db row is met at every corner. The core
+alone is signed off in signoff/lna_core.toml at the same five corners (SIGNOFF PASS): DRC, LVS,
+and its supply current at tt on the rule's code (row core_current, 280 to 420 uA).
 
 Outside CI, records/calibration.txt holds the table with every cell's tone checks,
 records/crossings.txt the rule on the 45 corner dies at every step edge passed by the reading
 errors, records/statistics.txt the rule on 30 statistical dies, records/knob.txt where each
-off knob switch starts to conduct, and records/mismatch.txt ten seeds at ss_cold. Their misses
-stand in signoff/pending. records/corner_crossings.txt and records/sbichar.txt are from the
-design before the knob and were not run again.
+off knob switch starts to conduct, and records/mismatch.txt ten seeds at tt and ss_cold.
+records/crossings.txt, records/statistics.txt and records/knob.txt are of the design before
+the macro and the former table and were not run again; the present design misses S21 at four
+of the five corners, so they do not describe it. Their misses stand in signoff/pending.
+records/corner_crossings.txt and records/sbichar.txt are from the design before the knob and
+were not run again.
 
 ![S21, S11 and noise figure at the five corners](doc/sparam.png)
 

@@ -18,6 +18,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.netlist import logical_lines, read_subcircuits  # noqa: E402
+from model.netlist import nodes  # noqa: E402
 
 NETLIST = Path("netlist")
 DRAWN = Path("layout/drawn.toml")
@@ -74,22 +75,16 @@ def nets_of(subckt):
     """Every net of a schematic subcircuit: its ports and the nodes of its elements."""
     nets = set(subckt.ports)
     for fields in subckt.elements:
-        nodes = [field for field in fields[1:] if "=" not in field]
-        if fields[0].startswith("x"):
-            nodes = nodes[:-1]
-        elif fields[0][0] in "rcl":
-            nodes = nodes[:2]
-        nets.update(nodes)
+        nets.update(nodes(fields))
     return nets
 
 
-def block_loads(cell, extracted, files):
-    """The loads of one block from EXTRACTED/CELL.spice, on the nets of its schematic files."""
+def block_loads(cell, extracted, subckt):
+    """The loads of one block from EXTRACTED/CELL.spice, on the nets of its schematic subcircuit."""
     caps, floating = capacitors(extracted / f"{cell}.spice")
     for net in sorted(floating):
         eliminate(caps, net)
-    library = read_subcircuits(files)
-    known = nets_of(library[cell])
+    known = nets_of(subckt)
     unknown = sorted({net for pair in caps for net in pair} - known)
     if unknown:
         raise SystemExit(f"wire_loads: {cell}: nets {', '.join(unknown)} are not in its schematic")
@@ -129,10 +124,10 @@ def straps(top, ports, loads, macro):
         cell = fields[-1]
         if cell not in loads:
             raise SystemExit(f"wire_loads: {top.name}: {cell} is not a drawn block")
-        nodes = fields[1:-1]
+        joined = nodes(fields)
         for net, value in totals(loads[cell]).items():
             if net in ports[cell]:
-                blocks[nodes[ports[cell].index(net)]] += value
+                blocks[joined[ports[cell].index(net)]] += value
     found = {}
     for net in sorted(nets_of(top) - {"vss"}):
         strap = macro.get(net, 0.0) - blocks.get(net, 0.0)
@@ -152,8 +147,9 @@ def main(extracted, out):
     loads = {}
     ports = {}
     for cell, files in drawn_blocks().items():
-        loads[cell] = block_loads(cell, extracted, files)
-        ports[cell] = read_subcircuits(files[:1])[cell].ports
+        subckt = read_subcircuits(files)[cell]
+        loads[cell] = block_loads(cell, extracted, subckt)
+        ports[cell] = subckt.ports
         lines = [f"xwire{i} {a} {b} cparasitic c={value:.4g}"
                  for i, ((a, b), value) in enumerate(sorted(loads[cell].items()))]
         header = f"{generated}\n* wire and plate loads of the drawn {cell}, from its extraction"

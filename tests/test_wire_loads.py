@@ -8,6 +8,7 @@ from scripts import wire_loads
 
 CASES = Path(__file__).parent / "cases" / "wire_loads"
 FF = 1e-15
+BLK = read_subcircuits([CASES / "blk.spice"])["blk"]
 
 
 def extracted(tmp_path, case):
@@ -16,7 +17,7 @@ def extracted(tmp_path, case):
 
 
 def test_floating_piece_is_removed_by_the_star_mesh_transform(tmp_path):
-    loads = wire_loads.block_loads("blk", extracted(tmp_path, "blk_extracted.spice"), [CASES / "blk.spice"])
+    loads = wire_loads.block_loads("blk", extracted(tmp_path, "blk_extracted.spice"), BLK)
     assert set(loads) == {("a", "n"), ("a", "b"), ("a", "vss"), ("b", "vss")}
     assert loads[("a", "n")] == pytest.approx(2 * FF)
     # 0.5 fF drawn between a and b, and 1 x 1 / 4 fF through the floating piece
@@ -27,12 +28,12 @@ def test_floating_piece_is_removed_by_the_star_mesh_transform(tmp_path):
 
 def test_a_net_missing_from_the_schematic_stops(tmp_path):
     with pytest.raises(SystemExit, match="stray"):
-        wire_loads.block_loads("blk", extracted(tmp_path, "blk_unknown_net.spice"), [CASES / "blk.spice"])
+        wire_loads.block_loads("blk", extracted(tmp_path, "blk_unknown_net.spice"), BLK)
 
 
 def test_a_missing_extraction_stops(tmp_path):
     with pytest.raises(SystemExit, match="missing"):
-        wire_loads.block_loads("blk", tmp_path, [CASES / "blk.spice"])
+        wire_loads.block_loads("blk", tmp_path, BLK)
 
 
 def test_loads_go_before_the_cells_own_ends():
@@ -49,7 +50,7 @@ def test_a_file_without_the_cell_stops():
 def top_and_ports(tmp_path):
     (tmp_path / "top.spice").write_text(".subckt top p q vss\nx1 p m vss blk\nx2 m q vss blk\n.ends top\n")
     top = read_subcircuits([tmp_path / "top.spice"])["top"]
-    ports = {"blk": read_subcircuits([CASES / "blk.spice"])["blk"].ports}
+    ports = {"blk": BLK.ports}
     loads = {"blk": {("a", "vss"): 1 * FF, ("a", "b"): 2 * FF}}
     return top, ports, loads
 
